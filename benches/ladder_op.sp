@@ -1,0 +1,83 @@
+GAUSE ladder operating points: ratio of every code with TONE high and low
+.options reltol=1e-6 vntol=1e-12 abstol=1e-15
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
+Vrefp vrefp 0 {vrefp}
+Vrefn vrefn 0 {vrefn}
+Vcm vcm 0 {vcm}
+
+* CONTROL LEVELS
+Vtone tone 0 {vdd}
+Ven en_i 0 {vdd}
+Vstep1 step1 0 0
+Vstep2 step2 0 0
+Vstep3 step3 0 0
+Vstep4 step4 0 0
+Vstep5 step5 0 0
+Vstep6 step6 0 0
+Vstep7 step7 0 0
+Vstep8 step8 0 0
+Vstep9 step9 0 0
+Vstep10 step10 0 0
+Vstep11 step11 0 0
+Vstep12 step12 0 0
+Vstep13 step13 0 0
+Vstep14 step14 0 0
+Vstep15 step15 0 0
+
+Xchopper tone en_i vrefp vrefn top vdd 0 gause_chopper
+Xladder top out vcm
++ step15 step14 step13 step12 step11 step10 step9 step8 step7 step6 step5 step4 step3 step2 step1 vddl 0 gause_ladder
+
+.control
+set num_threads=1
+op
+let level = v(vdd)
+set vhigh = $&level
+set largest = 0
+
+* CODES 0 TO 15, THERMOMETER
+* Each switch is read at its own code, where its branch carries the most current. Ron/R2 is the
+* ratio of the high-to-low changes across switch and branch, so junction leakage drops out.
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if $n > 0
+    alter vstep$n dc = $vhigh
+    set node = xladder.b$n
+  else
+    set node = vcm
+  end
+  alter vtone dc = $vhigh
+  op
+  let above = v(out) - v(vcm)
+  let across = v(out) - v($node)
+  let below = v($node) - v(vcm)
+  let replica = v(xladder.rtap) - v(out)
+  let upper = v(top) - v(xladder.rtap)
+  set highplot = $curplot
+  alter vtone dc = 0
+  op
+  let ratio = ({$highplot}.above - (v(out) - v(vcm))) / (v(vrefp) - v(vrefn))
+  if $n < 10
+    echo "ratio_0$n = $&ratio"
+  else
+    echo "ratio_$n = $&ratio"
+  end
+  if $n > 0
+    let fraction = ({$highplot}.across - (v(out) - v($node))) / ({$highplot}.below - (v($node) - v(vcm)))
+    if fraction > $largest
+      set largest = $&fraction
+    end
+  end
+end
+
+* REPLICA AT CODE 15, THEN THE LARGEST FRACTION
+let fraction = ({$highplot}.replica - (v(xladder.rtap) - v(out))) / ({$highplot}.upper - (v(top) - v(xladder.rtap)))
+if fraction > $largest
+  set largest = $&fraction
+end
+let ron_frac_max = 100 * $largest
+echo "ron_frac_max_pct = $&ron_frac_max"
+.endc
+.end

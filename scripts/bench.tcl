@@ -1,0 +1,112 @@
+# Pin edges, codes and amplitudes shared by the post scripts
+
+set script_dir [file dirname [file normalize [info script]]]
+source [file join $script_dir rawfile.tcl]
+source [file join $script_dir waveform.tcl]
+source [file join $script_dir codes.tcl]
+
+namespace eval bench {}
+
+# Logic threshold: half the supply at the start of the record
+proc bench::threshold {vectors} {
+    return [expr {0.5 * [lindex [rawfile::vector $vectors v(vdd)] 0]}]
+}
+
+proc bench::edges {vectors pin direction} {
+    set time [rawfile::vector $vectors time]
+    return [wave::crossings $time [rawfile::vector $vectors $pin] [threshold $vectors] $direction]
+}
+
+# Whole periods of the TONE pin
+proc bench::tone_periods {vectors} {
+    return [wave::periods [edges $vectors v(tone) rise] [edges $vectors v(tone) fall]]
+}
+
+# A node against the VCM pin
+proc bench::against_vcm {vectors node} {
+    return [wave::difference [rawfile::vector $vectors $node] [rawfile::vector $vectors v(vcm)]]
+}
+
+# Plateau levels of one period: {high low}, the mean of the last 20 % of each half
+proc bench::levels {time values period} {
+    lassign $period rise fall next
+    return [list [wave::plateau $time $values $rise $fall] [wave::plateau $time $values $fall $next]]
+}
+
+proc bench::pp {time values period} {
+    lassign [levels $time $values $period] high low
+    return [expr {$high - $low}]
+}
+
+# Code set by the ATT pins
+proc bench::att_code {vectors t} {
+    set bits {}
+    foreach pin {v(att3) v(att2) v(att1) v(att0)} {
+        lappend bits [rawfile::vector $vectors $pin]
+    }
+    return [wave::bus_code [rawfile::vector $vectors time] $bits [threshold $vectors] $t]
+}
+
+# Code the sequencer should hold: TEST_STEP rising edges since the last rise of EN, RST_N or
+# TEST_EN. The sequencer takes three CLK periods to see an edge, and periods holding an edge
+# are dropped, so pin times serve.
+proc bench::sequencer_code {restarts steps t} {
+    set start -Inf
+    foreach restart $restarts {
+        if {$restart < $t} { set start [expr {max($start, $restart)}] }
+    }
+    set count 0
+    foreach step $steps {
+        if {$step > $start && $step < $t} { incr count }
+    }
+    return [expr {$count % 16}]
+}
+
+proc bench::restarts {vectors} {
+    set result {}
+    foreach pin {v(en) v(rst_n) v(test_en)} {
+        lappend result {*}[edges $vectors $pin rise]
+    }
+    return $result
+}
+
+# Every whole period whose code holds from end to end, as {code period}
+proc bench::coded_periods {periods code_of} {
+    set result {}
+    foreach period $periods {
+        lassign $period rise fall next
+        set span [expr {$next - $rise}]
+        set code [{*}$code_of [expr {$rise + 0.01 * $span}]]
+        if {$code == [{*}$code_of [expr {$next - 0.01 * $span}]]} {
+            lappend result [list $code $period]
+        }
+    }
+    return $result
+}
+
+# Keep the last period of each code
+proc bench::last_of_each {coded} {
+    set result [dict create]
+    foreach item $coded {
+        dict set result {*}$item
+    }
+    return $result
+}
+
+proc bench::reference_span {vectors} {
+    set time [rawfile::vector $vectors time]
+    set t [lindex $time 0]
+    return [expr {[wave::value_at $time [rawfile::vector $vectors v(vrefp_src)] $t]
+                  - [wave::value_at $time [rawfile::vector $vectors v(vrefn_src)] $t]}]
+}
+
+proc bench::figure {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+}
+
+proc bench::main {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,42 @@
+# Declared ratios of the 16 codes, from data/code_table.csv
+
+namespace eval codes {}
+
+proc codes::read {path} {
+    if {![file readable $path]} {
+        error "code table $path: not readable"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [::read $channel]] "\n"]
+    close $channel
+    set ratios [dict create]
+    foreach line $lines {
+        if {[string match "#*" $line] || [string match "code,*" $line]} { continue }
+        lassign [split $line ,] code ratio
+        if {![string is integer -strict $code] || ![string is double -strict $ratio] || $ratio <= 0} {
+            error "code table $path: bad line '$line'"
+        }
+        dict set ratios $code $ratio
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $ratios $code]} {
+            error "code table $path: code $code missing"
+        }
+    }
+    return $ratios
+}
+
+# Nearest declared code to a measured ratio, on a log scale
+proc codes::nearest {ratios ratio} {
+    if {$ratio <= 0} { return -1 }
+    set best -1
+    set best_distance Inf
+    dict for {code declared} $ratios {
+        set distance [expr {abs(log($ratio / $declared))}]
+        if {$distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    return $best
+}

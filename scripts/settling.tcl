@@ -1,0 +1,28 @@
+# usage: tclsh settling.tcl RAW [RAW ...]
+source [file join [file dirname [info script]] bench.tcl]
+
+bench::main {
+    if {[llength $argv] == 0} { error "usage: settling.tcl RAW \[RAW ...\]" }
+    set worst 0.0
+    foreach raw_path $argv {
+        set vectors [rawfile::read $raw_path]
+        set time [rawfile::vector $vectors time]
+        set drv [bench::against_vcm $vectors v(xdut.drv)]
+        set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] \
+            [list bench::att_code $vectors]]]
+        set name [file rootname [file tail $raw_path]]
+        for {set code 0} {$code < 16} {incr code} {
+            if {![dict exists $last $code]} { error "$raw_path: no whole period at code $code" }
+            set period [dict get $last $code]
+            lassign $period rise fall next
+            lassign [bench::levels $time $drv $period] high low
+            set band [expr {0.01 * abs($high - $low)}]
+            set rising [wave::settle $time $drv $rise $fall $high $band]
+            set falling [wave::settle $time $drv $fall $next $low $band]
+            set worst [expr {max($worst, $rising, $falling)}]
+            bench::figure [format %s_code_%02d_rise_us $name $code] [expr {1e6 * $rising}]
+            bench::figure [format %s_code_%02d_fall_us $name $code] [expr {1e6 * $falling}]
+        }
+    }
+    bench::figure worst_settle_us [expr {1e6 * $worst}]
+}

@@ -1,0 +1,50 @@
+# Settings of the synthetic records and the figures they must give
+
+namespace eval answers {
+    variable vrefp 0.275
+    variable vrefn 0.125
+    variable vcm 0.2
+    variable delay 0.3e-6
+
+    # Target law of the codes, 1:500^(n/15)
+    variable ratios [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set ratios $code [expr {pow(500.0, -$code / 15.0)}]
+    }
+
+    # Amplitude errors in percent: the worst early, then the worst late
+    variable errors_early {0.1 -0.2 1.5 0.3 0.0 -0.4 0.2 0.1 0.0 0.3 -0.1 0.2 0.0 -0.8 0.1 0.0}
+    variable errors_late  {0.1 -0.2 0.6 0.3 0.0 -0.4 0.2 0.1 0.0 0.3 -0.1 0.2 0.0 -1.7 0.1 0.0}
+    variable errors_bad   {0.1 -0.2 0.6 0.3 2.5 -0.4 0.2 0.1 0.0 0.3 -0.1 0.2 0.0 -1.7 0.1 0.0}
+    variable worst_error_early 1.5
+    variable worst_error_late 1.7
+
+    # Output ramp after each edge, seconds: settles 0.99 of the ramp after the delay
+    variable rise_early [lreplace [lrepeat 16 2e-6] 1 1 6e-6]
+    variable fall_early [lreplace [lrepeat 16 2e-6] 10 10 4e-6]
+    variable rise_late  [lreplace [lrepeat 16 2e-6] 1 1 3e-6]
+    variable fall_late  [lreplace [lrepeat 16 2e-6] 14 14 7e-6]
+    variable settle_rise_01_early_us 6.24
+    variable settle_fall_10_early_us 4.26
+    variable settle_fall_14_late_us 7.23
+    variable settle_plain_us 2.28
+
+    # Mean electrode current of each code, nA
+    variable means_early {0 1 0 12 0 0 0 0 0 -25 0 0 0 0 0 1}
+    variable means_late  {0 1 0 -31 0 0 0 0 0 5 0 0 18 0 0 1}
+    variable means_bad   {0 1 0 -31 0 0 0 0 0 45 0 0 18 0 0 1}
+    variable worst_mean_early 25
+    variable worst_mean_late 31
+
+    # Loopback ratio errors in percent
+    variable loop_errors_early {0 0.1 0 0 2.2 0 0 0.3 0 0 0 -0.5 0 0 0 0.1}
+    variable loop_errors_late  {0 0.1 0 0 0.9 0 0 0.3 0 0 0 -2.6 0 0 0 0.1}
+    variable worst_loop_early 2.2
+    variable worst_loop_late 2.6
+
+    # Start-up: EN rises at 15 us and the envelope grows from 15 us to 105 us, so the output
+    # enters the 1 % band (98 % of the envelope) at 103.2 us
+    variable startup_enable 15e-6
+    variable startup_envelope {15e-6 105e-6}
+    variable wake_us 88.2
+}

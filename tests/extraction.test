@@ -1,0 +1,211 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set table [file join $cases code_table.csv]
+source [file join $cases answers.tcl]
+source [file join $root scripts codes.tcl]
+
+# Runs a post script and returns its figures as a dict
+proc figures {script args} {
+    global root
+    set output [exec tclsh [file join $root scripts $script.tcl] {*}$args 2>@1]
+    set result [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set result $name $value }
+    }
+    return $result
+}
+
+proc case {name} {
+    global cases
+    return [file join $cases $name.raw]
+}
+
+# Fails with the script's own message
+proc fails {script args} {
+    global root
+    if {[catch {exec tclsh [file join $root scripts $script.tcl] {*}$args} message]} {
+        return [expr {[regexp {error: |code_table: } $message] ? "failed" : "crashed: $message"}]
+    }
+    return "passed"
+}
+
+customMatch near {apply {{expected actual} { expr {abs($actual - $expected) <= 1e-6 * max(1.0, abs($expected))} }}}
+
+# AMPLITUDE
+test amplitude-early "worst amplitude error early in the sweep" -body {
+    dict get [figures amplitude [case normal_early] $table] worst_error_pct
+} -match near -result $answers::worst_error_early
+
+test amplitude-late "worst amplitude error late in the sweep" -body {
+    dict get [figures amplitude [case normal_late] $table] worst_error_pct
+} -match near -result $answers::worst_error_late
+
+test amplitude-finest "code 15 is taken against VCM, whose ripple is 20 % of its swing" -body {
+    dict get [figures amplitude [case normal_early] $table] code_15_pp_mv
+} -match near -result [expr {150.0 / 500.0}]
+
+test amplitude-swapped "an output in antiphase with TONE is an error of about 200 %" -body {
+    expr {[dict get [figures amplitude [case normal_swapped] $table] worst_error_pct] > 190}
+} -result 1
+
+test amplitude-missing "a missing raw file fails" -body {
+    fails amplitude [case no_such_record] $table
+} -result failed
+
+test amplitude-garbled "a raw file cut short fails" -body {
+    fails amplitude [case garbled] $table
+} -result failed
+
+test amplitude-table "a missing code table fails" -body {
+    fails amplitude [case normal_early] [file join $cases no_such_table.csv]
+} -result failed
+
+# CHARGE
+test charge-early "worst mean current is a magnitude, worst early and negative" -body {
+    dict get [figures charge [case normal_early]] worst_mean_na
+} -match near -result $answers::worst_mean_early
+
+test charge-late "worst mean current late in the sweep" -body {
+    dict get [figures charge [case normal_late]] worst_mean_na
+} -match near -result $answers::worst_mean_late
+
+test charge-sign "the mean keeps its sign per code" -body {
+    dict get [figures charge [case normal_early]] code_09_mean_na
+} -match near -result -25
+
+test charge-garbled "a raw file cut short fails" -body {
+    fails charge [case garbled]
+} -result failed
+
+# SETTLING
+test settling-rise "rising edge settles 0.99 of its ramp after the delay" -body {
+    dict get [figures settling [case normal_early]] normal_early_code_01_rise_us
+} -match near -result $answers::settle_rise_01_early_us
+
+test settling-fall "falling edge is timed from the falling TONE edge" -body {
+    dict get [figures settling [case normal_early]] normal_early_code_10_fall_us
+} -match near -result $answers::settle_fall_10_early_us
+
+test settling-plain "an ordinary edge" -body {
+    dict get [figures settling [case normal_early]] normal_early_code_05_rise_us
+} -match near -result $answers::settle_plain_us
+
+test settling-order-1 "worst over two records, worst in the second" -body {
+    dict get [figures settling [case normal_early] [case normal_late]] worst_settle_us
+} -match near -result $answers::settle_fall_14_late_us
+
+test settling-order-2 "worst over two records, worst in the first" -body {
+    dict get [figures settling [case normal_late] [case normal_early]] worst_settle_us
+} -match near -result $answers::settle_fall_14_late_us
+
+test settling-garbled "a raw file cut short fails" -body {
+    fails settling [case normal_early] [case garbled]
+} -result failed
+
+# STARTUP
+test startup-wake "wake-up time from EN to the 1 % band" -body {
+    dict get [figures startup [case startup]] wake_us
+} -match near -result $answers::wake_us
+
+test startup-no-enable "a record without an EN edge fails" -body {
+    fails startup [case normal_early]
+} -result failed
+
+# LOOPBACK
+test loopback-early "worst loopback ratio error early" -body {
+    dict get [figures loopback [case loop_early] $table] worst_ratio_error_pct
+} -match near -result $answers::worst_loop_early
+
+test loopback-late "worst loopback ratio error late, below nominal" -body {
+    dict get [figures loopback [case loop_late] $table] worst_ratio_error_pct
+} -match near -result $answers::worst_loop_late
+
+test loopback-codes "codes follow the TEST_STEP count" -body {
+    dict get [figures loopback [case loop_early] $table] wrong_codes
+} -result 0
+
+test loopback-skewed "a sequencer one code ahead shows every code wrong" -body {
+    dict get [figures loopback [case loop_skewed] $table] wrong_codes
+} -result 16
+
+test loopback-garbled "a raw file cut short fails" -body {
+    fails loopback [case garbled] $table
+} -result failed
+
+# CHAIN
+test chain-clean "no code missed" -body {
+    dict get [figures chain [case normal_early] [case chain_loop] $table] codes_missed
+} -result 0
+
+test chain-misses "one amplitude and one electrode-current miss" -body {
+    dict get [figures chain [case normal_bad] [case chain_loop] $table] codes_missed
+} -result 2
+
+test chain-held "the code before power-down is read" -body {
+    dict get [figures chain [case normal_early] [case chain_loop] $table] code_before_powerdown
+} -result 6
+
+test chain-no-sleep "a loopback record without the EN pulse fails" -body {
+    fails chain [case normal_early] [case loop_early] $table
+} -result failed
+
+# CODE TABLE
+test code-table-values "the table holds each logged ratio and its attenuation" -setup {
+    set folder [makeDirectory table]
+} -body {
+    exec tclsh [file join $root scripts code_table.tcl] [file join $cases ladder_op.log] [file join $folder codes.csv]
+    set ratios [codes::read [file join $folder codes.csv]]
+    list [expr {abs([dict get $ratios 15] * 500.0 - 1.0) < 1e-5}] [expr {abs([dict get $ratios 0] - 1.0) < 1e-9}]
+} -cleanup {
+    removeDirectory table
+} -result {1 1}
+
+test code-table-missing "a log without code 7 fails" -body {
+    fails code_table [file join $cases ladder_op_missing.log] [file join [temporaryDirectory] codes.csv]
+} -result failed
+
+test code-table-garbled "a garbled ratio fails" -body {
+    fails code_table [file join $cases ladder_op_garbled.log] [file join [temporaryDirectory] codes.csv]
+} -result failed
+
+test code-table-no-log "a missing log fails" -body {
+    fails code_table [file join $cases no_such.log] [file join [temporaryDirectory] codes.csv]
+} -result failed
+
+# GENERATED CASES
+test cases-current "the committed cases are what the generator writes" -setup {
+    set folder [makeDirectory regenerated]
+} -body {
+    exec tclsh [file join $cases generate.tcl] $folder
+    set stale {}
+    foreach path [glob -directory $folder *] {
+        set name [file tail $path]
+        set fresh [open $path r]
+        set committed [open [file join $cases $name] r]
+        if {[read $fresh] ne [read $committed]} { lappend stale $name }
+        close $fresh
+        close $committed
+    }
+    set stale
+} -cleanup {
+    removeDirectory regenerated
+} -result {}
+
+# DATASHEET
+test datasheet-codes "the datasheet's code table is the declared one" -body {
+    set channel [open [file join $root doc datasheet.md] r]
+    set text [read $channel]
+    close $channel
+    set declared [codes::read [file join $root data code_table.csv]]
+    set differ {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\| (\d+) \| ([0-9.e-]+) \|} $line -> code ratio]} {
+            if {$ratio != [dict get $declared $code]} { lappend differ $code }
+            dict unset declared $code
+        }
+    }
+    list $differ [dict keys $declared]
+} -result {{} {}}

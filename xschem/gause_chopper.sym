@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -20 -80 80 {}
+L 4 80 -20 80 80 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=TONE dir=in}
+L 7 -100 0 -80 0 {}
+T {TONE} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=EN_I dir=in}
+L 7 -100 20 -80 20 {}
+T {EN_I} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VREFP dir=inout}
+L 7 -100 40 -80 40 {}
+T {VREFP} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VREFN dir=inout}
+L 7 -100 60 -80 60 {}
+T {VREFN} -75 54 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=TOP dir=out}
+L 7 80 0 100 0 {}
+T {TOP} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=VDD dir=inout}
+L 7 80 20 100 20 {}
+T {VDD} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
+L 7 80 40 100 40 {}
+T {VSS} 75 34 0 1 0.2 0.2 {}
+T {@symname} -40 90 0 0 0.25 0.25 {}
+T {@name} -40 -40 0 0 0.25 0.25 {}

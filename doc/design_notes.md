@@ -1,0 +1,65 @@
+# Design notes
+
+Each failure met while building GAUSE, with its cause and the fix. Figures are from the
+schematic unless a note says otherwise.
+
+## Follower
+
+- **Loop gain of 53 to 55 dB in the first cut.** The lv NMOS Early voltage stays at 2 to 4 V
+  even at L = 10 um, so a plain mirror load gave a first-stage gain near 80. We made the
+  input pair and the mirror load self-cascoded, which brought the loop gain to 61.4 to
+  72.5 dB over the three corners.
+- **Systematic offset of 1.5 to 1.7 mV**, a consequence of the low first-stage gain. It fell
+  to 0.05 to 0.2 mV with the self-cascodes.
+- **Channel lengths outside the model.** The first sizes used L = 12 um, beyond the PSP
+  card's 10 um. Every L is now 10 um or less and every finger 10 um wide or less.
+- **Loop gain at fast_hot is set by the low output level.** At 70 C the mirror needs about
+  0.24 V at its output while the driver's Vgs is only about 0.25 V. The driver was narrowed
+  to 1.5u/1u so its gate sits higher. It still works slightly in triode at DRV = 0.125 V,
+  which leaves 61.4 dB at fast_hot against the 60 dB line.
+- **Random offset of 3.5 mV (3 sigma) with one 4u/10u mirror device.** An 8u/10u device
+  pulled the mirror node down to 0.14 V at fast_hot. Two 4u/10u in series fixed both, and the
+  nulling resistor went from 103 kOhm to 154 kOhm to bring the fast_hot margin back to 64 deg.
+
+## Bias and logic supply
+
+- **Power-down current of 14.7 nA at fast_hot.** Long-channel lv NMOS leak more than short
+  ones at ff and 70 C (0.3u/0.5u leaks 3.3 nA, 0.3u/0.13u 0.3 nA), and the mirror leg hanging
+  from IBP, which sits at VDD in power-down, leaked 4.2 nA alone. Short series switches in
+  those legs, short NMOS and long PMOS in the inverters, and a 2u/0.3u header (a 10u/0.13u
+  header leaks 20 nA) brought follower and bias to 3.55 nA.
+- **VDDL droop of 94 mV at tt** with 2.4 pF of decoupling and the clock fed straight into the
+  flops. With 10.8 pF of cap_cmim and the clock entering through the clock gate it is 40 mV at
+  fast_hot.
+- **RDY threshold of 45 mV**, too close to that droop. Ten sense fingers raised it to 71 to
+  86 mV below VDD.
+
+## Ladder and chopper
+
+- **Switch resistance read wrongly at fast_hot.** Read at code 15, branch 1 carries about
+  90 pA, so junction leakage swamped it. Each switch is now read at its own code, from the
+  change between TONE high and low.
+- **Switch 1 reached 0.417 % of its branch.** OUT swings by +-50 mV at code 1, which lowers
+  the gate drive. Switches 1 to 3 were widened.
+- **Stacked switch devices broke the slow_cold operating point.** The node between two off
+  devices is poorly defined, and the operating point failed with the ladder attached. The
+  stacks were removed.
+- **Chopper power-down current of 6.3 nA at fast_hot.** The logic PMOS went to L = 0.5 um and
+  the TG drivers were made smaller, giving 2.2 nA.
+- **Open-switch leakage at fast_hot.** With OUT at 0.125 V the open step switches leak enough
+  to pull code 0 down by 0.67 % against tt (codes 1 to 3 by 0.36 to 0.16 %). Shorter L leaks
+  least in this kit, so L stays at 0.13 um, and a smaller R0 does not help because the switch
+  widths scale with it. This stays in the amplitude budget and is watched at fast_hot.
+- **Unit count against simulation time.** A 374-unit ladder held the target law within
+  0.5 %. The 244-unit ladder runs faster and departs from the law by up to 1.04 % (codes 6
+  and 10). Only the declared ratios are binding, and they come from the simulated ladder.
+
+## Benches
+
+- **Sparse 1.3 spent most of a transient factoring the matrix** (96 s of 130 s for 60 us of
+  the start-up bench). KLU took the same run to 19 s, so every transient deck sets
+  `.options klu`. The stability bench keeps the default solver for its `.ac`.
+- **ngspice caps its internal step at the print step.** A 0.1 us step over 5 ms forced over
+  50,000 points. The decks use 1 us (0.5 us where edges are timed).
+- **Bracketed node names break ngspice's `write`.** The bench nets of the ATT pins are named
+  att3 to att0, and only the top level keeps ATT[3:0].
