@@ -1,7 +1,7 @@
 GAUSE amplitude: 16 codes stepped by ATT, 10 kHz, E_low, CLK held low
 .include fixture.spice
 .include electrode.spice
-.options klu method=gear maxord=1 reltol=1e-5 vntol=1e-8 abstol=1e-14
+.options klu method=gear reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .include tone.spice
 

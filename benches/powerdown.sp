@@ -1,7 +1,7 @@
 GAUSE power-down current: EN low, tone and 1 MHz CLK running
 .include fixture.spice
 .include electrode.spice
-.options klu method=gear maxord=1 reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 .include tone.spice
 .include clock_1mhz.spice

@@ -1,7 +1,7 @@
 GAUSE settling: 16 codes stepped by ATT, both edges of a 10 kHz tone, E_low then E_high
 .include fixture.spice
 .include electrode.spice
-.options klu method=gear maxord=1 reltol=1e-5 vntol=1e-8 abstol=1e-14
+.options klu method=gear reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .include tone.spice
 

@@ -1,7 +1,7 @@
 GAUSE start-up: EN rises with the 10 kHz tone running, code 0, E_low
 .include fixture.spice
 .include electrode.spice
-.options klu method=gear maxord=1 reltol=1e-5 vntol=1e-8
+.options klu method=gear reltol=1e-5 vntol=1e-8
 
 .include tone.spice
 Vclk clk_src 0 0

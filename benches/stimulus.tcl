@@ -3,7 +3,9 @@
 # ngspice's periodic PULSE places its repeated breakpoints with rounding that stalls the kit's
 # transistors at a repeat ("Timestep too small"), so every repeated edge is written out as PWL.
 
+# usage: tclsh stimulus.tcl [OUTPUT_FOLDER]
 set here [file dirname [file normalize [info script]]]
+set output [expr {$argc > 0 ? [lindex $argv 0] : $here}]
 
 # Edge times in us, each a 5 ns ramp starting there
 proc pwl_source {name node period first stop} {
@@ -39,9 +41,9 @@ proc write_include {path title body} {
     close $channel
 }
 
-write_include [file join $here tone.spice] "TONE at 10 kHz from 20 us to 5.2 ms" \
+write_include [file join $output tone.spice] "TONE at 10 kHz from 20 us to 5.2 ms" \
     [pwl_source tone tone_src 100.0 20.0 5200.0]
-write_include [file join $here clock_1mhz.spice] "CLK at 1 MHz from 0.5 us to 310 us" \
+write_include [file join $output clock_1mhz.spice] "CLK at 1 MHz from 0.5 us to 310 us" \
     [pwl_source clk clk_src 1.0 0.5 310.0]
-write_include [file join $here clock_100khz.spice] "CLK at 100 kHz from 5 us to 5.2 ms" \
+write_include [file join $output clock_100khz.spice] "CLK at 100 kHz from 5 us to 5.2 ms" \
     [pwl_source clk clk_src 10.0 5.0 5200.0]

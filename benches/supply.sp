@@ -1,7 +1,7 @@
 GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK
 .include fixture.spice
 .include electrode.spice
-.options klu method=gear maxord=1 reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 .include tone.spice
 .include clock_1mhz.spice

@@ -194,6 +194,23 @@ test cases-current "the committed cases are what the generator writes" -setup {
     removeDirectory regenerated
 } -result {}
 
+test stimulus-current "the committed TONE and CLK includes are what their generator writes" -setup {
+    set folder [makeDirectory stimulus]
+} -body {
+    exec tclsh [file join $root benches stimulus.tcl] $folder
+    set stale {}
+    foreach path [glob -directory $folder *.spice] {
+        set fresh [open $path r]
+        set committed [open [file join $root benches [file tail $path]] r]
+        if {[read $fresh] ne [read $committed]} { lappend stale [file tail $path] }
+        close $fresh
+        close $committed
+    }
+    set stale
+} -cleanup {
+    removeDirectory stimulus
+} -result {}
+
 # DATASHEET
 test datasheet-codes "the datasheet's code table is the declared one" -body {
     set channel [open [file join $root doc datasheet.md] r]

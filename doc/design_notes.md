@@ -63,3 +63,30 @@ schematic unless a note says otherwise.
   50,000 points. The decks use 1 us (0.5 us where edges are timed).
 - **Bracketed node names break ngspice's `write`.** The bench nets of the ATT pins are named
   att3 to att0, and only the top level keeps ATT[3:0].
+- **Periodic PULSE sources stall the transient at a repeat.** The amplitude run stopped with
+  "Timestep too small" exactly where ATT0's PULSE rose for the second time (795 us), and the
+  charge run at its third rise. The same deck with ATT0 written as PWL ran through, while a
+  smaller step, slower edges and looser vntol did not help. Every repeated stimulus is now
+  PWL: ATT, EN, TEST_EN and TEST_STEP in the decks, TONE and CLK from `benches/stimulus.tcl`.
+- **Gear at second order collapses the step inside logic edges.** With the clock gate open,
+  runs stopped a nanosecond into a CLK or TEST_EN edge. First-order gear (`maxord=1`) carried
+  the short test through, but it made a start-up run several times slower. The loopback and
+  chain decks use it, and the normal-mode decks, whose stalls came from the periodic PULSE
+  sources below, stay at second order. It does not cure the loopback case below.
+- **The slow_cold operating point failed with NaN.** Switches 1 to 3 of the ladder and the
+  replica are stacks, and the node between two off devices is defined only by junction
+  leakage, which is femtoamps when cold. `rshunt=1e12` in the sign-off configuration gives
+  every node 1 TOhm to ground (0.2 pA at these levels), and the operating point converges.
+- **Transient runs stop once the sequencer flops clock (open).** With TEST_EN high, every
+  loopback run so far stopped with "Timestep too small" 10 to 40 us after the clock gate
+  opened, in the middle of a CLK edge, at first and second order, with and without KLU, with
+  rshunt, cshunt, gmin, itl4, trtol and a PWL or binary-exact clock. The synthesised
+  sequencer alone on an ideal VDDL fails the same way, while the clock gate with nine flops
+  and fixed data runs through. The node ngspice names (a reference pin or CLK) varies from
+  run to run. Until this is found, the loopback and chain rows are not measured.
+- **A 1 MHz clock over a 16-code record is far over the run-time budget.** The loopback half
+  advanced about 15 us of simulated time per minute. The loopback and chain benches run CLK
+  at 100 kHz with 25 us TEST_STEP pulses (over two CLK periods, as the pin rule asks), and
+  the supply and power-down benches keep 1 MHz over their short records.
+- **signoff sim runs a bench's mismatch samples too.** A tt run of the amplitude bench went on
+  into its 30 samples, so working runs pass `--samples 0`.
