@@ -64,7 +64,7 @@ bench::main {
     close $channel
     set plot [open "|gnuplot" w]
     puts $plot [string map [list @PNG@ $png_path @WAVES@ $waves @LEVELS@ $levels] {
-        set terminal pngcairo size 900,640 font ",10"
+        set terminal pngcairo size 900,640 font ",10" noenhanced
         set output "@PNG@"
         set multiplot layout 2,1
         set title "Chain bench at tt, normal mode with E_low, schematic"

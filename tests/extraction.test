@@ -76,6 +76,10 @@ test charge-sign "the mean keeps its sign per code" -body {
     dict get [figures charge [case normal_early]] code_09_mean_na
 } -match near -result -25
 
+test charge-small "a small mean beside a slow edge keeps its value" -body {
+    dict get [figures charge [case normal_early]] code_01_mean_na
+} -match near -result 1
+
 test charge-garbled "a raw file cut short fails" -body {
     fails charge [case garbled]
 } -result failed
@@ -103,6 +107,16 @@ test settling-order-2 "worst over two records, worst in the first" -body {
 
 test settling-garbled "a raw file cut short fails" -body {
     fails settling [case normal_early] [case garbled]
+} -result failed
+
+# VCM SOURCE
+test vcm-source-same "two records with equal code-15 swings differ by nothing" -body {
+    set result [figures vcm_source [case normal_early] [case normal_late]]
+    list [expr {abs([dict get $result pp_0_uv] - 300.0) < 1e-6}] [dict get $result difference_pct]
+} -result {1 0}
+
+test vcm-source-missing "a missing record fails" -body {
+    fails vcm_source [case normal_early] [case no_such_record]
 } -result failed
 
 # STARTUP
@@ -174,6 +188,18 @@ test code-table-garbled "a garbled ratio fails" -body {
 test code-table-no-log "a missing log fails" -body {
     fails code_table [file join $cases no_such.log] [file join [temporaryDirectory] codes.csv]
 } -result failed
+
+# DEMO
+test demo-table "the demo prints one row per code and writes its plot" -setup {
+    set folder [makeDirectory demo]
+} -body {
+    set png [file join $folder chain.png]
+    set output [exec tclsh [file join $root scripts demo.tcl] [case normal_early] [case chain_loop] $png $table]
+    set rows [regexp -all -line {^ +\d+ +\d\.\d+ } $output]
+    list $rows [file exists $png] [expr {[file size $png] > 1000}]
+} -cleanup {
+    removeDirectory demo
+} -result {16 1 1}
 
 # GENERATED CASES
 test cases-current "the committed cases are what the generator writes" -setup {

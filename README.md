@@ -22,7 +22,39 @@ unit. The datasheet is in `doc/datasheet.md`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor level, with estimated wire loads and
+the logic as sg13g2_stdcell transistors), from the CI run of `signoff run signoff/gause.toml`
+on commit 4f3086c unless the run column names another. Nothing is drawn or extracted yet.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| supply_current | at most 6 uA, tt | 3.34 uA | | | met |
+| supply_current_stretch | at most 2 uA, tt | 3.34 uA | | | stretch, not met |
+| powerdown_current | at most 20 nA, fast_hot | | | 6.18 nA | met |
+| amplitude_error | at most 2 % | 0.44 % | stalled | 1.19 % | pending |
+| amplitude_error_mismatch | at most 2 %, 30 samples | 0.44 to 0.62 % in 12 of 30 samples | | | pending, most samples stall |
+| electrode_current | at most 40 nA | 1.07 nA | stalled | 3.63 nA | pending |
+| electrode_current_mismatch | at most 40 nA, 30 samples | 0.67 to 5.71 nA in 14 of 30 samples | | | pending, samples stall |
+| settling | at most 10 us | 1.72 us | stalled | 2.05 us | pending |
+| phase_margin | at least 55 deg | 70.4 deg | 76.6 deg | 64.1 deg | met |
+| startup | at most 100 us | 2.43 us | 3.25 us | 2.16 us | met |
+| loopback_ratio | at most 3 % | time-out | time-out | time-out | pending |
+| function_typical | 0 codes missed, tt | time-out | | | pending |
+| function_corners | 0 codes missed | time-out | time-out | time-out | pending |
+| model_agreement | at most 2 % | | | | not built |
+| logic_bench, logic_reset | 0 | | | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built |
+| ladder_switch_fraction (own row) | at most 0.4 %, tt | 0.372 % | | | met |
+
+A stall is ngspice stopping with "Timestep too small", and a time-out is a run that had not
+finished after signoff's 30 minutes. The design notes hold what is known of both. `signoff/pending` lists each row not met with its reason.
+
+Recorded runs outside CI, at tt, schematic:
+
+- Code 15 against the VCM pin with the VCM source at 500 Ohm and at 0 Ohm: 299.11 uV and
+  299.24 uV, 0.044 % apart (`signoff sim signoff/gause.toml vcm_source --corner tt`).
+- Ratio matching of the ladder: the `ladder` deck with the kit's mismatch libraries, seeds
+  1 to 30, run one at a time outside signoff, gave at most 0.71 % (3 sigma, code 11).
 
 ## Getting started
 
@@ -57,7 +89,21 @@ signoff/gause.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 ## Run times
 
-RUN_TIMES
+Wall time of single runs in the CI run of commit 4f3086c on 8 cores, with eight ngspice runs
+sharing them. Each run is one bench at one corner.
+
+| bench | record | run time |
+|---|---|---|
+| amplitude, 16 codes, one period each | 1.73 ms | 175 s |
+| charge, 16 codes, three periods each | 5.12 ms | 283 s |
+| settling, slow_cold, stalled at 995 us | 3.52 ms twice | 220 s to the stall |
+| startup | 0.43 ms | 37 s |
+| supply, CLK at 1 MHz | 0.3 ms | 492 s |
+| powerdown, CLK at 1 MHz, fast_hot | 0.15 ms | 105 s |
+| stability (.ac) | | 1 s |
+
+The loopback and chain runs (CLK at 100 kHz, first-order gear) had not finished after 30
+minutes. The whole CI run took 53 minutes, of which the spec check took 3181 s.
 
 ## Open items
 

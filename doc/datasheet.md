@@ -81,4 +81,21 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+Schematic figures (transistors with estimated wire loads) from the CI run of commit 4f3086c,
+E_low electrode, 10 kHz tone. A dash means the run stalled in ngspice or is not built; the
+README lists each open row.
+
+| parameter | condition | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|
+| VDD current, enabled | normal mode, 1 MHz CLK | 3.34 uA | | | 6 uA at tt |
+| VDDL (logic) current | normal mode, 1 MHz CLK | 0.13 uA | | | |
+| VDD current, power-down | EN low, tone and CLK running | | | 6.18 nA | 20 nA |
+| DRV amplitude error | worst of 16 codes | 0.44 % | - | 1.19 % | 2 % |
+| mean electrode current | worst of 16 codes | 1.07 nA | - | 3.63 nA | 40 nA |
+| phase margin | worst of normal and loopback | 70.4 deg | 76.6 deg | 64.1 deg | 55 deg |
+| start-up | EN rising to DRV within 1 % | 2.43 us | 3.25 us | 2.16 us | 100 us |
+| settling to 1 % | worst code and edge, E_low and E_high | 1.72 us | - | 2.05 us | 10 us |
+| loopback ratio error | ATEST over DRV against 0.5 | - | - | - | 3 % |
+
+The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors
+wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).

@@ -54,6 +54,23 @@ schematic unless a note says otherwise.
   0.5 %. The 244-unit ladder runs faster and departs from the law by up to 1.04 % (codes 6
   and 10). Only the declared ratios are binding, and they come from the simulated ladder.
 
+## Refmux and logic
+
+- **Inverter leakage of 3.7 nA at fast_hot** from a 0.15u/1u NMOS. Longer lv NMOS leak more in
+  this kit, so the TEST_EN inverter uses two stacked minimum-length NMOS and a 0.15u/1u PMOS,
+  which brings the refmux to 0.14 nA.
+- **rppd unit of 4984 Ohm** from the symbol's formula. The unit length was trimmed to 38.42 um
+  so that the model gives 5.000 kOhm, and Rdivider and Rref are 20 units each.
+- **Icarus rejects the kit's `sg13g2_stdcell.v`**, which has `ifnone` on edge-sensitive paths.
+  The gate-level runs used a copy with the specify blocks stripped, and the logic bench will
+  need the same.
+- **Flops forced to X while RDY is already low stay X in RTL**, because the asynchronous reset
+  acts on edges. A bench must corrupt the flops before RDY falls.
+- **Yosys does not expand PDK_ROOT**, so the Makefile links the Liberty into `build/synth`.
+- **The TEST_STEP margin after TEST_EN.** A rise is counted from 2.5 CLK periods after
+  TEST_EN rises. The pin rule asks for 5 periods, which holds, while a 3-period rule would
+  leave no margin.
+
 ## Benches
 
 - **Sparse 1.3 spent most of a transient factoring the matrix** (96 s of 130 s for 60 us of
@@ -83,10 +100,20 @@ schematic unless a note says otherwise.
   rshunt, cshunt, gmin, itl4, trtol and a PWL or binary-exact clock. The synthesised
   sequencer alone on an ideal VDDL fails the same way, while the clock gate with nine flops
   and fixed data runs through. The node ngspice names (a reference pin or CLK) varies from
-  run to run. Until this is found, the loopback and chain rows are not measured.
+  run to run. A CLK written as PWL with a corner every 0.25 ns along each edge ran 108 us of
+  loopback on the sequencer alone, which points at steps that straddle a switching event,
+  but it simulated about 8 s per us. At 100 kHz with first-order gear the loopback and chain
+  runs of the CI run did not stall, but none had finished after signoff's 30 minutes. Until
+  this is settled, the loopback and chain rows are not measured.
 - **A 1 MHz clock over a 16-code record is far over the run-time budget.** The loopback half
   advanced about 15 us of simulated time per minute. The loopback and chain benches run CLK
   at 100 kHz with 25 us TEST_STEP pulses (over two CLK periods, as the pin rule asks), and
   the supply and power-down benches keep 1 MHz over their short records.
 - **signoff sim runs a bench's mismatch samples too.** A tt run of the amplitude bench went on
   into its 30 samples, so working runs pass `--samples 0`.
+- **Edges that coincide stall the transient (open).** In the one-period amplitude schedule ATT
+  changes on the TONE rising edge. The slow_cold run and 14 of the first 22 mismatch samples
+  of the CI run stopped 1 to 2 ns into such an edge, most often where three or four ATT bits
+  change together (520 us, 920 us), while the tt and fast_hot runs went through. The next
+  step is to move every ATT change off the TONE edges (for example into the middle of the
+  high half, before its plateau window) and to give the ATT bits staggered edges.
