@@ -65,7 +65,7 @@ gnuplot (Debian's gnuplot-nox) draws the demo plot.
 
 | command | what it does |
 |---|---|
-| `make demo` | netlists the leaf cells, synthesises the logic, runs the chain bench at tt, prints the code table it measured and writes `build/chain_tt.png` |
+| `make demo` | netlists the leaf cells, synthesises the logic, runs the chain bench at tt, prints the code table it measured and writes `build/chain_tt.png`. The chain run does not finish yet (see Results), so the demo stops there for now. |
 | `make check` | everything CI runs: the Tcl tests, then `signoff run` on each configuration in `signoff/` |
 
 Other targets: `make netlist` (xschem leaf netlists into `build/netlist`), `make synth`
