@@ -32,6 +32,19 @@ proc fails {script args} {
     return "passed"
 }
 
+# Files of a fresh folder that differ from their committed copies
+proc stale_files {fresh_folder committed_folder pattern} {
+    set stale {}
+    foreach path [glob -directory $fresh_folder $pattern] {
+        set fresh [open $path r]
+        set committed [open [file join $committed_folder [file tail $path]] r]
+        if {[read $fresh] ne [read $committed]} { lappend stale [file tail $path] }
+        close $fresh
+        close $committed
+    }
+    return $stale
+}
+
 customMatch near {apply {{expected actual} { expr {abs($actual - $expected) <= 1e-6 * max(1.0, abs($expected))} }}}
 
 # AMPLITUDE
@@ -206,16 +219,7 @@ test cases-current "the committed cases are what the generator writes" -setup {
     set folder [makeDirectory regenerated]
 } -body {
     exec tclsh [file join $cases generate.tcl] $folder
-    set stale {}
-    foreach path [glob -directory $folder *] {
-        set name [file tail $path]
-        set fresh [open $path r]
-        set committed [open [file join $cases $name] r]
-        if {[read $fresh] ne [read $committed]} { lappend stale $name }
-        close $fresh
-        close $committed
-    }
-    set stale
+    stale_files $folder $cases *
 } -cleanup {
     removeDirectory regenerated
 } -result {}
@@ -224,15 +228,7 @@ test stimulus-current "the committed TONE and CLK includes are what their genera
     set folder [makeDirectory stimulus]
 } -body {
     exec tclsh [file join $root benches stimulus.tcl] $folder
-    set stale {}
-    foreach path [glob -directory $folder *.spice] {
-        set fresh [open $path r]
-        set committed [open [file join $root benches [file tail $path]] r]
-        if {[read $fresh] ne [read $committed]} { lappend stale [file tail $path] }
-        close $fresh
-        close $committed
-    }
-    set stale
+    stale_files $folder [file join $root benches] *.spice
 } -cleanup {
     removeDirectory stimulus
 } -result {}

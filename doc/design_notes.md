@@ -1,7 +1,8 @@
 # Design notes
 
 Each failure met while building GAUSE, with its cause and the fix. Figures are from the
-schematic unless a note says otherwise.
+schematic. Block figures come from block decks run outside signoff and not committed, and
+whole-chip figures from the signoff runs named in the README.
 
 ## Follower
 
@@ -112,8 +113,8 @@ schematic unless a note says otherwise.
 - **signoff sim runs a bench's mismatch samples too.** A tt run of the amplitude bench went on
   into its 30 samples, so working runs pass `--samples 0`.
 - **Edges that coincide stall the transient (open).** In the one-period amplitude schedule ATT
-  changes on the TONE rising edge. The slow_cold run and 14 of the first 22 mismatch samples
-  of the CI run stopped 1 to 2 ns into such an edge, most often where three or four ATT bits
+  changes on the TONE rising edge. The slow_cold run, 18 of the 30 amplitude samples and 16 of
+  the 30 charge samples of the CI run of 4f3086c stopped 1 to 2 ns into such an edge, most often where three or four ATT bits
   change together (520 us, 920 us), while the tt and fast_hot runs went through. The next
   step is to move every ATT change off the TONE edges (for example into the middle of the
   high half, before its plateau window) and to give the ATT bits staggered edges.
