@@ -74,7 +74,7 @@ Status is as of the last recorded run named in the README.
      - minor
      - The kit clock-gate cell stops CLK to the sequencer while TEST_EN is low.
      - ``supply`` bench prints the logic's VDDL current in normal mode and loopback.
-       Normal mode measured: 0.13 uA into VDDL at tt (``supply`` bench). The loopback figure is not measured (see R5).
+       Normal mode measured: 0.13 uA into VDDL at tt (``supply`` bench, CI run of 4f3086c, schematic). The loopback figure is not measured (see R5).
    * - R9
      - A TEST_STEP pulse just before TEST_EN rises is lost, and every later code is off by
        one.

@@ -113,8 +113,10 @@ whole-chip figures from the signoff runs named in the README.
 - **signoff sim runs a bench's mismatch samples too.** A tt run of the amplitude bench went on
   into its 30 samples, so working runs pass `--samples 0`.
 - **Edges that coincide stall the transient (open).** In the one-period amplitude schedule ATT
-  changes on the TONE rising edge. The slow_cold run, 18 of the 30 amplitude samples and 16 of
-  the 30 charge samples of the CI run of 4f3086c stopped 1 to 2 ns into such an edge, most often where three or four ATT bits
-  change together (520 us, 920 us), while the tt and fast_hot runs went through. The next
-  step is to move every ATT change off the TONE edges (for example into the middle of the
-  high half, before its plateau window) and to give the ATT bits staggered edges.
+  changes on the TONE rising edge. In the CI run of 4f3086c the amplitude run at slow_cold
+  and 18 of its 30 samples stopped 1 to 2 ns into such an edge, most often where three or four
+  ATT bits change together (520 us, 920 us). The charge run at slow_cold and 16 of its 30
+  samples, and the settling run at slow_cold, stopped where three or four ATT bits change
+  together in a low half, away from TONE. The tt and fast_hot runs went through. The next
+  step is to stagger the ATT bits' edges and to keep them off the TONE edges (for example in
+  the middle of the high half, before its plateau window).
