@@ -8,7 +8,7 @@ CHAIN_RUN := build/signoff/gause.sim.chain/spec/chain/tt
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist synth test signoff check demo codes clean
+.PHONY: all netlist synth stimulus test signoff check demo codes mismatch clean
 
 all: netlist synth
 
@@ -36,6 +36,10 @@ build/netlist/gause_ctrl.spice: build/synth/gause_ctrl.v synth/gause_ctrl_spice.
 	@mkdir -p build/netlist
 	tclsh synth/gause_ctrl_spice.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+# STIMULUS: the logic-pin sources of every bench, committed in benches/pins/
+stimulus:
+	tclsh benches/stimulus.tcl
+
 # TESTS
 test:
 	tclsh tests/run.tcl
@@ -50,9 +54,15 @@ codes: netlist
 	signoff sim signoff/gause.toml ladder --corner tt
 	tclsh scripts/code_table.tcl build/signoff/gause.sim.ladder/spec/ladder/tt/run.log
 
+# MISMATCH: the ladder bench over 30 fixed-seed samples at tt, and each code's 3-sigma ratio error
+LADDER_MC := build/runs/ladder_mc
+mismatch: netlist
+	signoff sim signoff/gause.toml ladder --corner tt --samples 30 --out $(LADDER_MC)
+	tclsh scripts/ratio_sigma.tcl $(LADDER_MC)/spec/ladder/tt_sample_*/run.log
+
 # DEMO: chain bench at tt, results table and plot
 demo: netlist synth
-	signoff sim signoff/gause.toml chain --corner tt
+	signoff sim signoff/gause.toml chain --corner tt --samples 0
 	tclsh scripts/demo.tcl $(CHAIN_RUN)/chain_normal.raw $(CHAIN_RUN)/chain_loopback.raw build/chain_tt.png
 
 clean:

@@ -1,23 +1,53 @@
 #!/usr/bin/env tclsh
-# Writes the TONE and CLK stimulus includes of the benches (benches/tone.spice, benches/clock.spice).
-# ngspice's periodic PULSE places its repeated breakpoints with rounding that stalls the kit's
-# transistors at a repeat ("Timestep too small"), so every repeated edge is written out as PWL.
+# Writes the logic-pin sources of every bench, one include each in benches/pins/.
+# Every 5 ns edge is a straight ramp with a corner every 0.5 ns. The kit's PSP103 and r3_cmc
+# models have no limiting, so a time step that jumps across a logic edge can send a Newton
+# iterate to NaN, from which ngspice never recovers ("Timestep too small"); the corners cut
+# the step along the ramp without changing the waveform.
 
 # usage: tclsh stimulus.tcl [OUTPUT_FOLDER]
 set here [file dirname [file normalize [info script]]]
-set output [expr {$argc > 0 ? [lindex $argv 0] : $here}]
+set output [expr {$argc > 0 ? [lindex $argv 0] : [file join $here pins]}]
 
-# Edge times in us, each a 5 ns ramp starting there
-proc pwl_source {name node period first stop} {
-    set points [list "0 0"]
-    for {set start $first} {$start < $stop} {set start [expr {$start + $period}]} {
-        set fall [expr {$start + $period / 2.0}]
-        foreach {t from to} [list $start 0 {{vdd}} $fall {{vdd}} 0] {
-            lappend points "[format_time $t] $from" "[format_time [expr {$t + 0.005}]] $to"
+# Times in us
+set edge 0.005
+set corners_per_edge 10
+
+# Four decimals in us keep 0.5 ns apart at any record length
+proc format_time {us} {
+    return "[string trimright [string trimright [format %.4f $us] 0] .]u"
+}
+
+proc format_level {share} {
+    if {$share == 0} { return 0 }
+    if {$share == 1} { return "{vdd}" }
+    return "{[format %.1f $share]*vdd}"
+}
+
+# PWL corners of a logic pin that starts at initial and toggles at each time, each edge a
+# ramp from that time
+proc pin_points {toggles initial} {
+    global edge corners_per_edge
+    set level $initial
+    set points [list "0 [format_level $level]"]
+    foreach t [lsort -real $toggles] {
+        for {set i 0} {$i <= $corners_per_edge} {incr i} {
+            set share [expr {double($i) / $corners_per_edge}]
+            if {!$level} {
+                set value $share
+            } else {
+                set value [expr {1.0 - $share}]
+            }
+            lappend points "[format_time [expr {$t + $edge * $share}]] [format_level $value]"
         }
+        set level [expr {!$level}]
     }
+    return $points
+}
+
+proc wrap {head points tail} {
     set lines {}
-    set line "V$name $node 0 PWL([lindex $points 0]"
+    set line "$head[lindex $points 0]"
     foreach point [lrange $points 1 end] {
         if {[string length $line] + [string length $point] > 95} {
             lappend lines $line
@@ -26,24 +56,142 @@ proc pwl_source {name node period first stop} {
             append line " $point"
         }
     }
-    lappend lines "$line)"
+    lappend lines "$line$tail"
     return [join $lines "\n"]
 }
 
-proc format_time {us} {
-    return "[string trimright [string trimright [format %.4f $us] 0] .]u"
+# delay names a parameter that shifts the whole wave, for decks that run two records
+proc pin {name toggles {initial 0} {delay ""}} {
+    if {[llength $toggles] == 0} {
+        return "V$name ${name}_src 0 [format_level $initial]"
+    }
+    set tail [expr {$delay eq "" ? ")" : ") td={$delay}"}]
+    return [wrap "V$name ${name}_src 0 PWL(" [pin_points $toggles $initial] $tail]
 }
 
-proc write_include {path title body} {
-    set channel [open $path w]
+# TOGGLE LISTS
+proc square {first period stop} {
+    set result {}
+    for {set t $first} {$t < $stop} {set t [expr {$t + $period}]} {
+        lappend result $t [expr {$t + $period / 2.0}]
+    }
+    return $result
+}
+
+proc pulses {starts width} {
+    set result {}
+    foreach t $starts { lappend result $t [expr {$t + $width}] }
+    return $result
+}
+
+proc series {first step count} {
+    set result {}
+    for {set i 0} {$i < $count} {incr i} { lappend result [expr {$first + $i * $step}] }
+    return $result
+}
+
+# Toggles of ATT[bit] for a list of {time code} steps; a step at time 0 sets the first code
+proc att_toggles {steps bit} {
+    set result {}
+    set previous 0
+    foreach {t code} $steps {
+        if {$t > 0 && ((($code ^ $previous) >> $bit) & 1)} { lappend result $t }
+        set previous $code
+    }
+    return $result
+}
+
+proc att_pins {steps {delay ""}} {
+    set first 0
+    if {[llength $steps] > 0 && [lindex $steps 0] == 0} { set first [lindex $steps 1] }
+    set lines {}
+    foreach bit {3 2 1 0} {
+        lappend lines [pin att$bit [att_toggles $steps $bit] [expr {($first >> $bit) & 1}] $delay]
+    }
+    return [join $lines "\n"]
+}
+
+# Code n from first + (n - 1) * step, up to code 15
+proc code_steps {first step} {
+    set result {}
+    for {set code 1} {$code < 16} {incr code} {
+        lappend result [expr {$first + ($code - 1) * $step}] $code
+    }
+    return $result
+}
+
+# The RDY comparator trips between stimulus corners after a wake-up, and a step across its
+# edge into the sequencer's clear stalls the same way. This source drives only its own
+# resistor, so it adds nothing to the circuit but a time point every 1 ns for 2 us.
+proc wake_breakpoints {rise {delay ""}} {
+    set points {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        lappend points "[format_time [expr {$rise + 0.001 * $i}]] [expr {$i % 2}]"
+    }
+    set tail [expr {$delay eq "" ? ")" : ") td={$delay}"}]
+    return [join [list [wrap "Vwake wake 0 PWL(0 0 " $points $tail] "Rwake wake 0 1k"] "\n"]
+}
+
+proc normal_mode {} {
+    return [join [list [pin en {} 1] [pin test_en {}] [pin test_step {}] [pin rst_n {} 1]] "\n"]
+}
+
+proc write_pins {name title body} {
+    global output
+    file mkdir $output
+    set channel [open [file join $output $name.spice] w]
     puts $channel "* $title, written by benches/stimulus.tcl; do not edit"
     puts $channel $body
     close $channel
 }
 
-write_include [file join $output tone.spice] "TONE at 10 kHz from 20 us to 5.2 ms" \
-    [pwl_source tone tone_src 100.0 20.0 5200.0]
-write_include [file join $output clock_1mhz.spice] "CLK at 1 MHz from 0.5 us to 310 us" \
-    [pwl_source clk clk_src 1.0 0.5 310.0]
-write_include [file join $output clock_100khz.spice] "CLK at 100 kHz from 5 us to 5.2 ms" \
-    [pwl_source clk clk_src 10.0 5.0 5200.0]
+# BENCHES
+proc tone {stop} { return [pin tone [square 20.0 100.0 $stop]] }
+
+write_pins amplitude "ATT steps on the TONE rising edges, one period per code, code 0 two" \
+    [join [list [tone 1730.0] [pin clk {}] [att_pins [code_steps 220.0 100.0]] [normal_mode]] "\n"]
+
+write_pins charge "ATT steps every 300 us in the middle of a low half, code 0 600 us" \
+    [join [list [tone 5120.0] [pin clk {}] [att_pins [code_steps 595.0 300.0]] [normal_mode]] "\n"]
+
+write_pins settling "ATT steps every 200 us in the middle of a low half, code 0 400 us" \
+    [join [list [tone 3520.0] [pin clk {}] [att_pins [code_steps 395.0 200.0]] [normal_mode]] "\n"]
+
+write_pins supply "Normal mode at code 0 with CLK at 1 MHz" \
+    [join [list [tone 300.0] [pin clk [square 0.5 1.0 300.0]] [att_pins {}] [normal_mode]] "\n"]
+
+write_pins powerdown "EN low at code 15 with TONE and CLK at 1 MHz running" \
+    [join [list [tone 150.0] [pin clk [square 0.5 1.0 150.0]] [att_pins {0 15}] \
+        [pin en {} 0] [pin test_en {}] [pin test_step {}] [pin rst_n {} 1]] "\n"]
+
+write_pins startup "EN rises at 45 us at code 0, CLK low" \
+    [join [list [tone 430.0] [pin clk {}] [att_pins {}] [pin en {45.0}] \
+        [pin test_en {}] [pin test_step {}] [pin rst_n {} 1] [wake_breakpoints 45.0]] "\n"]
+
+write_pins vcm_source "Normal mode at code 15, CLK low" \
+    [join [list [tone 330.0] [pin clk {}] [att_pins {0 15}] [normal_mode]] "\n"]
+
+# TEST_EN rises at 10 us, and the first TEST_STEP pulse comes at least 5 CLK periods later, as
+# the pin rule asks. In the loopback bench each 25 us pulse starts 2 us into a high half, so
+# the sequencer's three-CLK latency ends before that period's plateau windows.
+write_pins loopback "Loopback on a 100 kHz CLK, one code per TONE period from 120 us" \
+    [join [list [tone 1625.0] [pin clk [square 5.0 10.0 1630.0]] [att_pins {}] [pin en {} 1] \
+        [pin test_en {10.0}] [pin test_step [pulses [series 122.0 100.0 15] 25.0]] [pin rst_n {} 1]] "\n"]
+
+# Code 15 is reached by 15 pulses of 25 us every 45 us, before the plateaus of the period from 720 us
+write_pins vcm_loopback "Loopback on a 100 kHz CLK, stepped to code 15 by 720 us" \
+    [join [list [tone 825.0] [pin clk [square 5.0 10.0 830.0]] [att_pins {}] [pin en {} 1] \
+        [pin test_en {10.0}] [pin test_step [pulses [series 62.0 45.0 15] 25.0]] [pin rst_n {} 1]] "\n"]
+
+# Two records from zero. The loopback record steps to code 6 by 340 us, holds EN low from
+# 425 to 525 us, and steps once at 822 us; its waves are held at their first value by
+# td=1 s in the normal record, whose ATT waves are held so in the loopback record.
+write_pins chain "Loopback through a power-down (parameter loop_delay), then 16 codes by ATT (normal_delay)" \
+    [join [list [tone 5120.0] \
+        [pin clk [square 5.0 10.0 930.0] 0 loop_delay] \
+        [att_pins [code_steps 595.0 300.0] normal_delay] \
+        [pin en {425.0 525.0} 1 loop_delay] \
+        [pin test_en {10.0} 0 loop_delay] \
+        [pin test_step [pulses [concat [series 62.0 50.0 6] 822.0] 25.0] 0 loop_delay] \
+        [pin rst_n {} 1] \
+        [wake_breakpoints 525.0 loop_delay]] "\n"]

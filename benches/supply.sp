@@ -3,16 +3,7 @@ GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK
 .include electrode.spice
 .options klu method=gear reltol=1e-4
 
-.include tone.spice
-.include clock_1mhz.spice
-Vatt0 att0_src 0 0
-Vatt1 att1_src 0 0
-Vatt2 att2_src 0 0
-Vatt3 att3_src 0 0
-Ven en_src 0 {vdd}
-Vrst_n rst_n_src 0 {vdd}
-Vtest_en test_en_src 0 0
-Vtest_step test_step_src 0 0
+.include pins/supply.spice
 
 * The logic's supply is the VDDL header's drain current
 .save i(vdd) @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids]

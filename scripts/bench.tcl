@@ -48,8 +48,8 @@ proc bench::att_code {vectors t} {
 }
 
 # Code the sequencer should hold: TEST_STEP rising edges since the last rise of EN, RST_N or
-# TEST_EN. The sequencer takes three CLK periods to see an edge, and periods holding an edge
-# are dropped, so pin times serve.
+# TEST_EN. The sequencer takes three CLK periods to see an edge, and the benches place every
+# edge at least that long before the windows they measure, so pin times serve.
 proc bench::sequencer_code {restarts steps t} {
     set start -Inf
     foreach restart $restarts {
@@ -70,13 +70,15 @@ proc bench::restarts {vectors} {
     return $result
 }
 
-# Every whole period whose code holds from end to end, as {code period}
-proc bench::coded_periods {periods code_of} {
+# Every whole period whose code holds from end to end, as {code period}. With from = 0.4 the
+# code need only hold over both plateau windows, as in loopback, where TEST_STEP lands early
+# in the high half.
+proc bench::coded_periods {periods code_of {from 0.01}} {
     set result {}
     foreach period $periods {
         lassign $period rise fall next
         set span [expr {$next - $rise}]
-        set code [{*}$code_of [expr {$rise + 0.01 * $span}]]
+        set code [{*}$code_of [expr {$rise + $from * $span}]]
         if {$code == [{*}$code_of [expr {$next - 0.01 * $span}]]} {
             lappend result [list $code $period]
         }

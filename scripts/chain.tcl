@@ -9,6 +9,9 @@ set loopback_limit_pct 3.0
 # Periods this soon after EN rises are the startup row's
 set wake_window 100e-6
 
+# After the wake-up the sequencer restarts at code 0, and one TEST_STEP takes it to code 1
+set codes_after_wake {0 1}
+
 bench::main {
     lassign $argv normal_path loop_path table_path
     if {$loop_path eq ""} { error "usage: chain.tcl NORMAL_RAW LOOPBACK_RAW \[CODE_TABLE\]" }
@@ -56,7 +59,7 @@ bench::main {
 
     set before {}
     set after [dict create]
-    foreach item [bench::coded_periods [bench::tone_periods $vectors] $code_of] {
+    foreach item [bench::coded_periods [bench::tone_periods $vectors] $code_of 0.4] {
         lassign $item code period
         lassign $period rise fall next
         if {$next < $asleep} {
@@ -69,16 +72,18 @@ bench::main {
         dict lappend missed 6 "no period before power-down"
     } else {
         lassign $before code period
-        set seen [codes::nearest $ratios [expr {[bench::pp $time $drv $period] / $span}]]
+        set drv_pp [bench::pp $time $drv $period]
+        set seen [codes::nearest $ratios [expr {$drv_pp / $span}]]
+        set ratio_error [expr {100.0 * abs([bench::pp $time $atest $period] / $drv_pp / 0.5 - 1.0)}]
         bench::figure code_before_powerdown $seen %d
+        bench::figure before_powerdown_error_pct $ratio_error
         if {$seen != $code} { dict lappend missed $code "held code $seen before power-down" }
+        if {$ratio_error > $loopback_limit_pct} { dict lappend missed $code "loopback ratio before power-down" }
     }
-    for {set code 0} {$code < 16} {incr code} {
-        if {![dict exists $after $code]} {
-            dict lappend missed $code "no loopback period after wake-up"
-            continue
-        }
-        set period [dict get $after $code]
+    foreach code $codes_after_wake {
+        if {![dict exists $after $code]} { dict lappend missed $code "no loopback period after wake-up" }
+    }
+    dict for {code period} $after {
         set drv_pp [bench::pp $time $drv $period]
         set seen [codes::nearest $ratios [expr {$drv_pp / $span}]]
         set ratio_error [expr {100.0 * abs([bench::pp $time $atest $period] / $drv_pp / 0.5 - 1.0)}]

@@ -14,30 +14,11 @@ if {[llength $argv] == 2} {
 }
 
 # READ THE RATIOS
-if {![file readable $log_path]} {
-    fail "cannot read $log_path"
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
+if {[catch {codes::read_log $log_path} measured]} {
+    fail $measured
 }
-set channel [open $log_path r]
-set text [read $channel]
-close $channel
-
-array set ratio {}
-foreach line [split $text "\n"] {
-    if {![regexp {^\s*ratio_(\d\d)\s*=\s*(\S*)\s*$} $line -> code value]} {
-        continue
-    }
-    scan $code %d code
-    if {[info exists ratio($code)]} {
-        fail "code $code appears twice in $log_path"
-    }
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        fail "code $code has an unreadable ratio '$value'"
-    }
-    if {$value <= 0.0} {
-        fail "code $code has a ratio of $value, not above zero"
-    }
-    set ratio($code) $value
-}
+array set ratio $measured
 
 # CHECK THE TABLE
 for {set code 0} {$code < 16} {incr code} {

@@ -40,3 +40,32 @@ proc codes::nearest {ratios ratio} {
     }
     return $best
 }
+
+# Ratios of the 16 codes as the ladder bench prints them in its log (lines "ratio_NN = value")
+proc codes::read_log {path} {
+    if {![file readable $path]} {
+        error "ladder log $path: not readable"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set ratios [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*ratio_(\d\d)\s*=\s*(\S*)\s*$} $line -> code value]} { continue }
+        scan $code %d code
+        if {[dict exists $ratios $code]} {
+            error "ladder log $path: code $code appears twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] \
+                || [string match -nocase *inf* $value] || $value <= 0.0} {
+            error "ladder log $path: code $code has an unreadable ratio '$value'"
+        }
+        dict set ratios $code $value
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $ratios $code]} {
+            error "ladder log $path: code $code missing"
+        }
+    }
+    return $ratios
+}

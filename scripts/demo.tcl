@@ -25,7 +25,7 @@ bench::main {
     set wake [expr {[lindex [bench::edges $loop v(en) rise] 0] + 100e-6}]
     set code_of [list bench::sequencer_code [bench::restarts $loop] [bench::edges $loop v(test_step) rise]]
     set after [dict create]
-    foreach item [bench::coded_periods [bench::tone_periods $loop] $code_of] {
+    foreach item [bench::coded_periods [bench::tone_periods $loop] $code_of 0.4] {
         lassign $item code period
         if {[lindex $period 0] > $wake} { dict set after $code $period }
     }
@@ -39,12 +39,12 @@ bench::main {
         set drv_pp [expr {1e3 * [bench::pp $time $drv $period]}]
         set elec_pp [expr {1e3 * [bench::pp $time $elec $period]}]
         set mean_na [expr {1e9 * [wave::mean $time $current $rise $next]}]
-        set loop_ratio NaN
+        set loop_ratio [format %9s -]
         if {[dict exists $after $code]} {
             set loop_period [dict get $after $code]
-            set loop_ratio [expr {[bench::pp $loop_time $loop_atest $loop_period] / [bench::pp $loop_time $loop_drv $loop_period]}]
+            set loop_ratio [format %9.4f [expr {[bench::pp $loop_time $loop_atest $loop_period] / [bench::pp $loop_time $loop_drv $loop_period]}]]
         }
-        puts [format "%4d %10.6f %11.4f %11.4f %8.3f %11.4f %10.2f %9.4f" $code [dict get $ratios $code] \
+        puts [format "%4d %10.6f %11.4f %11.4f %8.3f %11.4f %10.2f %s" $code [dict get $ratios $code] \
             $declared $drv_pp [expr {100.0 * ($drv_pp / $declared - 1.0)}] $elec_pp $mean_na $loop_ratio]
         lappend rows "$code $declared $drv_pp $elec_pp"
     }

@@ -13,7 +13,7 @@ bench::main {
     set span [bench::reference_span $vectors]
 
     set code_of [list bench::sequencer_code [bench::restarts $vectors] [bench::edges $vectors v(test_step) rise]]
-    set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] $code_of]]
+    set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] $code_of 0.4]]
     set worst 0.0
     set wrong 0
     for {set code 0} {$code < 16} {incr code} {

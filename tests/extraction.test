@@ -45,6 +45,14 @@ proc stale_files {fresh_folder committed_folder pattern} {
     return $stale
 }
 
+# Lists of numbers, each within the six significant digits that the scripts print
+customMatch near2 {apply {{expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 1e-5 * max(1.0, abs($e))} { return 0 }
+    }
+    return 1
+}}}
 customMatch near {apply {{expected actual} { expr {abs($actual - $expected) <= 1e-6 * max(1.0, abs($expected))} }}}
 
 # AMPLITUDE
@@ -124,12 +132,31 @@ test settling-garbled "a raw file cut short fails" -body {
 
 # VCM SOURCE
 test vcm-source-same "two records with equal code-15 swings differ by nothing" -body {
-    set result [figures vcm_source [case normal_early] [case normal_late]]
+    set result [figures vcm_source [case normal_early] [case normal_late] [case normal_early] $table]
     list [expr {abs([dict get $result pp_0_uv] - 300.0) < 1e-6}] [dict get $result difference_pct]
 } -result {1 0}
 
+test vcm-source-tolerance "a record in antiphase at the tighter tolerance shifts the error by 200 points" -body {
+    set result [figures vcm_source [case normal_early] [case normal_late] [case normal_swapped] $table]
+    list [expr {abs([dict get $result error_pct]) < 1e-6}] [expr {abs([dict get $result reltol_shift_pct] - 200.0) < 1e-6}]
+} -result {1 1}
+
 test vcm-source-missing "a missing record fails" -body {
-    fails vcm_source [case normal_early] [case no_such_record]
+    fails vcm_source [case normal_early] [case normal_late] [case no_such_record] $table
+} -result failed
+
+test vcm-loopback-code-15 "ATEST over DRV at code 15, 0.1 % over one half" -body {
+    set result [figures vcm_loopback [case loop_early] [case loop_late] [case loop_early]]
+    list [expr {abs([dict get $result drv_500_uv] - 300.0) < 1e-6}] \
+        [expr {abs([dict get $result ratio_500] - 0.5005) < 1e-9}] [dict get $result ratio_difference_pct]
+} -result {1 1 0}
+
+test vcm-loopback-missing "a missing record fails" -body {
+    fails vcm_loopback [case loop_early] [case loop_late] [case no_such_record]
+} -result failed
+
+test vcm-loopback-garbled "a raw file cut short fails" -body {
+    fails vcm_loopback [case loop_early] [case garbled] [case loop_early]
 } -result failed
 
 # STARTUP
@@ -175,6 +202,14 @@ test chain-held "the code before power-down is read" -body {
     dict get [figures chain [case normal_early] [case chain_loop] $table] code_before_powerdown
 } -result 6
 
+test chain-ahead "a sequencer one code ahead misses code 6 before power-down and both codes after it" -body {
+    dict get [figures chain [case normal_early] [case chain_loop_ahead] $table] codes_missed
+} -result 3
+
+test chain-short "a record that ends before code 1 after wake-up misses it" -body {
+    dict get [figures chain [case normal_early] [case chain_loop_short] $table] codes_missed
+} -result 1
+
 test chain-no-sleep "a loopback record without the EN pulse fails" -body {
     fails chain [case normal_early] [case loop_early] $table
 } -result failed
@@ -202,6 +237,56 @@ test code-table-no-log "a missing log fails" -body {
     fails code_table [file join $cases no_such.log] [file join [temporaryDirectory] codes.csv]
 } -result failed
 
+# LADDER RATIOS
+proc ladder_case {name} {
+    global cases
+    return [file join $cases $name.log]
+}
+
+test ladder-low "worst ratio error is a magnitude, worst low and first" -body {
+    set result [figures ladder [ladder_case ladder_low] $table]
+    list [dict get $result worst_ratio_error_pct] [dict get $result ratio_error_03_pct]
+} -match near2 -result [list $answers::worst_ladder_low -0.5]
+
+test ladder-high "worst ratio error high and later in the table" -body {
+    dict get [figures ladder [ladder_case ladder_high] $table] worst_ratio_error_pct
+} -match near -result $answers::worst_ladder_high
+
+test ladder-missing "a log without code 7 fails" -body {
+    fails ladder [ladder_case ladder_op_missing] $table
+} -result failed
+
+test ladder-garbled "a garbled ratio fails" -body {
+    fails ladder [ladder_case ladder_op_garbled] $table
+} -result failed
+
+test ladder-no-log "a missing log fails" -body {
+    fails ladder [ladder_case no_such] $table
+} -result failed
+
+# RATIO SPREAD OVER MISMATCH SAMPLES
+test ratio-sigma-values "mean, sigma and 3-sigma error of one code over three samples" -body {
+    set result [figures ratio_sigma -table $table \
+        [ladder_case ladder_sample_1] [ladder_case ladder_sample_2] [ladder_case ladder_sample_3]]
+    list [dict get $result code_05_sigma_pct] [dict get $result code_05_3sigma_pct] \
+        [dict get $result code_11_3sigma_pct] [dict get $result worst_3sigma_pct] \
+        [dict get $result worst_3sigma_code]
+} -match near2 -result [list $answers::sigma_code_5 $answers::three_sigma_code_5 \
+    $answers::three_sigma_code_11 $answers::three_sigma_code_5 5]
+
+test ratio-sigma-later "the worst code late in the table" -body {
+    set result [figures ratio_sigma -table $table [ladder_case ladder_low] [ladder_case ladder_high]]
+    list [dict get $result worst_3sigma_pct] [dict get $result worst_3sigma_code]
+} -match near2 -result [list $answers::three_sigma_pair 12]
+
+test ratio-sigma-one "one sample gives no spread and fails" -body {
+    fails ratio_sigma -table $table [ladder_case ladder_sample_1]
+} -result failed
+
+test ratio-sigma-garbled "a garbled sample fails" -body {
+    fails ratio_sigma -table $table [ladder_case ladder_sample_1] [ladder_case ladder_op_garbled]
+} -result failed
+
 # DEMO
 test demo-table "the demo prints one row per code and writes its plot" -setup {
     set folder [makeDirectory demo]
@@ -224,11 +309,11 @@ test cases-current "the committed cases are what the generator writes" -setup {
     removeDirectory regenerated
 } -result {}
 
-test stimulus-current "the committed TONE and CLK includes are what their generator writes" -setup {
+test stimulus-current "the committed pin includes are what their generator writes" -setup {
     set folder [makeDirectory stimulus]
 } -body {
     exec tclsh [file join $root benches stimulus.tcl] $folder
-    stale_files $folder [file join $root benches] *.spice
+    stale_files $folder [file join $root benches pins] *.spice
 } -cleanup {
     removeDirectory stimulus
 } -result {}

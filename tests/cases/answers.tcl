@@ -47,4 +47,21 @@ namespace eval answers {
     variable startup_enable 15e-6
     variable startup_envelope {15e-6 105e-6}
     variable wake_us 88.2
+
+    # Ladder logs, ratio errors in percent by code against the declared table: worst low first,
+    # then worst high second
+    variable ladder_low  {3 -0.5 12 0.2}
+    variable ladder_high {3 -0.2 12 0.6}
+    variable worst_ladder_low 0.5
+    variable worst_ladder_high 0.6
+
+    # Three mismatch samples: code 5 at +0.1, -0.1 and +0.3 % gives a mean of 0.1 %, a sigma of
+    # 0.2 % and a 3-sigma error of 0.7 %; code 11 sits at -0.2 % in all three (3-sigma 0.2 %)
+    variable ladder_samples {{5 0.1 11 -0.2} {5 -0.1 11 -0.2} {5 0.3 11 -0.2}}
+    variable sigma_code_5 0.2
+    variable three_sigma_code_5 0.7
+    variable three_sigma_code_11 0.2
+    # The low and high logs as two samples: code 3 gives 0.35 + 3 * 0.2121 = 0.9864 %, code 12
+    # gives 0.4 + 3 * 0.2828 = 1.2485 %, the worst
+    variable three_sigma_pair [expr {0.4 + 3.0 * sqrt(0.08)}]
 }

@@ -1,0 +1,19 @@
+# Each code's ratio from the ladder bench's operating points against its declared value
+# usage: tclsh ladder.tcl LADDER_LOG [CODE_TABLE]
+source [file join [file dirname [info script]] bench.tcl]
+
+bench::main {
+    lassign $argv log_path table_path
+    if {$log_path eq ""} { error "usage: ladder.tcl LADDER_LOG \[CODE_TABLE\]" }
+    if {$table_path eq ""} { set table_path data/code_table.csv }
+    set declared [codes::read $table_path]
+    set measured [codes::read_log $log_path]
+    set worst 0.0
+    for {set code 0} {$code < 16} {incr code} {
+        # signed, so a mismatch run can tell a shift from a spread
+        set error_pct [expr {100.0 * ([dict get $measured $code] / [dict get $declared $code] - 1.0)}]
+        set worst [expr {max($worst, abs($error_pct))}]
+        bench::figure [format ratio_error_%02d_pct $code] $error_pct
+    }
+    bench::figure worst_ratio_error_pct $worst
+}
