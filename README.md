@@ -23,38 +23,57 @@ unit. The datasheet is in `doc/datasheet.md`.
 ## Results
 
 Every figure below comes from the schematic (transistor level, with estimated wire loads and
-the logic as sg13g2_stdcell transistors), from the CI run of `signoff run signoff/gause.toml`
-on commit 4f3086c unless the run column names another. Nothing is drawn or extracted yet.
+the logic as sg13g2_stdcell transistors). Each was made by `signoff sim signoff/gause.toml
+BENCH --corner CORNER --samples 0` (the 30-sample rows by `--samples 30` at tt) on the tree of
+the commit that records this table, and the CI run named under Run times gave the same
+figures. Nothing is drawn or extracted yet.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| supply_current | at most 6 uA, tt | 3.34 uA | | | met |
-| supply_current_stretch | at most 2 uA, tt | 3.34 uA | | | stretch, not met |
-| powerdown_current | at most 20 nA, fast_hot | | | 6.18 nA | met |
-| amplitude_error | at most 2 % | 0.44 % | stalled | 1.19 % | pending |
-| amplitude_error_mismatch | at most 2 %, 30 samples | 0.44 to 0.62 % in 12 of 30 samples | | | pending, most samples stall |
-| electrode_current | at most 40 nA | 1.07 nA | stalled | 3.63 nA | pending |
-| electrode_current_mismatch | at most 40 nA, 30 samples | 0.67 to 5.71 nA in 14 of 30 samples | | | pending, samples stall |
-| settling | at most 10 us | 1.72 us | stalled | 2.05 us | pending |
-| phase_margin | at least 55 deg | 70.4 deg | 76.6 deg | 64.1 deg | met |
-| startup | at most 100 us | 2.43 us | 3.25 us | 2.16 us | met |
-| loopback_ratio | at most 3 % | time-out | time-out | time-out | pending |
-| function_typical | 0 codes missed, tt | time-out | | | pending |
-| function_corners | 0 codes missed | time-out | time-out | time-out | pending |
-| model_agreement | at most 2 % | | | | not built |
-| logic_bench, logic_reset | 0 | | | | not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | not built |
-| ladder_switch_fraction (own row) | at most 0.4 %, tt | 0.372 % | | | met |
+| row | limit | tt | slow_cold | fast_hot | bench | status |
+|---|---|---|---|---|---|---|
+| supply_current | at most 6 uA, tt | 3.34 uA | | | supply | met |
+| supply_current_stretch | at most 2 uA, tt | 3.34 uA | | | supply | stretch, missed |
+| powerdown_current | at most 20 nA, fast_hot | | | 6.17 nA | powerdown | met |
+| amplitude_error | at most 2 % | 0.443 % | 0.402 % | 1.193 % | amplitude | met |
+| amplitude_error_stretch | at most 1 % | 0.443 % | 0.402 % | 1.193 % | amplitude | stretch, missed at fast_hot |
+| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.44 to 0.71 % | | | amplitude | met |
+| electrode_current | at most 40 nA | 1.07 nA | 1.19 nA | 3.63 nA | charge | met |
+| electrode_current_mismatch | at most 40 nA, 30 samples | 0.42 to 5.71 nA | | | charge | met |
+| settling | at most 10 us | 1.72 us | 2.37 us | 2.02 us | settling | met |
+| phase_margin | at least 55 deg | 70.4 deg | 76.6 deg | 64.1 deg | stability | met, ideal ladder stand-in |
+| startup | at most 100 us | 2.43 us | 2.77 us | 2.15 us | startup | met |
+| loopback_ratio | at most 3 % | 0.68 % | 0.70 % | 0.70 % | loopback | met |
+| function_typical | 0 codes missed, tt | 0 | | | chain | met |
+| function_corners | 0 codes missed | 0 | 0 | 0 | chain | met |
+| model_agreement | at most 2 % | | | | | not built |
+| logic_bench, logic_reset | 0 | | | | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | | not built |
+| ladder_switch_fraction (own row) | at most 0.4 %, tt | 0.372 % | | | ladder | met |
+| ladder_ratio_mismatch (own row) | at most 1 %, 30 samples | 0.14 to 0.73 % | | | ladder | met |
 
-A stall is ngspice stopping with "Timestep too small", and a time-out is a run that had not
-finished after signoff's 30 minutes. The design notes hold what is known of both. `signoff/pending` lists each row not met with its reason.
+The stability bench still stands an ideal 1.2 MOhm resistor and 0.3 pF in for the chopper and
+ladder, and loads the follower with E_low only, so its margins are listed as open in
+`signoff/pending` until the real chopper and ladder are wired in. `signoff/pending` lists each
+row and part not met or not built, with its reason.
 
-Recorded runs outside CI, at tt, schematic:
+Review runs at tt (schematic, same tree):
 
-- Code 15 against the VCM pin with the VCM source at 500 Ohm and at 0 Ohm: 299.11 uV and
-  299.24 uV, 0.044 % apart (`signoff sim signoff/gause.toml vcm_source --corner tt`).
-- Ratio matching of the ladder: the `ladder` deck with the kit's mismatch libraries, seeds
-  1 to 30, run one at a time outside signoff, gave at most 0.71 % (3 sigma, code 11).
+- R1, code 15 with the VCM source at 500 Ohm and at 0 Ohm. DRV against VCM: 299.11 uV and
+  299.24 uV, 0.044 % apart (`vcm_source` bench), met. ATEST over DRV: 0.49658 and 0.49762,
+  0.209 % apart against 0.1 % (`vcm_loopback` bench), not met. The tester's 10 MOhm load
+  returns to ground, so 0.5 % of the VCM pin's ripple reaches ATEST; the design notes give
+  the case. This miss also sets the loopback bench's worst code (code 15, 0.68 %).
+- R2, the `ladder` bench: every code within 0.0067 % of its declared ratio (the declared
+  table was written by the same bench in the first landing), largest Ron/R2 0.372 %.
+- R3, `make mismatch`: the ladder bench over 30 fixed-seed samples, 3-sigma ratio error at
+  most 0.72 % (code 11).
+- R6, E_low attached in loopback: ATEST over DRV at code 15 reads 0.168 at 10 kHz (third
+  record of the `vcm_loopback` bench); 0.33 is its DC value.
+- R8, VDDL current: 0.130 uA in normal mode with CLK at 1 MHz (`supply` bench) and 0.137 uA
+  in loopback with CLK at 100 kHz (`loopback` bench).
+- Tolerance: at code 15, reltol 1e-5 moves the amplitude error from 0.035281 % to 0.035277 %
+  (`vcm_source` bench, third record, 1490 against 1001 points), far under a tenth of its
+  1.96-point margin. The settling bench runs at reltol 1e-5, since at 1e-4 codes 10 to 15
+  read up to 1.1 us slower (design notes).
 
 ## Getting started
 
@@ -65,13 +84,16 @@ gnuplot (Debian's gnuplot-nox) draws the demo plot.
 
 | command | what it does |
 |---|---|
-| `make demo` | netlists the leaf cells, synthesises the logic, runs the chain bench at tt, prints the code table it measured and writes `build/chain_tt.png`. The chain run does not finish yet (see Results), so the demo stops there for now. |
+| `make demo` | netlists the leaf cells, synthesises the logic, runs the chain bench at tt (about 8 minutes), prints the code table it measured and writes `build/chain_tt.png` |
 | `make check` | everything CI runs: the Tcl tests, then `signoff run` on each configuration in `signoff/` |
 
 Other targets: `make netlist` (xschem leaf netlists into `build/netlist`), `make synth`
 (Yosys and the SPICE netlist of the logic), `make test` (Tcl tests), `make codes`
-(regenerates `data/code_table.csv` from the ladder bench at tt). `signoff sim
-signoff/gause.toml BENCH --corner tt --samples 0` runs one bench at one corner.
+(regenerates `data/code_table.csv` from the ladder bench at tt), `make mismatch` (the ladder
+bench over 30 samples and each code's 3-sigma ratio error), `make stimulus` (rewrites the
+logic-pin sources in `benches/pins/` with `benches/stimulus.tcl`; the includes are generated
+files and are committed). `signoff sim signoff/gause.toml BENCH --corner tt --samples 0` runs
+one bench at one corner.
 
 ## Layout of the project
 
@@ -80,7 +102,7 @@ signoff/gause.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 | `xschem/` | the five analog leaf cells, schematics and symbols |
 | `rtl/`, `synth/` | the sequencer in SystemVerilog, its Yosys script and the netlist writer |
 | `spice/` | the `gause` top level and its estimated wire loads |
-| `benches/` | ngspice decks, one for each bench, and the shared bench fixture |
+| `benches/` | ngspice decks, one for each bench, the shared bench fixture, and the stimulus generator with the pin includes it writes |
 | `scripts/` | Tcl extraction of the figures from ngspice raw files |
 | `data/` | the declared code table, read by every bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -89,24 +111,36 @@ signoff/gause.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
 ## Run times
 
-Wall time of single runs in the CI run of commit 4f3086c on 8 cores, with eight ngspice runs
-sharing them. Each run is one bench at one corner.
+Wall time of the single-bench runs behind the Results table, one ngspice thread each, with
+five to ten runs sharing the 8 cores, so each is an upper bound on a quiet machine. Each run
+is one bench at one corner; a 30-sample row adds 30 such runs. Points are the time points of
+the written record.
 
-| bench | record | run time |
-|---|---|---|
-| amplitude, 16 codes, one period each | 1.73 ms | 175 s |
-| charge, 16 codes, three periods each | 5.12 ms | 283 s |
-| settling, slow_cold, stalled at 995 us | 3.52 ms twice | 220 s to the stall |
-| startup | 0.43 ms | 37 s |
-| supply, CLK at 1 MHz | 0.3 ms | 492 s |
-| powerdown, CLK at 1 MHz, fast_hot | 0.15 ms | 105 s |
-| stability (.ac) | | 1 s |
+| bench | record | tt | slow_cold | fast_hot | per simulated ms |
+|---|---|---|---|---|---|
+| amplitude, 16 codes, one period each, CLK low | 1.73 ms | 76 s | 75 s | 82 s | 44 s |
+| charge, 16 codes, three periods each, CLK low | 5.12 ms | 240 s (30 samples: 2471 s on 3 cores) | 226 s | 241 s | 47 s |
+| settling, 16 codes, E_low then E_high, reltol 1e-5 | 2 x 3.52 ms | 610 s | 613 s | 626 s | 87 s |
+| startup, wake-up breakpoints | 0.43 ms | 95 s | 100 s | 97 s | 221 s |
+| supply, CLK at 1 MHz | 0.3 ms | 552 s | | | 1840 s |
+| powerdown, CLK at 1 MHz | 0.15 ms | | | 209 s | 1390 s |
+| loopback, 16 codes, CLK at 100 kHz | 1.625 ms | 562 s | 398 s | 445 s | 250 to 350 s |
+| chain, loopback half at 100 kHz, then 16 codes with CLK low | 0.925 ms + 5.12 ms | 488 s | 479 s | 516 s | |
+| vcm_source, code 15, three records | 3 x 0.33 ms | 55 s | | | |
+| vcm_loopback, code 15, three records, CLK at 100 kHz | 3 x 0.825 ms | 856 s | | | 346 s |
+| ladder (operating points), 30 samples | | 1 s each | | | |
+| stability (.ac) | | 3 s | 3 s | 2 s | |
 
-The loopback and chain runs (CLK at 100 kHz, first-order gear) had not finished after 30
-minutes. The whole CI run took 53 minutes, of which the spec check took 3181 s.
+One typical 16-code run (amplitude at tt) takes 76 s. The chain's loopback record holds
+27,163 points at tt over 92.5 CLK periods, about 145 for each CLK edge (tone edges and the
+wake-up breakpoints included), and its normal record, with CLK low, 16,520 points over 5.12 ms. CI_WALL
 
 ## Open items
 
 `signoff/pending` lists every row and part not met or not built yet, with its reason, and CI
 prints it. The Verilog-A model, the logic's self-checking bench and OpenROAD flow, the drawn
-ladder and follower, and the planted faults are not built yet.
+ladder and follower, the planted faults and the crossing runs are not built yet. The stability
+bench does not yet wire the real chopper and ladder, the supply bench does not yet hold code
+15 with CLK at 1 MHz, and the loopback ratio at code 15 moves 0.209 % with the VCM source
+impedance against the design review's 0.1 %. Both stretch goals that are missed (supply
+current, and amplitude error at fast_hot) stay listed too.

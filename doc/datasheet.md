@@ -81,21 +81,28 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 
 ## Characteristics
 
-Schematic figures (transistors with estimated wire loads) from the CI run of commit 4f3086c,
-E_low electrode, 10 kHz tone. A dash means the run stalled in ngspice or is not built; the
-README lists each open row.
+Schematic figures (transistors with estimated wire loads, logic as sg13g2_stdcell
+transistors), E_low electrode and 10 kHz tone unless stated, from single-bench runs of
+`signoff sim signoff/gause.toml BENCH --corner CORNER` on the commit that records them (the
+README names the CI run that repeated them). Nothing here comes from a drawn or extracted
+layout, and nothing from a model.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | VDD current, enabled | normal mode, 1 MHz CLK | 3.34 uA | | | 6 uA at tt |
-| VDDL (logic) current | normal mode, 1 MHz CLK | 0.13 uA | | | |
-| VDD current, power-down | EN low, tone and CLK running | | | 6.18 nA | 20 nA |
-| DRV amplitude error | worst of 16 codes | 0.44 % | - | 1.19 % | 2 % |
-| mean electrode current | worst of 16 codes | 1.07 nA | - | 3.63 nA | 40 nA |
-| phase margin | worst of normal and loopback | 70.4 deg | 76.6 deg | 64.1 deg | 55 deg |
-| start-up | EN rising to DRV within 1 % | 2.43 us | 3.25 us | 2.16 us | 100 us |
-| settling to 1 % | worst code and edge, E_low and E_high | 1.72 us | - | 2.05 us | 10 us |
-| loopback ratio error | ATEST over DRV against 0.5 | - | - | - | 3 % |
+| VDDL (logic) current | normal mode, 1 MHz CLK | 0.130 uA | | | |
+| VDDL (logic) current | loopback, 100 kHz CLK | 0.137 uA | | | |
+| VDD current, power-down | EN low, tone and CLK running | | | 6.17 nA | 20 nA |
+| DRV amplitude error | worst of 16 codes | 0.443 % | 0.402 % | 1.193 % | 2 % |
+| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.44 to 0.71 % | | | 2 % |
+| ladder ratio error, mismatch | 3 sigma, worst code (code 11), 30 samples at tt | 0.72 % | | | |
+| mean electrode current | worst of 16 codes | 1.07 nA | 1.19 nA | 3.63 nA | 40 nA |
+| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.42 to 5.71 nA | | | 40 nA |
+| phase margin | worst of normal and loopback, ideal ladder stand-in | 70.4 deg | 76.6 deg | 64.1 deg | 55 deg |
+| start-up | EN rising to DRV within 1 % | 2.43 us | 2.77 us | 2.15 us | 100 us |
+| settling to 1 % | worst code and edge, E_low and E_high | 1.72 us | 2.37 us | 2.02 us | 10 us |
+| loopback ratio error | ATEST over DRV against 0.5, worst of 16 codes (code 15) | 0.68 % | 0.70 % | 0.70 % | 3 % |
+| loopback ratio, E_low on ELEC | code 15, 10 kHz | 0.168 | | | loopback needs ELEC open |
 
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).

@@ -78,45 +78,66 @@ whole-chip figures from the signoff runs named in the README.
   the start-up bench). KLU took the same run to 19 s, so every transient deck sets
   `.options klu`. The stability bench keeps the default solver for its `.ac`.
 - **ngspice caps its internal step at the print step.** A 0.1 us step over 5 ms forced over
-  50,000 points. The decks use 1 us (0.5 us where edges are timed).
+  50,000 points. The decks use 1 us (0.5 us where edges are timed, 0.1 us in the short
+  clocked supply and power-down records). The amplitude deck uses 5 us: it reads plateau
+  means only, and gives code 0 at 0.44267 % at tt as with 1 us.
 - **Bracketed node names break ngspice's `write`.** The bench nets of the ATT pins are named
   att3 to att0, and only the top level keeps ATT[3:0].
 - **Periodic PULSE sources stall the transient at a repeat.** The amplitude run stopped with
   "Timestep too small" exactly where ATT0's PULSE rose for the second time (795 us), and the
   charge run at its third rise. The same deck with ATT0 written as PWL ran through, while a
-  smaller step, slower edges and looser vntol did not help. Every repeated stimulus is now
-  PWL: ATT, EN, TEST_EN and TEST_STEP in the decks, TONE and CLK from `benches/stimulus.tcl`.
-- **Gear at second order collapses the step inside logic edges.** With the clock gate open,
-  runs stopped a nanosecond into a CLK or TEST_EN edge. First-order gear (`maxord=1`) carried
-  the short test through, but it made a start-up run several times slower. The loopback and
-  chain decks use it, and the normal-mode decks, whose stalls came from the periodic PULSE
-  sources below, stay at second order. It does not cure the loopback case below.
+  smaller step, slower edges and looser vntol did not help. Every stimulus is now PWL,
+  written by `benches/stimulus.tcl` into `benches/pins/`.
 - **The slow_cold operating point failed with NaN.** Switches 1 to 3 of the ladder and the
   replica are stacks, and the node between two off devices is defined only by junction
   leakage, which is femtoamps when cold. `rshunt=1e12` in the sign-off configuration gives
   every node 1 TOhm to ground (0.2 pA at these levels), and the operating point converges.
-- **Transient runs stop once the sequencer flops clock (open).** With TEST_EN high, every
-  loopback run so far stopped with "Timestep too small" 10 to 40 us after the clock gate
-  opened, in the middle of a CLK edge, at first and second order, with and without KLU, with
-  rshunt, cshunt, gmin, itl4, trtol and a PWL or binary-exact clock. The synthesised
-  sequencer alone on an ideal VDDL fails the same way, while the clock gate with nine flops
-  and fixed data runs through. The node ngspice names (a reference pin or CLK) varies from
-  run to run. A CLK written as PWL with a corner every 0.25 ns along each edge ran 108 us of
-  loopback on the sequencer alone, which points at steps that straddle a switching event,
-  but it simulated about 8 s per us. At 100 kHz with first-order gear the loopback and chain
-  runs of the CI run did not stall, but none had finished after signoff's 30 minutes. Until
-  this is settled, the loopback and chain rows are not measured.
+- **Transient runs stopped once the sequencer flops clocked, and on coinciding edges.** Every
+  loopback run stopped with "Timestep too small" 1 to 1.5 ns after a logic input's corner,
+  as did the slow_cold amplitude, charge and settling runs and most mismatch samples where
+  several ATT bits switch together. With `set ngdebug` a Newton iterate turns NaN just before
+  each stall. The kit's PSP103 and r3_cmc models have no `$limit`, OSDI devices are not
+  restored after a rejected step, and every retry at a smaller step starts from the NaN, so
+  the node that ngspice names is stale. First-order gear, tighter tolerances, cshunt and
+  trapezoidal integration each cured some cases and not others. The cure is to keep a step
+  from jumping across a switching event. `benches/stimulus.tcl` now writes every 5 ns logic
+  edge with a corner every 0.5 ns on the same ramp, and every transient deck runs second-order
+  gear at reltol 1e-4 with KLU and without the old maxord, vntol and abstol overrides
+  (rshunt stays). At tt the amplitude run gives the same figures as the old decks (code 0 at
+  0.44267 %) and all 30 mismatch samples run through, as do the loopback run, the chain with
+  its wake-up, and the slow_cold amplitude run that used to stall at 920 us.
+- **The wake-up from power-down stalled between stimulus corners.** After EN rises, the RDY
+  comparator's sense node ramps slowly, the step grows to 13 to 20 ns, and the next step
+  would span RDY's 2 ns edge into the sequencer's clear. A PWL source that drives only its
+  own resistor (`Vwake`) places a time point every 1 ns for 2 us after EN rises, in the chain
+  and start-up benches. It changes nothing in the circuit.
+- **The loopback and chain schedules did not fit CI.** The kit notes (Transient recipe) put the
+  whole chip at about 16 ms of simulator time per time point and 95 points per CLK edge, so a
+  100 kHz CLK costs about 300 s per simulated millisecond; the loopback bench here ran at 250
+  to 350 s per simulated millisecond over the three corners. The loopback bench now steps one code per TONE
+  period, with each TEST_STEP pulse 2 us into the high half, so the sequencer's three-CLK
+  latency ends before that period's plateau windows and the scripts judge a loopback period
+  by the code over its plateaus. The chain's normal half holds CLK low (the clock gate keeps
+  it from the flops in normal mode, and the supply bench carries its cost), and its loopback
+  half keeps only the power-down case, since the loopback bench covers all 16 codes.
+- **A first TEST_STEP 3.2 CLK periods after TEST_EN broke the pin rule.** The first cut of the
+  new chain schedule placed it there. The sequencer still counted it, but the datasheet asks
+  for 5 periods, so every bench now waits at least that long.
 - **A 1 MHz clock over a 16-code record is far over the run-time budget.** The loopback half
-  advanced about 15 us of simulated time per minute. The loopback and chain benches run CLK
-  at 100 kHz with 25 us TEST_STEP pulses (over two CLK periods, as the pin rule asks), and
-  the supply and power-down benches keep 1 MHz over their short records.
+  advanced about 15 us of simulated time per minute. The loopback bench and the chain's
+  loopback half run CLK at 100 kHz with 25 us TEST_STEP pulses (over two CLK periods, as the
+  pin rule asks), and the supply and power-down benches keep 1 MHz over their short records.
+- **The settling figure grew from 1.72 us to 2.35 us with the recipe's reltol 1e-4.** The 1 %
+  band of codes 10 to 15 is 24 to 3 uV, below the 20 uV that reltol 1e-4 allows on a 0.2 V
+  node, so those codes read up to 1.1 us slower than at reltol 1e-5 (settling bench at tt,
+  both settings run). The settling deck keeps reltol 1e-5, which gives 1.72 us at tt, set by code
+  0, in 1.6 times the run time (610 s against 387 s); slow_cold gives 2.37 us (code 0) and
+  fast_hot 2.02 us (code 15).
+- **The loopback ratio at code 15 moves 0.21 % with the VCM source impedance.** ATEST over DRV
+  reads 0.49658 with the VCM source at 500 Ohm and 0.49762 at 0 Ohm (vcm_loopback bench at tt).
+  The tester's 10 MOhm load returns to ground, so about 0.5 % of the VCM pin's 62 uV ripple,
+  the ladder current through 500 Ohm, reaches ATEST: 0.31 uV of its 150 uV swing. The design
+  review's test asks for 0.1 %. Not fixed yet: cancelling the ladder current at VCM with a
+  matched resistor from an antiphase chopper output would remove the ripple at its source.
 - **signoff sim runs a bench's mismatch samples too.** A tt run of the amplitude bench went on
   into its 30 samples, so working runs pass `--samples 0`.
-- **Edges that coincide stall the transient (open).** In the one-period amplitude schedule ATT
-  changes on the TONE rising edge. In the CI run of 4f3086c the amplitude run at slow_cold
-  and 18 of its 30 samples stopped 1 to 2 ns into such an edge, most often where three or four
-  ATT bits change together (520 us, 920 us). The charge run at slow_cold and 16 of its 30
-  samples, and the settling run at slow_cold, stopped where three or four ATT bits change
-  together in a low half, away from TONE. The tt and fast_hot runs went through. The next
-  step is to stagger the ATT bits' edges and to keep them off the TONE edges (for example in
-  the middle of the high half, before its plateau window).
