@@ -5,8 +5,7 @@ The plan was reviewed before any schematic was drawn, by reviewers who saw only 
 specification and the plan and worked concrete cases through it by hand. A second
 reading of the plan later added two cases on the sequencer (C1 and C2). Each row keeps
 the failing case, how bad it was, what changed, and the run or test that covers it now.
-Status is as of the runs named in the README (schematic, working tree of the commit that
-records them).
+Status is as of the runs named in the README (schematic, commit 4da326f and its CI run).
 
 .. list-table::
    :header-rows: 1

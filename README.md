@@ -25,8 +25,8 @@ unit. The datasheet is in `doc/datasheet.md`.
 Every figure below comes from the schematic (transistor level, with estimated wire loads and
 the logic as sg13g2_stdcell transistors). Each was made by `signoff sim signoff/gause.toml
 BENCH --corner CORNER --samples 0` (the 30-sample rows by `--samples 30` at tt) on the tree of
-the commit that records this table, and the CI run named under Run times gave the same
-figures. Nothing is drawn or extracted yet.
+commit 4da326f, and the CI run of that commit named under Run times gave the same figures to
+every printed digit. Nothing is drawn or extracted yet.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -55,15 +55,18 @@ ladder, and loads the follower with E_low only, so its margins are listed as ope
 `signoff/pending` until the real chopper and ladder are wired in. `signoff/pending` lists each
 row and part not met or not built, with its reason.
 
-Review runs at tt (schematic, same tree):
+Review runs at tt (schematic, commit 4da326f, by `signoff sim`). The `vcm_source` and
+`vcm_loopback` benches carry no row, so `signoff run` and CI do not run them; `make mismatch`
+is outside CI too, while its row `ladder_ratio_mismatch` runs in CI.
 
 - R1, code 15 with the VCM source at 500 Ohm and at 0 Ohm. DRV against VCM: 299.11 uV and
   299.24 uV, 0.044 % apart (`vcm_source` bench), met. ATEST over DRV: 0.49658 and 0.49762,
   0.209 % apart against 0.1 % (`vcm_loopback` bench), not met. The tester's 10 MOhm load
   returns to ground, so 0.5 % of the VCM pin's ripple reaches ATEST; the design notes give
-  the case. This miss also sets the loopback bench's worst code (code 15, 0.68 %).
+  the case. The same ripple makes code 15 the loopback bench's worst code (0.68 %, against
+  0.48 % at code 0).
 - R2, the `ladder` bench: every code within 0.0067 % of its declared ratio (the declared
-  table was written by the same bench in the first landing), largest Ron/R2 0.372 %.
+  table was written by an earlier run of the same bench), largest Ron/R2 0.372 %.
 - R3, `make mismatch`: the ladder bench over 30 fixed-seed samples, 3-sigma ratio error at
   most 0.72 % (code 11).
 - R6, E_low attached in loopback: ATEST over DRV at code 15 reads 0.168 at 10 kHz (third
@@ -133,7 +136,11 @@ the written record.
 
 One typical 16-code run (amplitude at tt) takes 76 s. The chain's loopback record holds
 27,163 points at tt over 92.5 CLK periods, about 145 for each CLK edge (tone edges and the
-wake-up breakpoints included), and its normal record, with CLK low, 16,520 points over 5.12 ms. CI_WALL
+wake-up breakpoints included), and its normal record, with CLK low, 16,520 points over 5.12 ms.
+The whole CI run (`.ci/run` on a clean clone of commit 4da326f beside the shared folder, with
+an empty HOME) took 2043 s (34 minutes) on 8 cores, and ended SIGNOFF OPEN with only the rows
+of `signoff/pending` open. `signoff run` does not run the vcm_source and vcm_loopback benches,
+which carry no row.
 
 ## Open items
 

@@ -83,8 +83,8 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 
 Schematic figures (transistors with estimated wire loads, logic as sg13g2_stdcell
 transistors), E_low electrode and 10 kHz tone unless stated, from single-bench runs of
-`signoff sim signoff/gause.toml BENCH --corner CORNER` on the commit that records them (the
-README names the CI run that repeated them). Nothing here comes from a drawn or extracted
+`signoff sim signoff/gause.toml BENCH --corner CORNER` on commit 4da326f, which its CI run
+repeated to every printed digit. Nothing here comes from a drawn or extracted
 layout, and nothing from a model.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
