@@ -60,13 +60,17 @@ proc wrap {head points tail} {
     return [join $lines "\n"]
 }
 
-# delay names a parameter that shifts the whole wave, for decks that run two records
+# Closing of a PWL source; delay names a parameter that shifts the whole wave, for decks
+# that run two records
+proc pwl_tail {delay} {
+    return [expr {$delay eq "" ? ")" : ") td={$delay}"}]
+}
+
 proc pin {name toggles {initial 0} {delay ""}} {
     if {[llength $toggles] == 0} {
         return "V$name ${name}_src 0 [format_level $initial]"
     }
-    set tail [expr {$delay eq "" ? ")" : ") td={$delay}"}]
-    return [wrap "V$name ${name}_src 0 PWL(" [pin_points $toggles $initial] $tail]
+    return [wrap "V$name ${name}_src 0 PWL(" [pin_points $toggles $initial] [pwl_tail $delay]]
 }
 
 # TOGGLE LISTS
@@ -128,8 +132,7 @@ proc wake_breakpoints {rise {delay ""}} {
     for {set i 0} {$i <= 2000} {incr i} {
         lappend points "[format_time [expr {$rise + 0.001 * $i}]] [expr {$i % 2}]"
     }
-    set tail [expr {$delay eq "" ? ")" : ") td={$delay}"}]
-    return [join [list [wrap "Vwake wake 0 PWL(0 0 " $points $tail] "Rwake wake 0 1k"] "\n"]
+    return [join [list [wrap "Vwake wake 0 PWL(0 0 " $points [pwl_tail $delay]] "Rwake wake 0 1k"] "\n"]
 }
 
 proc normal_mode {} {

@@ -22,6 +22,13 @@ proc bench::tone_periods {vectors} {
     return [wave::periods [edges $vectors v(tone) rise] [edges $vectors v(tone) fall]]
 }
 
+# Last whole TONE period of a record read from path
+proc bench::last_tone_period {vectors path} {
+    set periods [tone_periods $vectors]
+    if {[llength $periods] == 0} { error "$path: no whole TONE period" }
+    return [lindex $periods end]
+}
+
 # A node against the VCM pin
 proc bench::against_vcm {vectors node} {
     return [wave::difference [rawfile::vector $vectors $node] [rawfile::vector $vectors v(vcm)]]

@@ -68,13 +68,18 @@ bench::main {
             dict set after $code $period
         }
     }
+    # Code shown on DRV and the ATEST ratio error of one loopback period
+    set reading {{period} {
+        upvar 1 time time drv drv atest atest span span ratios ratios
+        set drv_pp [bench::pp $time $drv $period]
+        list [codes::nearest $ratios [expr {$drv_pp / $span}]] \
+            [expr {100.0 * abs([bench::pp $time $atest $period] / $drv_pp / 0.5 - 1.0)}]
+    }}
     if {$before eq ""} {
         dict lappend missed 6 "no period before power-down"
     } else {
         lassign $before code period
-        set drv_pp [bench::pp $time $drv $period]
-        set seen [codes::nearest $ratios [expr {$drv_pp / $span}]]
-        set ratio_error [expr {100.0 * abs([bench::pp $time $atest $period] / $drv_pp / 0.5 - 1.0)}]
+        lassign [apply $reading $period] seen ratio_error
         bench::figure code_before_powerdown $seen %d
         bench::figure before_powerdown_error_pct $ratio_error
         if {$seen != $code} { dict lappend missed $code "held code $seen before power-down" }
@@ -84,9 +89,7 @@ bench::main {
         if {![dict exists $after $code]} { dict lappend missed $code "no loopback period after wake-up" }
     }
     dict for {code period} $after {
-        set drv_pp [bench::pp $time $drv $period]
-        set seen [codes::nearest $ratios [expr {$drv_pp / $span}]]
-        set ratio_error [expr {100.0 * abs([bench::pp $time $atest $period] / $drv_pp / 0.5 - 1.0)}]
+        lassign [apply $reading $period] seen ratio_error
         bench::figure [format loopback_%02d_code $code] $seen %d
         bench::figure [format loopback_%02d_error_pct $code] $ratio_error
         if {$seen != $code} { dict lappend missed $code "showed code $seen after wake-up" }

@@ -41,6 +41,15 @@ proc codes::nearest {ratios ratio} {
     return $best
 }
 
+# Signed error in percent of each code's measured ratio against its declared one, as a dict
+proc codes::errors_pct {measured declared} {
+    set errors [dict create]
+    dict for {code ratio} $declared {
+        dict set errors $code [expr {100.0 * ([dict get $measured $code] / $ratio - 1.0)}]
+    }
+    return $errors
+}
+
 # Ratios of the 16 codes as the ladder bench prints them in its log (lines "ratio_NN = value")
 proc codes::read_log {path} {
     if {![file readable $path]} {

@@ -6,12 +6,11 @@ bench::main {
     lassign $argv log_path table_path
     if {$log_path eq ""} { error "usage: ladder.tcl LADDER_LOG \[CODE_TABLE\]" }
     if {$table_path eq ""} { set table_path data/code_table.csv }
-    set declared [codes::read $table_path]
-    set measured [codes::read_log $log_path]
+    set errors [codes::errors_pct [codes::read_log $log_path] [codes::read $table_path]]
     set worst 0.0
     for {set code 0} {$code < 16} {incr code} {
         # signed, so a mismatch run can tell a shift from a spread
-        set error_pct [expr {100.0 * ([dict get $measured $code] / [dict get $declared $code] - 1.0)}]
+        set error_pct [dict get $errors $code]
         set worst [expr {max($worst, abs($error_pct))}]
         bench::figure [format ratio_error_%02d_pct $code] $error_pct
     }

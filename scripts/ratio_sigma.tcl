@@ -13,10 +13,8 @@ bench::main {
     set declared [codes::read $table_path]
     set errors [dict create]
     foreach log_path $argv {
-        set measured [codes::read_log $log_path]
-        for {set code 0} {$code < 16} {incr code} {
-            dict lappend errors $code \
-                [expr {100.0 * ([dict get $measured $code] / [dict get $declared $code] - 1.0)}]
+        dict for {code error_pct} [codes::errors_pct [codes::read_log $log_path] $declared] {
+            dict lappend errors $code $error_pct
         }
     }
     set count [llength $argv]

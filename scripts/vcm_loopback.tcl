@@ -4,10 +4,8 @@ source [file join [file dirname [info script]] bench.tcl]
 # ATEST over DRV, both against the VCM pin, over the last whole TONE period of a record
 proc last_ratio {path} {
     set vectors [rawfile::read $path]
-    set periods [bench::tone_periods $vectors]
-    if {[llength $periods] == 0} { error "$path: no whole TONE period" }
+    set period [bench::last_tone_period $vectors $path]
     set time [rawfile::vector $vectors time]
-    set period [lindex $periods end]
     set drv_pp [bench::pp $time [bench::against_vcm $vectors v(xdut.drv)] $period]
     set atest_pp [bench::pp $time [bench::against_vcm $vectors v(atest)] $period]
     return [list $drv_pp [expr {$atest_pp / $drv_pp}]]

@@ -4,9 +4,8 @@ source [file join [file dirname [info script]] bench.tcl]
 # DRV against the VCM pin over the last whole TONE period of a record, and the reference span
 proc last_pp {path} {
     set vectors [rawfile::read $path]
-    set periods [bench::tone_periods $vectors]
-    if {[llength $periods] == 0} { error "$path: no whole TONE period" }
-    set pp [bench::pp [rawfile::vector $vectors time] [bench::against_vcm $vectors v(xdut.drv)] [lindex $periods end]]
+    set period [bench::last_tone_period $vectors $path]
+    set pp [bench::pp [rawfile::vector $vectors time] [bench::against_vcm $vectors v(xdut.drv)] $period]
     return [list $pp [bench::reference_span $vectors]]
 }
 
