@@ -8,7 +8,7 @@ CHAIN_RUN := build/signoff/gause.sim.chain/spec/chain/tt
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist synth stimulus test signoff check demo codes mismatch clean
+.PHONY: all netlist synth layout layout_png stimulus test signoff check demo codes mismatch crossings clean
 
 all: netlist synth
 
@@ -36,6 +36,31 @@ build/netlist/gause_ctrl.spice: build/synth/gause_ctrl.v synth/gause_ctrl_spice.
 	@mkdir -p build/netlist
 	tclsh synth/gause_ctrl_spice.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+# LAYOUT: Magic batch scripts, GDS into build/gds
+MAGICRC       := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LADDER_LAYOUT := layout/gause_ladder.tcl layout/ladder_draw.tcl layout/ladder_plan.tcl layout/ladder_implants.py
+
+layout: build/gds/gause_ladder.gds build/gds/gause_follower.gds
+
+# Magic exits 0 when a batch script fails, so each script deletes its GDS first and the rule
+# checks that it was written
+build/gds/gause_ladder.gds: $(LADDER_LAYOUT) | build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gause_ladder.tcl </dev/null > build/gds/gause_ladder.log 2>&1 || { tail -20 build/gds/gause_ladder.log; exit 1; }
+	@test -f $@ || { tail -20 build/gds/gause_ladder.log; echo "magic wrote no $@"; exit 1; }
+	@grep -E '^(foot_wire|rhigh_units|block):' build/gds/gause_ladder.log
+
+build/gds/gause_follower.gds: layout/gause_follower.tcl | build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gause_follower.tcl </dev/null > build/gds/gause_follower.log 2>&1 || { tail -20 build/gds/gause_follower.log; exit 1; }
+	@test -f $@ || { tail -20 build/gds/gause_follower.log; echo "magic wrote no $@"; exit 1; }
+
+build/gds:
+	mkdir -p build/gds
+
+# Layout pictures for the datasheet, committed in doc/
+layout_png: layout
+	python3 scripts/layout_png.py build/gds/gause_ladder.gds doc/gause_ladder.png 300 1000
+	python3 scripts/layout_png.py build/gds/gause_follower.gds doc/gause_follower.png 400 640
+
 # STIMULUS: the logic-pin sources of every bench, committed in benches/pins/
 stimulus:
 	tclsh benches/stimulus.tcl
@@ -44,7 +69,7 @@ stimulus:
 test:
 	tclsh tests/run.tcl
 
-signoff: netlist synth
+signoff: netlist synth layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
@@ -64,6 +89,22 @@ mismatch: netlist
 demo: netlist synth
 	signoff sim signoff/gause.toml chain --corner tt --samples 0
 	tclsh scripts/demo.tcl $(CHAIN_RUN)/chain_normal.raw $(CHAIN_RUN)/chain_loopback.raw build/chain_tt.png
+
+# CROSSINGS: each block's shortest bench once at every crossing, outside CI (make -j4 crossings)
+CROSS_CORNERS := ss_hot ff_cold ss_res_bcs ff_res_wcs
+CROSS_BENCHES := ladder stability amplitude startup loopback
+CROSS_LOGS    := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).log))
+
+crossings: netlist synth layout
+	rm -rf build/crossings
+	$(MAKE) $(CROSS_LOGS)
+	tclsh scripts/crossings.tcl $(CROSS_LOGS) > doc/crossings.md
+
+# A failed run is recorded with its exit status and fails the script above, after every run
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	-signoff sim crossings/gause.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1; echo "exit status $$?" >> $@
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-GAUSE electrode charge: 16 codes stepped by ATT, 10 kHz, E_low, CLK held low
+GAUSE electrode charge: 16 codes stepped down by ATT at the electrode's mean crossing, 10 kHz, E_low, CLK held low
 .include fixture.spice
 .include electrode.spice
 .options klu method=gear reltol=1e-4
@@ -10,7 +10,7 @@ GAUSE electrode charge: 16 codes stepped by ATT, 10 kHz, E_low, CLK held low
 .control
 set num_threads=1
 set filetype=ascii
-tran 1u 5.12m
+tran 1u 3.091m
 write charge.raw
 .endc
 .end

@@ -1,5 +1,7 @@
 GAUSE ladder operating points: ratio of every code with TONE high and low
-.options reltol=1e-6 vntol=1e-12 abstol=1e-15
+* KLU: with Sparse the slow_cold operating point of the extracted ladder fails gmin and source
+* stepping, and the transient operating point that follows ends in NaN
+.options klu reltol=1e-6 vntol=1e-12 abstol=1e-15
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -27,7 +29,7 @@ Vstep13 step13 0 0
 Vstep14 step14 0 0
 Vstep15 step15 0 0
 
-Xchopper tone en_i vrefp vrefn top vdd 0 gause_chopper
+Xchopper tone en_i vrefp vrefn top vdd 0 vcm gause_chopper
 Xladder top out vcm
 + step15 step14 step13 step12 step11 step10 step9 step8 step7 step6 step5 step4 step3 step2 step1 vddl 0 gause_ladder
 

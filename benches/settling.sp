@@ -1,4 +1,4 @@
-GAUSE settling: 16 codes stepped by ATT, both edges of a 10 kHz tone, E_low then E_high
+GAUSE settling: 16 codes stepped by ATT, both edges of one 10 kHz period each, E_low then E_high
 .include fixture.spice
 .include electrode.spice
 * reltol 1e-5, not the recipe's 1e-4: the 1 % band of codes 10 to 15 is 24 to 3 uV, below the
@@ -13,13 +13,13 @@ GAUSE settling: 16 codes stepped by ATT, both edges of a 10 kHz tone, E_low then
 .control
 set num_threads=1
 set filetype=ascii
-tran 0.5u 3.52m
+tran 0.5u 1.725m
 write settling_low.raw
 alterparam rs=50k
 alterparam rp=450k
 alterparam cp=330p
 reset
-tran 0.5u 3.52m
+tran 0.5u 1.725m
 write settling_high.raw
 .endc
 .end

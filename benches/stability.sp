@@ -1,125 +1,161 @@
-Stability of the loaded follower in normal and loopback mode
+Stability of the follower on the real chopper, ladder and loads, normal and loopback mode
 
-.param level=0
-.option method=gear reltol=1e-4
+* With the ladder attached, a direct Newton operating point at slow_cold runs away on some cases
+* (with Sparse and with KLU) and leaves NaN in the kit's OSDI states, so no later case converges.
+* Skipping it for a single gmin step converges every case at every corner, and gives the same
+* margins as KLU within 0.001 deg at tt and fast_hot.
+.option method=gear reltol=1e-4 noopiter gminsteps=1
+.include ../spice/gause_wires.spice
 
 * SHARED SOURCES
 Vdd vdd 0 {vdd}
+Vrefp vrefp_source 0 {vrefp}
+Vrefn vrefn_source 0 {vrefn}
 Vcm vcm_source 0 {vcm}
-Rcm vcm_source vcm 500
-Vtop top_source 0 {vrefn + level*(vrefp - vrefn)}
-Rtop top_source top 500
+Vtone tone_source 0 0
 Ven en_source 0 {vdd}
 Vtest_on test_on_source 0 {vdd}
 Vtest_off test_off_source 0 0
 Vinject inject 0 dc 0 ac 1
 
-* NORMAL MODE, E_LOW ON ELEC
-Ibias_normal 0 ibias_normal {ibias}
-Rbias_normal ibias_normal 0 100meg
-Cbias_normal ibias_normal 0 1p
-Ren_normal en_source en_normal 1k
-Xbias_normal ibias_normal en_normal ibp_normal pd_normal en_i_normal vddl_normal rdy_normal vdd 0 gause_bias
-Rladder_normal top inp_normal 1.2meg
-Cladder_normal inp_normal 0 0.3p
-Xfollower_normal inp_normal inm_normal drv_normal ibp_normal pd_normal vdd 0 gause_follower
-Cwire_normal drv_normal 0 1p
-Lbreak_normal drv_normal inm_normal 1g
-Cbreak_normal inm_normal inject 1
-Rtest_normal test_off_source test_en_normal 1k
-Xrefmux_normal drv_normal elec_normal atest_normal vcm test_en_normal vdd 0 gause_refmux
-Cpad_normal elec_normal 0 1p
-Crecord_normal elec_normal 0 10p
-Rseries_normal elec_normal electrode_normal 10k
-Rfaradic_normal electrode_normal vcm 90k
-Cdouble_normal electrode_normal vcm 1.5n
-Rtester_normal atest_normal 0 10meg
-Ctester_normal atest_normal 0 20p
+* STEP LINES, SET TO THE RAILS BY THE CONTROL BLOCK
+Vstep01 step1 0 0
+Vstep02 step2 0 0
+Vstep03 step3 0 0
+Vstep04 step4 0 0
+Vstep05 step5 0 0
+Vstep06 step6 0 0
+Vstep07 step7 0 0
+Vstep08 step8 0 0
+Vstep09 step9 0 0
+Vstep10 step10 0 0
+Vstep11 step11 0 0
+Vstep12 step12 0 0
+Vstep13 step13 0 0
+Vstep14 step14 0 0
+Vstep15 step15 0 0
 
-* LOOPBACK MODE, NO ELECTRODE
-Ibias_loopback 0 ibias_loopback {ibias}
-Rbias_loopback ibias_loopback 0 100meg
-Cbias_loopback ibias_loopback 0 1p
-Ren_loopback en_source en_loopback 1k
-Xbias_loopback ibias_loopback en_loopback ibp_loopback pd_loopback en_i_loopback vddl_loopback rdy_loopback vdd 0 gause_bias
-Rladder_loopback top inp_loopback 1.2meg
-Cladder_loopback inp_loopback 0 0.3p
-Xfollower_loopback inp_loopback inm_loopback drv_loopback ibp_loopback pd_loopback vdd 0 gause_follower
-Cwire_loopback drv_loopback 0 1p
-Lbreak_loopback drv_loopback inm_loopback 1g
-Cbreak_loopback inm_loopback inject 1
-Rtest_loopback test_on_source test_en_loopback 1k
-Xrefmux_loopback drv_loopback elec_loopback atest_loopback vcm test_en_loopback vdd 0 gause_refmux
-Cpad_loopback elec_loopback 0 1p
-Crecord_loopback elec_loopback 0 10p
-Rtester_loopback atest_loopback 0 10meg
-Ctester_loopback atest_loopback 0 20p
+* SIGNAL PATH WITH THE DRV-TO-INM TIE BROKEN
+* Each copy has its own bias and its own 500 Ohm to every reference, so the copies share only
+* ideal sources and do not load one another.
+.subckt signal_path vdd vrefp_source vrefn_source vcm_source tone_source en_source test_en_source
++ inject elec atest vcm
++ step15 step14 step13 step12 step11 step10 step9 step8
++ step7 step6 step5 step4 step3 step2 step1
+Rrefp vrefp_source vrefp 500
+Rrefn vrefn_source vrefn 500
+Rcm vcm_source vcm 500
+Ibias 0 ibias {ibias}
+Rbias ibias 0 100meg
+Cbias ibias 0 1p
+Ren en_source en 1k
+Rtone tone_source tone 1k
+Rtest test_en_source test_en 1k
+Xbias ibias en ibp pd en_i vddl rdy vdd 0 gause_bias
+Xchopper tone en_i vrefp vrefn top vdd 0 vcm gause_chopper
+Xladder top out vcm
++ step15 step14 step13 step12 step11 step10 step9 step8
++ step7 step6 step5 step4 step3 step2 step1 vddl 0 gause_ladder
+Xfollower out inm drv ibp pd vdd 0 gause_follower
+Xrefmux drv elec atest vcm test_en vdd 0 gause_refmux
+Xwires elec atest vddl 0 gause_wires
+Cload drv 0 1p                $ design load of the follower
+Lbreak drv inm 1g
+Cbreak inm inject 1
+Cpad elec 0 1p
+Crecord elec 0 10p
+.ends
+
+* NORMAL MODE WITH E_LOW
+Xelow vdd vrefp_source vrefn_source vcm_source tone_source en_source test_off_source
++ inject elec_elow atest_elow vcm_elow
++ step15 step14 step13 step12 step11 step10 step9 step8
++ step7 step6 step5 step4 step3 step2 step1 signal_path
+Rseries_elow elec_elow electrode_elow 10k
+Rfaradic_elow electrode_elow vcm_elow 90k
+Cdouble_elow electrode_elow vcm_elow 1.5n
+
+* NORMAL MODE WITH E_HIGH
+Xehigh vdd vrefp_source vrefn_source vcm_source tone_source en_source test_off_source
++ inject elec_ehigh atest_ehigh vcm_ehigh
++ step15 step14 step13 step12 step11 step10 step9 step8
++ step7 step6 step5 step4 step3 step2 step1 signal_path
+Rseries_ehigh elec_ehigh electrode_ehigh 50k
+Rfaradic_ehigh electrode_ehigh vcm_ehigh 450k
+Cdouble_ehigh electrode_ehigh vcm_ehigh 330p
+
+* LOOPBACK, NO ELECTRODE, TESTER ON ATEST
+Xloopback vdd vrefp_source vrefn_source vcm_source tone_source en_source test_on_source
++ inject elec_loopback atest_loopback vcm_loopback
++ step15 step14 step13 step12 step11 step10 step9 step8
++ step7 step6 step5 step4 step3 step2 step1 signal_path
+Rtester atest_loopback 0 10meg
+Ctester atest_loopback 0 20p
+
+.save v(vdd) v(xelow.drv) v(xelow.inm) v(xehigh.drv) v(xehigh.inm) v(xloopback.drv) v(xloopback.inm)
 
 .control
 set num_threads=1
+op
+let supply = v(vdd)
+set vhigh = "$&supply"
+set worst_pm = 360
+set worst_case = none
+set lowest_gain = 1000
 
-* LOW OUTPUT LEVEL
-alterparam level=0
-reset
-ac dec 40 1 100meg
-let gain_normal = -v(drv_normal)/v(inm_normal)
-let gain_loopback = -v(drv_loopback)/v(inm_loopback)
-let db_normal = db(gain_normal)
-let db_loopback = db(gain_loopback)
-let phase_normal = 180/pi*cph(gain_normal)
-let phase_loopback = 180/pi*cph(gain_loopback)
-meas ac ugf_normal when db_normal=0 fall=1
-meas ac ugf_loopback when db_loopback=0 fall=1
-meas ac crossing_normal find phase_normal at=ugf_normal
-meas ac crossing_loopback find phase_loopback at=ugf_loopback
-meas ac dc_normal find db_normal at=1
-meas ac dc_loopback find db_loopback at=1
-set pm_normal_low = "$&crossing_normal"
-set pm_loopback_low = "$&crossing_loopback"
-set ugf_normal_low = "$&ugf_normal"
-set ugf_loopback_low = "$&ugf_loopback"
-set dc_normal_low = "$&dc_normal"
-set dc_loopback_low = "$&dc_loopback"
+* CODES 0 AND 15 WITH TONE HELD LOW, THEN HIGH
+* Code 0 has the highest source resistance (R0 alone) and code 15 the most switch capacitance on
+* OUT.
+foreach level 0 1
+  if $level > 0
+    alter vtone dc = $vhigh
+    set codes = ( 15 0 )
+  else
+    set codes = ( 0 15 )
+  end
+  foreach code $codes
+    if $code < 10
+      set label = "0$code"
+    else
+      set label = "$code"
+    end
+    foreach step 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+      if $step > $code
+        alter vstep$step dc = 0
+      else
+        alter vstep$step dc = $vhigh
+      end
+    end
+    ac dec 40 1 100meg
+    foreach load elow ehigh loopback
+      let gain = -v(x{$load}.drv)/v(x{$load}.inm)
+      let magnitude = db(gain)
+      let phase = 180/pi*cph(gain)
+      meas ac ugf when magnitude=0 fall=1
+      meas ac crossing find phase at=ugf
+      meas ac dc_gain find magnitude at=1
+      * cph can unwrap a whole turn off at low frequency, so the margin is folded into -180 to 180
+      let pm = 180 + crossing
+      let pm = pm - 360*floor((pm + 180)/360)
+      let ugf_khz = ugf/1e3
+      echo "pm_{$load}_tone{$level}_code{$label}_deg = $&pm"
+      echo "ugf_{$load}_tone{$level}_code{$label}_khz = $&ugf_khz"
+      echo "gain_{$load}_tone{$level}_code{$label}_db = $&dc_gain"
+      if pm < $worst_pm
+        set worst_pm = "$&pm"
+        set worst_case = "{$load} with TONE at {$level} and code {$label}"
+      end
+      if dc_gain < $lowest_gain
+        set lowest_gain = "$&dc_gain"
+      end
+    end
+    destroy all
+  end
+end
 
-* HIGH OUTPUT LEVEL
-alterparam level=1
-reset
-ac dec 40 1 100meg
-let gain_normal = -v(drv_normal)/v(inm_normal)
-let gain_loopback = -v(drv_loopback)/v(inm_loopback)
-let db_normal = db(gain_normal)
-let db_loopback = db(gain_loopback)
-let phase_normal = 180/pi*cph(gain_normal)
-let phase_loopback = 180/pi*cph(gain_loopback)
-meas ac ugf_normal when db_normal=0 fall=1
-meas ac ugf_loopback when db_loopback=0 fall=1
-meas ac crossing_normal find phase_normal at=ugf_normal
-meas ac crossing_loopback find phase_loopback at=ugf_loopback
-meas ac dc_normal find db_normal at=1
-meas ac dc_loopback find db_loopback at=1
-
-* WORST OF BOTH LEVELS
-* ngspice has no two-argument min, so (a + b - |a - b|)/2 stands in for it.
-let low = $pm_normal_low
-let pm_normal = 180 + (crossing_normal + low - abs(crossing_normal - low))/2
-let low = $pm_loopback_low
-let pm_loopback = 180 + (crossing_loopback + low - abs(crossing_loopback - low))/2
-let worst_pm = (pm_normal + pm_loopback - abs(pm_normal - pm_loopback))/2
-let low = $ugf_normal_low
-let ugf_normal_khz = (ugf_normal + low - abs(ugf_normal - low))/2e3
-let low = $ugf_loopback_low
-let ugf_loopback_khz = (ugf_loopback + low - abs(ugf_loopback - low))/2e3
-let low = $dc_normal_low
-let gain_normal_db = (dc_normal + low - abs(dc_normal - low))/2
-let low = $dc_loopback_low
-let gain_loopback_db = (dc_loopback + low - abs(dc_loopback - low))/2
-let loop_gain = (gain_normal_db + gain_loopback_db - abs(gain_normal_db - gain_loopback_db))/2
-echo "pm_normal_deg = $&pm_normal"
-echo "pm_loopback_deg = $&pm_loopback"
-echo "worst_pm_deg = $&worst_pm"
-echo "ugf_normal_khz = $&ugf_normal_khz"
-echo "ugf_loopback_khz = $&ugf_loopback_khz"
-echo "loop_gain_db = $&loop_gain"
+echo "worst case: $worst_case"
+echo "worst_pm_deg = $worst_pm"
+echo "loop_gain_db = $lowest_gain"
 .endc
 
 .end

@@ -66,11 +66,18 @@ proc pwl_tail {delay} {
     return [expr {$delay eq "" ? ")" : ") td={$delay}"}]
 }
 
-proc pin {name toggles {initial 0} {delay ""}} {
+# A wave that a delay holds back shows its first value meanwhile. With held_low, a first value
+# that is high is written low whenever the delay parameter is set, so the other record sees
+# the pin low.
+proc pin {name toggles {initial 0} {delay ""} {held_low 0}} {
     if {[llength $toggles] == 0} {
         return "V$name ${name}_src 0 [format_level $initial]"
     }
-    return [wrap "V$name ${name}_src 0 PWL(" [pin_points $toggles $initial] [pwl_tail $delay]]
+    set points [pin_points $toggles $initial]
+    if {$held_low && $initial} {
+        set points [lreplace $points 0 0 "0 {$delay > 0 ? 0 : vdd}"]
+    }
+    return [wrap "V$name ${name}_src 0 PWL(" $points [pwl_tail $delay]]
 }
 
 # TOGGLE LISTS
@@ -110,7 +117,7 @@ proc att_pins {steps {delay ""}} {
     if {[llength $steps] > 0 && [lindex $steps 0] == 0} { set first [lindex $steps 1] }
     set lines {}
     foreach bit {3 2 1 0} {
-        lappend lines [pin att$bit [att_toggles $steps $bit] [expr {($first >> $bit) & 1}] $delay]
+        lappend lines [pin att$bit [att_toggles $steps $bit] [expr {($first >> $bit) & 1}] $delay [expr {$delay ne ""}]]
     }
     return [join $lines "\n"]
 }
@@ -122,6 +129,24 @@ proc code_steps {first step} {
         lappend result [expr {$first + ($code - 1) * $step}] $code
     }
     return $result
+}
+
+# Code 15 from the start, then codes 14 down to 0 from first, each held for its number of
+# tone periods in holds
+proc falling_code_steps {first holds} {
+    set result {0 15}
+    set t $first
+    set code 14
+    foreach hold $holds {
+        lappend result $t $code
+        set t [expr {$t + 100.0 * $hold}]
+        incr code -1
+    }
+    return $result
+}
+
+proc total {values} {
+    return [expr [join $values +]]
 }
 
 # The RDY comparator trips between stimulus corners after a wake-up, and a step across its
@@ -154,14 +179,30 @@ proc tone {stop} { return [pin tone [square 20.0 100.0 $stop]] }
 write_pins amplitude "ATT steps on the TONE rising edges, one period per code, code 0 two" \
     [join [list [tone 1730.0] [pin clk {}] [att_pins [code_steps 220.0 100.0]] [normal_mode]] "\n"]
 
-write_pins charge "ATT steps every 300 us in the middle of a low half, code 0 600 us" \
-    [join [list [tone 5120.0] [pin clk {}] [att_pins [code_steps 595.0 300.0]] [normal_mode]] "\n"]
+# E_low behind Rdivider, with the 11 pF of pad and recording input on ELEC, crosses its mean
+# 21.0 us after each TONE edge in the periodic steady state of every code (20.8 to 21.1 us over
+# the Rdivider corners). ATT steps only there, so the swing leaves no charge on the double layer.
+# What remains is the step of the mean current itself, which at fast_hot grows to 1.25 nA from
+# code 1 to code 0 and settles with the electrode's 71 to 77 us. The low codes are therefore
+# held longer. The codes run from 15 down, so the operating point starts at the smallest swing.
+set mean_crossing 21.0
+set charge_holds {1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 2 2 2.5 2.5 3.5}
+set charge_first [expr {320.0 + $mean_crossing}]
+set charge_stop [expr {$charge_first + 100.0 * [total $charge_holds]}]
+set charge_steps [falling_code_steps $charge_first $charge_holds]
 
-write_pins settling "ATT steps every 200 us in the middle of a low half, code 0 400 us" \
-    [join [list [tone 3520.0] [pin clk {}] [att_pins [code_steps 395.0 200.0]] [normal_mode]] "\n"]
+write_pins charge "Code 15, then ATT down a code 21 us after a TONE edge, codes 4 to 0 held longest" \
+    [join [list [tone $charge_stop] [pin clk {}] [att_pins $charge_steps] [normal_mode]] "\n"]
 
-write_pins supply "Normal mode at code 0 with CLK at 1 MHz" \
-    [join [list [tone 300.0] [pin clk [square 0.5 1.0 300.0]] [att_pins {}] [normal_mode]] "\n"]
+# One period per code. ATT steps in the middle of the low half that follows the timed fall, so
+# the rise sees the new code 25 us old, as with two periods per code, and the fall is read up to
+# that step.
+write_pins settling "ATT steps every 100 us in the middle of a low half, code 0 200 us" \
+    [join [list [tone 1725.0] [pin clk {}] [att_pins [code_steps 195.0 100.0]] [normal_mode]] "\n"]
+
+# Code 15 from 300.25 us, between CLK edges, for two whole tone periods after the average
+write_pins supply "Normal mode at code 0, then code 15, with CLK at 1 MHz" \
+    [join [list [tone 530.0] [pin clk [square 0.5 1.0 521.0]] [att_pins {0 0 300.25 15}] [normal_mode]] "\n"]
 
 write_pins powerdown "EN low at code 15 with TONE and CLK at 1 MHz running" \
     [join [list [tone 150.0] [pin clk [square 0.5 1.0 150.0]] [att_pins {0 15}] \
@@ -190,9 +231,9 @@ write_pins vcm_loopback "Loopback on a 100 kHz CLK, stepped to code 15 by 720 us
 # 425 to 525 us, and steps once at 822 us; its waves are held at their first value by
 # td=1 s in the normal record, whose ATT waves are held so in the loopback record.
 write_pins chain "Loopback through a power-down (parameter loop_delay), then 16 codes by ATT (normal_delay)" \
-    [join [list [tone 5120.0] \
+    [join [list [tone $charge_stop] \
         [pin clk [square 5.0 10.0 930.0] 0 loop_delay] \
-        [att_pins [code_steps 595.0 300.0] normal_delay] \
+        [att_pins $charge_steps normal_delay] \
         [pin en {425.0 525.0} 1 loop_delay] \
         [pin test_en {10.0} 0 loop_delay] \
         [pin test_step [pulses [concat [series 62.0 50.0 6] 822.0] 25.0] 0 loop_delay] \

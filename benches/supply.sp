@@ -1,4 +1,4 @@
-GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK
+GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK, then two tone periods at code 15
 .include fixture.spice
 .include electrode.spice
 .options klu method=gear reltol=1e-4
@@ -7,15 +7,18 @@ GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK
 
 * The logic's supply is the VDDL header's drain current
 .save i(vdd) @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids]
+.save v(vdd) v(tone) v(att3) v(att2) v(att1) v(att0) v(vrefp_src) v(vrefn_src) v(vcm) v(xdut.drv)
 
 .control
 set num_threads=1
-tran 0.1u 300u
+set filetype=ascii
+tran 0.1u 521u
 meas tran idd avg i(vdd) from=100u to=300u
 meas tran iddl avg @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids] from=100u to=300u
 let idd_ua = -1e6 * idd
 let iddl_normal_ua = abs(1e6 * iddl)
 echo "idd_ua = $&idd_ua"
 echo "iddl_normal_ua = $&iddl_normal_ua"
+write supply.raw v(vdd) v(tone) v(att3) v(att2) v(att1) v(att0) v(vrefp_src) v(vrefn_src) v(vcm) v(xdut.drv)
 .endc
 .end

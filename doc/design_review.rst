@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any schematic was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it by hand. A second
-reading of the plan later added two cases on the sequencer (C1 and C2). Each row keeps
+reading of the plan later added two cases on the sequencer (C1 and C2), and a review of the
+first landing, which ran copies of the tree bench by bench, added F1 to F5. Each row keeps
 the failing case, how bad it was, what changed, and the run or test that covers it now.
-Status is as of the runs named in the README (schematic, commit 4da326f and its CI run).
+Status is as of the runs named in the README, with gause_ladder and gause_follower drawn and
+extracted (capacitance only) and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +26,13 @@ Status is as of the runs named in the README (schematic, commit 4da326f and its 
      - Every amplitude is taken against the VCM pin. The ladder foot leaves on its own
        wire (2 Ohm estimate in the wire include) to the pin.
      - Amplitude and loopback benches at code 15 with the VCM source at 500 Ohm and
-       0 Ohm. Amplitude half met: code 15 reads 299.11 uV with 500 Ohm and 299.24 uV with 0 Ohm,
-       0.044 % apart (``vcm_source`` bench at tt). Loopback half not met: ATEST over DRV at
-       code 15 reads 0.49658 with 500 Ohm and 0.49762 with 0 Ohm, 0.209 % apart
-       (``vcm_loopback`` bench at tt). The tester's 10 MOhm load returns to ground, not to
-       VCM, so 0.5 % of the VCM pin's 62 uV ripple (the ladder current through 500 Ohm)
-       reaches ATEST, 0.31 uV of its 150 uV swing. Open, listed in signoff/pending; a
-       resistor from an antiphase chopper output to VCM that cancels the ladder current is
-       the fix under study. The foot resistance after layout is not built yet.
+       0 Ohm. Both met at tt (``vcm_source`` and ``vcm_loopback`` benches, schematic): code 15
+       reads 299.00 uV with either source (0.0004 % apart), and ATEST over DRV reads 0.49762
+       with either (0.0014 % apart). The loopback half first missed (0.209 %), because the
+       tester's 10 MOhm load returns to ground and passed 0.5 % of the VCM pin's 62 uV ripple
+       to ATEST. The chopper now drives a balance branch (TOPB in antiphase, 21 rhigh units to
+       VCM) that cancels the ladder's code-15 current at the pin. The drawn foot wire is
+       0.018 Ohm (TopMetal1, one square, printed by ``make layout``).
    * - R2
      - With R2 = 100 Ron every closed branch grows by 1 %, and at fast_hot with res bcs the
        switch term alone nearly fills the amplitude budget.
@@ -40,9 +41,15 @@ Status is as of the runs named in the README (schematic, commit 4da326f and its 
        switch of that fraction sits in series with R0, so the term cancels in the ratio.
        The declared ratios include switches and chopper.
      - ``ladder`` bench: an operating point per code prints each ratio against its declared
-       value and the largest Ron/R2. Met at tt: every code within 0.0067 % of its declared
-       ratio, and the largest Ron/R2 is 0.372 % (``ladder_switch_fraction`` row). The corner
-       runs of the ladder bench and the crossings are not run yet.
+       value and the largest Ron/R2. At tt every code is within 0.0067 % of its declared ratio
+       and the largest Ron/R2 is 0.372 % (``ladder_switch_fraction`` row, met). Over tt,
+       slow_cold, fast_hot and the four crossings the worst ratio error is 0.67 % (code 0 at
+       fast_hot, open-switch leakage with no switch closed), and each code's error spreads by
+       at most 0.15 points at codes 4 to 15. At codes 1 to 3 it spreads by 0.39, 0.26 and
+       0.19 points, driven by the same leakage at fast_hot, which the bench does not separate
+       from the switch term, so the 0.2 % test stays open (listed). The drawn ladder alone
+       (``ladder_ratios``, gause_ladder configuration) reads 0.005, 0.058 and 0.656 % at the
+       three corners.
    * - R3
      - One rhigh width cannot give both 0.3 % ratio sigma and a short code-0 time constant,
        and mixed unit geometries shift the ratios in mismatch runs.
@@ -61,10 +68,10 @@ Status is as of the runs named in the README (schematic, commit 4da326f and its 
      - serious
      - gause_follower has INM. The top level ties DRV to INM, and the stability bench
        wires the leaves itself and breaks that tie with an LC break.
-     - ``stability`` bench, both modes. Met: 70.4 deg at tt, 76.6 deg at slow_cold and
-       64.1 deg at fast_hot, worst of both modes (``stability`` bench). The bench still
-       stands an ideal 1.2 MOhm and 0.3 pF in for the chopper and ladder and loads only
-       E_low (listed in signoff/pending).
+     - ``stability`` bench, both modes. Met with the real chopper and ladder at codes 0 and
+       15, both electrodes, loopback and both output levels: 69.2 deg at tt, 75.8 deg at
+       slow_cold and 61.5 deg at fast_hot. The drawn follower alone (``follower_stability``,
+       gause_follower configuration, 1 pF at DRV) gives 64.4, 72.1 and 56.2 deg.
    * - R5
      - After a power-down in loopback the counter wakes with a random code and TEST_EN is
        already synchronised high, so it is never cleared.
@@ -82,9 +89,9 @@ Status is as of the runs named in the README (schematic, commit 4da326f and its 
        The datasheet states that loopback holds only with nothing on ELEC.
      - ``chain`` bench; one recorded loopback run with E_low attached. Met: the chain's
        loopback half runs with the electrode removed (see R5). With E_low attached, ATEST
-       over DRV at code 15 reads 0.168 at 10 kHz (``vcm_loopback`` bench at tt, third
-       record); the 0.33 of the case is its DC value, and at 10 kHz the electrode's 1.5 nF
-       still carries current at the plateau.
+       over DRV at code 15 reads 0.170 at 10 kHz (``vcm_loopback`` bench at tt, third
+       record, with the balance branch); the 0.33 of the case is its DC value, and at 10 kHz
+       the electrode's 1.5 nF still carries current at the plateau.
    * - R7
      - A running 1 MHz clock over a 16-code record put each run at 10 to 20 minutes and
        the mismatch rows far over the CI budget.
@@ -127,3 +134,47 @@ Status is as of the runs named in the README (schematic, commit 4da326f and its 
      - Transistor-level run of the synthesised logic with TEST_STEP held high through the
        release. Both limits of the pin rule in the logic and chain benches are not built
        yet (listed). Fixed in the RTL. The same transistor-level run held code 0 with TEST_STEP high through the release of TEST_EN and of RST_N, and advanced on the next pulse.
+   * - F1
+     - The decks' tight tolerances cost the time, and the transient stalls were a Newton
+       iterate turning NaN in the kit's PSP103 and r3_cmc models.
+     - serious
+     - The kit-notes transient recipe in every transient deck (second-order gear, reltol 1e-4,
+       KLU, rshunt kept, every stimulus edge with a corner every 0.5 ns, wake-up
+       breakpoints). The settling deck keeps reltol 1e-5, a measured need.
+     - Every bench gives its figure at every corner and in the 30 samples, the chain's
+       wake-up included (CI run named in the README). reltol 1e-5 moves the code-15 amplitude
+       error from 0.072376 to 0.072394 % at tt (``vcm_source`` bench), far under a tenth of
+       its margin. Two operating-point benches needed their own setting: the ladder bench
+       runs KLU and the stability bench starts each operating point at one gmin step (design
+       notes).
+   * - F2
+     - The loopback and chain schedules could not fit CI.
+     - serious
+     - Loopback steps one code per tone period. The chain's normal half holds CLK low and
+       its loopback half keeps only the power-down case. The charge bench steps ATT at the
+       electrode's mean crossing, 21 us after a TONE edge, and the settling bench holds one
+       tone period per code.
+     - Run times in the README and the CI wall time there. The 30-minute aim is measured on
+       the clean-clone CI run.
+   * - F3
+     - The stability bench stood an ideal resistor in for the ladder and loaded only E_low.
+     - serious
+     - The bench wires the real chopper and ladder at codes 0 and 15, the refmux, the pad and
+       both electrode models, and loopback with the tester load.
+     - ``stability`` bench, worst of both modes, both electrodes and both output levels:
+       69.2, 75.8 and 61.5 deg at tt, slow_cold and fast_hot. Met.
+   * - F4
+     - Once the chain's normal half held CLK low, nothing showed a running clock's effect on
+       the plateau in normal mode.
+     - minor
+     - The supply bench adds two tone periods at code 15 with CLK at 1 MHz and prints the
+       amplitude error there.
+     - ``clock_amplitude_code15`` row of the project, under 2 % at every corner (figures in
+       the README). Met.
+   * - F5
+     - The drawn blocks need analog configurations with their own locked limits.
+     - minor
+     - ``signoff/gause_ladder.toml`` and ``signoff/gause_follower.toml`` include unchanged
+       copies of the locked files.
+     - ``signoff run`` on each configuration: lock, DRC, LVS, extraction and the block's row
+       pass at every corner.

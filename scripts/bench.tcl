@@ -54,6 +54,36 @@ proc bench::att_code {vectors t} {
     return [wave::bus_code [rawfile::vector $vectors time] $bits [threshold $vectors] $t]
 }
 
+# Times at which any ATT pin crosses the logic threshold
+proc bench::att_edges {vectors} {
+    set result {}
+    foreach pin {v(att3) v(att2) v(att1) v(att0)} {
+        lappend result {*}[bench::edges $vectors $pin both]
+    }
+    return [lsort -real $result]
+}
+
+# The whole tone period that ends where each code ends, at its last ATT edge or at the end of
+# the record, as a dict from code to {start stop}. The window need not start on a TONE edge,
+# because ATT may step at any point of a period.
+proc bench::last_windows {vectors} {
+    set time [rawfile::vector $vectors time]
+    set periods [bench::tone_periods $vectors]
+    if {[llength $periods] == 0} { error "no whole TONE period" }
+    lassign [lindex $periods end] rise fall next
+    set span [expr {$next - $rise}]
+    set windows [dict create]
+    foreach stop [concat [bench::att_edges $vectors] [lindex $time end]] {
+        set start [expr {$stop - $span}]
+        if {$start < [lindex $time 0]} { continue }
+        set code [bench::att_code $vectors [expr {$start + 0.01 * $span}]]
+        if {$code == [bench::att_code $vectors [expr {$stop - 0.01 * $span}]]} {
+            dict set windows $code [list $start $stop]
+        }
+    }
+    return $windows
+}
+
 # Code the sequencer should hold: TEST_STEP rising edges since the last rise of EN, RST_N or
 # TEST_EN. The sequencer takes three CLK periods to see an edge, and the benches place every
 # edge at least that long before the windows they measure, so pin times serve.

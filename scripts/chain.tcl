@@ -25,17 +25,18 @@ bench::main {
     set drv [bench::against_vcm $vectors v(xdut.drv)]
     set current [rawfile::vector $vectors i(vel)]
     set span [bench::reference_span $vectors]
+    # ATT steps within a tone period, so a code need only hold over both plateau windows
     set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] \
-        [list bench::att_code $vectors]]]
+        [list bench::att_code $vectors] 0.4]]
+    set windows [bench::last_windows $vectors]
     for {set code 0} {$code < 16} {incr code} {
-        if {![dict exists $last $code]} {
+        if {![dict exists $last $code] || ![dict exists $windows $code]} {
             dict set missed $code "no period in normal mode"
             continue
         }
         set period [dict get $last $code]
-        lassign $period rise fall next
         set error_pct [expr {100.0 * abs([bench::pp $time $drv $period] / ([dict get $ratios $code] * $span) - 1.0)}]
-        set mean_na [expr {1e9 * [wave::mean $time $current $rise $next]}]
+        set mean_na [expr {1e9 * [wave::mean $time $current {*}[dict get $windows $code]]}]
         bench::figure [format normal_%02d_error_pct $code] $error_pct
         bench::figure [format normal_%02d_mean_na $code] $mean_na
         if {$error_pct > $amplitude_limit_pct} { dict lappend missed $code amplitude }

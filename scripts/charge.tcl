@@ -8,13 +8,12 @@ bench::main {
     set time [rawfile::vector $vectors time]
     set current [rawfile::vector $vectors i(vel)]
 
-    set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] \
-        [list bench::att_code $vectors]]]
+    set windows [bench::last_windows $vectors]
     set worst 0.0
     for {set code 0} {$code < 16} {incr code} {
-        if {![dict exists $last $code]} { error "no whole period at code $code" }
-        lassign [dict get $last $code] rise fall next
-        set mean_na [expr {1e9 * [wave::mean $time $current $rise $next]}]
+        if {![dict exists $windows $code]} { error "no whole period at code $code" }
+        lassign [dict get $windows $code] start stop
+        set mean_na [expr {1e9 * [wave::mean $time $current $start $stop]}]
         set worst [expr {max($worst, abs($mean_na))}]
         bench::figure [format code_%02d_mean_na $code] $mean_na
     }

@@ -14,8 +14,10 @@ bench::main {
     set elec [bench::against_vcm $vectors v(elec)]
     set current [rawfile::vector $vectors i(vel)]
     set span [bench::reference_span $vectors]
+    # ATT steps within a tone period, so a code need only hold over both plateau windows
     set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] \
-        [list bench::att_code $vectors]]]
+        [list bench::att_code $vectors] 0.4]]
+    set windows [bench::last_windows $vectors]
 
     # LOOPBACK, after the power-down
     set loop [rawfile::read $loop_path]
@@ -38,7 +40,7 @@ bench::main {
         set declared [expr {1e3 * [dict get $ratios $code] * $span}]
         set drv_pp [expr {1e3 * [bench::pp $time $drv $period]}]
         set elec_pp [expr {1e3 * [bench::pp $time $elec $period]}]
-        set mean_na [expr {1e9 * [wave::mean $time $current $rise $next]}]
+        set mean_na [expr {1e9 * [wave::mean $time $current {*}[dict get $windows $code]]}]
         set loop_ratio [format %9s -]
         if {[dict exists $after $code]} {
             set loop_period [dict get $after $code]
@@ -67,7 +69,7 @@ bench::main {
         set terminal pngcairo size 900,640 font ",10" noenhanced
         set output "@PNG@"
         set multiplot layout 2,1
-        set title "Chain bench at tt, normal mode with E_low, schematic"
+        set title "Chain bench at tt, normal mode with E_low, ladder and follower extracted"
         set xlabel "time (ms)"
         set ylabel "against VCM (mV)"
         set key top right

@@ -1,6 +1,29 @@
 # usage: tclsh settling.tcl RAW [RAW ...]
 source [file join [file dirname [info script]] bench.tcl]
 
+# Tone periods as {code {rise fall end}}, where end is the next rise or, where ATT steps in the
+# low half, 1 % of the time from the fall ahead of that step. The switch gates couple into OUT
+# as soon as ATT crosses, so the last sample before the step can already sit outside the band
+# of the fine codes.
+proc edge_periods {vectors} {
+    set changes {}
+    foreach pin {v(att3) v(att2) v(att1) v(att0)} {
+        lappend changes {*}[bench::edges $vectors $pin both]
+    }
+    set result {}
+    foreach period [bench::tone_periods $vectors] {
+        lassign $period rise fall end
+        foreach t $changes {
+            if {$t > $fall && $t < $end} { set end [expr {$t - 0.01 * ($t - $fall)}] }
+        }
+        set code [bench::att_code $vectors [expr {$rise + 0.01 * ($end - $rise)}]]
+        if {$code == [bench::att_code $vectors [expr {$end - 0.01 * ($end - $fall)}]]} {
+            lappend result [list $code [list $rise $fall $end]]
+        }
+    }
+    return $result
+}
+
 bench::main {
     if {[llength $argv] == 0} { error "usage: settling.tcl RAW \[RAW ...\]" }
     set worst 0.0
@@ -8,8 +31,7 @@ bench::main {
         set vectors [rawfile::read $raw_path]
         set time [rawfile::vector $vectors time]
         set drv [bench::against_vcm $vectors v(xdut.drv)]
-        set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] \
-            [list bench::att_code $vectors]]]
+        set last [bench::last_of_each [edge_periods $vectors]]
         set name [file rootname [file tail $raw_path]]
         for {set code 0} {$code < 16} {incr code} {
             if {![dict exists $last $code]} { error "$raw_path: no whole period at code $code" }

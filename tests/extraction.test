@@ -105,6 +105,20 @@ test charge-garbled "a raw file cut short fails" -body {
     fails charge [case garbled]
 } -result failed
 
+test charge-falling "codes stepped down within a period, each over the period that ends at its last ATT edge" -body {
+    set result [figures charge [case normal_falling]]
+    list [dict get $result worst_mean_na] [dict get $result code_09_mean_na] [dict get $result code_15_mean_na] \
+        [dict get $result code_03_mean_na]
+} -match near2 -result [list $answers::worst_mean_early -25 1 12]
+
+test charge-falling-last "the last code is measured over the end of the record" -body {
+    dict get [figures charge [case normal_falling_bad]] code_00_mean_na
+} -match near -result 0
+
+test charge-short "a record whose first code ends within one period fails" -body {
+    fails charge [case normal_single]
+} -result failed
+
 # SETTLING
 test settling-rise "rising edge settles 0.99 of its ramp after the delay" -body {
     dict get [figures settling [case normal_early]] normal_early_code_01_rise_us
@@ -126,8 +140,32 @@ test settling-order-2 "worst over two records, worst in the first" -body {
     dict get [figures settling [case normal_late] [case normal_early]] worst_settle_us
 } -match near -result $answers::settle_fall_14_late_us
 
+test settling-single "one period per code, with ATT stepping in the middle of the low half" -body {
+    set result [figures settling [case normal_single]]
+    list [dict get $result normal_single_code_01_rise_us] [dict get $result normal_single_code_14_fall_us] \
+        [dict get $result normal_single_code_05_rise_us] [dict get $result worst_settle_us]
+} -match near2 -result [list 3.27 $answers::settle_fall_14_late_us $answers::settle_plain_us $answers::settle_fall_14_late_us]
+
 test settling-garbled "a raw file cut short fails" -body {
     fails settling [case normal_early] [case garbled]
+} -result failed
+
+# SUPPLY, CODE 15 WITH CLK RUNNING
+test supply-code-15 "the error at code 15 is the last period's magnitude" -body {
+    set result [figures supply [case supply] $table]
+    list [dict get $result clock_code15_error_pct] [dict get $result clock_code15_first_error_pct]
+} -match near2 -result [list [expr {abs($answers::clock_error)}] $answers::clock_first_error]
+
+test supply-code-15-bad "a large error in the last period is reported" -body {
+    dict get [figures supply [case supply_bad] $table] clock_code15_error_pct
+} -match near -result $answers::clock_error_bad
+
+test supply-no-code-15 "a record with code 15 held for less than two periods fails" -body {
+    fails supply [case normal_single] $table
+} -result failed
+
+test supply-garbled "a raw file cut short fails" -body {
+    fails supply [case garbled] $table
 } -result failed
 
 # VCM SOURCE
@@ -209,6 +247,15 @@ test chain-ahead "a sequencer one code ahead misses code 6 before power-down and
 test chain-short "a record that ends before code 1 after wake-up misses it" -body {
     dict get [figures chain [case normal_early] [case chain_loop_short] $table] codes_missed
 } -result 1
+
+test chain-falling "no code missed with codes stepped down within a period" -body {
+    set result [figures chain [case normal_falling] [case chain_loop] $table]
+    list [dict get $result codes_missed] [dict get $result normal_09_mean_na] [dict get $result normal_02_error_pct]
+} -match near2 -result {0 -25 1.5}
+
+test chain-falling-misses "one amplitude and one electrode-current miss with codes stepped down" -body {
+    dict get [figures chain [case normal_falling_bad] [case chain_loop] $table] codes_missed
+} -result 2
 
 test chain-no-sleep "a loopback record without the EN pulse fails" -body {
     fails chain [case normal_early] [case loop_early] $table

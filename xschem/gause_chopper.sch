@@ -11,6 +11,7 @@ C {iopin.sym} -500 -280 0 0 {name=p4 lab=VREFN}
 C {opin.sym} -500 -240 0 0 {name=p5 lab=TOP}
 C {iopin.sym} -500 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -500 -160 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -500 -120 0 0 {name=p8 lab=VCM}
 T {INPUT INVERTER PAIR} -20 -480 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 2 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -185,3 +186,35 @@ C {lab_pin.sym} 2120 -40 2 1 {name=l110 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 2080 -70 0 0 {name=l111 sig_type=std_logic lab=gnb}
 C {lab_pin.sym} 2120 -70 2 1 {name=l112 sig_type=std_logic lab=VDD}
 T {as MP13} 2160 -64 0 0 0.2 0.2 {}
+T {BALANCE BRANCH} 2680 -480 0 0 0.35 0.35 {}
+T {TOPB is driven in antiphase to TOP, so RBAL returns to VCM the ladder's code-15 current with
+the opposite sign. The VCM pin then carries almost no current at the tone rate, and the
+references see a steady load.} 2680 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -340 0 0 {name=MN15 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -370 2 1 {name=l113 sig_type=std_logic lab=TOPB}
+C {lab_pin.sym} 2720 -310 2 1 {name=l114 sig_type=std_logic lab=VREFN}
+C {lab_pin.sym} 2680 -340 0 0 {name=l115 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2720 -340 2 1 {name=l116 sig_type=std_logic lab=VSS}
+T {as MN13} 2760 -334 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -230 0 0 {name=MP15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -260 2 1 {name=l117 sig_type=std_logic lab=VREFN}
+C {lab_pin.sym} 2720 -200 2 1 {name=l118 sig_type=std_logic lab=TOPB}
+C {lab_pin.sym} 2680 -230 0 0 {name=l119 sig_type=std_logic lab=gpb}
+C {lab_pin.sym} 2720 -230 2 1 {name=l120 sig_type=std_logic lab=VDD}
+T {as MP13} 2760 -224 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -120 0 0 {name=MN16 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -150 2 1 {name=l121 sig_type=std_logic lab=TOPB}
+C {lab_pin.sym} 2720 -90 2 1 {name=l122 sig_type=std_logic lab=VREFP}
+C {lab_pin.sym} 2680 -120 0 0 {name=l123 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 2720 -120 2 1 {name=l124 sig_type=std_logic lab=VSS}
+T {as MN13} 2760 -114 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -10 0 0 {name=MP16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -40 2 1 {name=l125 sig_type=std_logic lab=VREFP}
+C {lab_pin.sym} 2720 20 2 1 {name=l126 sig_type=std_logic lab=TOPB}
+C {lab_pin.sym} 2680 -10 0 0 {name=l127 sig_type=std_logic lab=gnb}
+C {lab_pin.sym} 2720 -10 2 1 {name=l128 sig_type=std_logic lab=VDD}
+T {as MP13} 2760 -4 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2700 120 0 0 {name=RBAL[20:0] w=1e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 90 0 0 {name=l129 sig_type=std_logic lab=TOPB,rb[19:0]}
+C {lab_pin.sym} 2700 150 0 0 {name=l130 sig_type=std_logic lab=rb[19:0],VCM}
+T {21 units as R0: the ladder at code 15 is R0 plus 1/500 of it} 2760 126 0 0 0.2 0.2 {}

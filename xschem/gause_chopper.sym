@@ -32,5 +32,8 @@ T {VDD} 75 14 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 L 7 80 40 100 40 {}
 T {VSS} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=VCM dir=inout}
+L 7 80 60 100 60 {}
+T {VCM} 75 54 0 1 0.2 0.2 {}
 T {@symname} -40 90 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

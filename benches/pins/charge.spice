@@ -1,4 +1,4 @@
-* ATT steps every 300 us in the middle of a low half, code 0 600 us, written by benches/stimulus.tcl; do not edit
+* Code 15, then ATT down a code 21 us after a TONE edge, codes 4 to 0 held longest, written by benches/stimulus.tcl; do not edit
 Vtone tone_src 0 PWL(0 0 20u 0 20.0005u {0.1*vdd} 20.001u {0.2*vdd} 20.0015u {0.3*vdd}
 + 20.002u {0.4*vdd} 20.0025u {0.5*vdd} 20.003u {0.6*vdd} 20.0035u {0.7*vdd} 20.004u {0.8*vdd}
 + 20.0045u {0.9*vdd} 20.005u {vdd} 70u {vdd} 70.0005u {0.9*vdd} 70.001u {0.8*vdd}
@@ -153,175 +153,75 @@ Vtone tone_src 0 PWL(0 0 20u 0 20.0005u {0.1*vdd} 20.001u {0.2*vdd} 20.0015u {0.
 + 3020.0035u {0.7*vdd} 3020.004u {0.8*vdd} 3020.0045u {0.9*vdd} 3020.005u {vdd} 3070u {vdd}
 + 3070.0005u {0.9*vdd} 3070.001u {0.8*vdd} 3070.0015u {0.7*vdd} 3070.002u {0.6*vdd}
 + 3070.0025u {0.5*vdd} 3070.003u {0.4*vdd} 3070.0035u {0.3*vdd} 3070.004u {0.2*vdd}
-+ 3070.0045u {0.1*vdd} 3070.005u 0 3120u 0 3120.0005u {0.1*vdd} 3120.001u {0.2*vdd}
-+ 3120.0015u {0.3*vdd} 3120.002u {0.4*vdd} 3120.0025u {0.5*vdd} 3120.003u {0.6*vdd}
-+ 3120.0035u {0.7*vdd} 3120.004u {0.8*vdd} 3120.0045u {0.9*vdd} 3120.005u {vdd} 3170u {vdd}
-+ 3170.0005u {0.9*vdd} 3170.001u {0.8*vdd} 3170.0015u {0.7*vdd} 3170.002u {0.6*vdd}
-+ 3170.0025u {0.5*vdd} 3170.003u {0.4*vdd} 3170.0035u {0.3*vdd} 3170.004u {0.2*vdd}
-+ 3170.0045u {0.1*vdd} 3170.005u 0 3220u 0 3220.0005u {0.1*vdd} 3220.001u {0.2*vdd}
-+ 3220.0015u {0.3*vdd} 3220.002u {0.4*vdd} 3220.0025u {0.5*vdd} 3220.003u {0.6*vdd}
-+ 3220.0035u {0.7*vdd} 3220.004u {0.8*vdd} 3220.0045u {0.9*vdd} 3220.005u {vdd} 3270u {vdd}
-+ 3270.0005u {0.9*vdd} 3270.001u {0.8*vdd} 3270.0015u {0.7*vdd} 3270.002u {0.6*vdd}
-+ 3270.0025u {0.5*vdd} 3270.003u {0.4*vdd} 3270.0035u {0.3*vdd} 3270.004u {0.2*vdd}
-+ 3270.0045u {0.1*vdd} 3270.005u 0 3320u 0 3320.0005u {0.1*vdd} 3320.001u {0.2*vdd}
-+ 3320.0015u {0.3*vdd} 3320.002u {0.4*vdd} 3320.0025u {0.5*vdd} 3320.003u {0.6*vdd}
-+ 3320.0035u {0.7*vdd} 3320.004u {0.8*vdd} 3320.0045u {0.9*vdd} 3320.005u {vdd} 3370u {vdd}
-+ 3370.0005u {0.9*vdd} 3370.001u {0.8*vdd} 3370.0015u {0.7*vdd} 3370.002u {0.6*vdd}
-+ 3370.0025u {0.5*vdd} 3370.003u {0.4*vdd} 3370.0035u {0.3*vdd} 3370.004u {0.2*vdd}
-+ 3370.0045u {0.1*vdd} 3370.005u 0 3420u 0 3420.0005u {0.1*vdd} 3420.001u {0.2*vdd}
-+ 3420.0015u {0.3*vdd} 3420.002u {0.4*vdd} 3420.0025u {0.5*vdd} 3420.003u {0.6*vdd}
-+ 3420.0035u {0.7*vdd} 3420.004u {0.8*vdd} 3420.0045u {0.9*vdd} 3420.005u {vdd} 3470u {vdd}
-+ 3470.0005u {0.9*vdd} 3470.001u {0.8*vdd} 3470.0015u {0.7*vdd} 3470.002u {0.6*vdd}
-+ 3470.0025u {0.5*vdd} 3470.003u {0.4*vdd} 3470.0035u {0.3*vdd} 3470.004u {0.2*vdd}
-+ 3470.0045u {0.1*vdd} 3470.005u 0 3520u 0 3520.0005u {0.1*vdd} 3520.001u {0.2*vdd}
-+ 3520.0015u {0.3*vdd} 3520.002u {0.4*vdd} 3520.0025u {0.5*vdd} 3520.003u {0.6*vdd}
-+ 3520.0035u {0.7*vdd} 3520.004u {0.8*vdd} 3520.0045u {0.9*vdd} 3520.005u {vdd} 3570u {vdd}
-+ 3570.0005u {0.9*vdd} 3570.001u {0.8*vdd} 3570.0015u {0.7*vdd} 3570.002u {0.6*vdd}
-+ 3570.0025u {0.5*vdd} 3570.003u {0.4*vdd} 3570.0035u {0.3*vdd} 3570.004u {0.2*vdd}
-+ 3570.0045u {0.1*vdd} 3570.005u 0 3620u 0 3620.0005u {0.1*vdd} 3620.001u {0.2*vdd}
-+ 3620.0015u {0.3*vdd} 3620.002u {0.4*vdd} 3620.0025u {0.5*vdd} 3620.003u {0.6*vdd}
-+ 3620.0035u {0.7*vdd} 3620.004u {0.8*vdd} 3620.0045u {0.9*vdd} 3620.005u {vdd} 3670u {vdd}
-+ 3670.0005u {0.9*vdd} 3670.001u {0.8*vdd} 3670.0015u {0.7*vdd} 3670.002u {0.6*vdd}
-+ 3670.0025u {0.5*vdd} 3670.003u {0.4*vdd} 3670.0035u {0.3*vdd} 3670.004u {0.2*vdd}
-+ 3670.0045u {0.1*vdd} 3670.005u 0 3720u 0 3720.0005u {0.1*vdd} 3720.001u {0.2*vdd}
-+ 3720.0015u {0.3*vdd} 3720.002u {0.4*vdd} 3720.0025u {0.5*vdd} 3720.003u {0.6*vdd}
-+ 3720.0035u {0.7*vdd} 3720.004u {0.8*vdd} 3720.0045u {0.9*vdd} 3720.005u {vdd} 3770u {vdd}
-+ 3770.0005u {0.9*vdd} 3770.001u {0.8*vdd} 3770.0015u {0.7*vdd} 3770.002u {0.6*vdd}
-+ 3770.0025u {0.5*vdd} 3770.003u {0.4*vdd} 3770.0035u {0.3*vdd} 3770.004u {0.2*vdd}
-+ 3770.0045u {0.1*vdd} 3770.005u 0 3820u 0 3820.0005u {0.1*vdd} 3820.001u {0.2*vdd}
-+ 3820.0015u {0.3*vdd} 3820.002u {0.4*vdd} 3820.0025u {0.5*vdd} 3820.003u {0.6*vdd}
-+ 3820.0035u {0.7*vdd} 3820.004u {0.8*vdd} 3820.0045u {0.9*vdd} 3820.005u {vdd} 3870u {vdd}
-+ 3870.0005u {0.9*vdd} 3870.001u {0.8*vdd} 3870.0015u {0.7*vdd} 3870.002u {0.6*vdd}
-+ 3870.0025u {0.5*vdd} 3870.003u {0.4*vdd} 3870.0035u {0.3*vdd} 3870.004u {0.2*vdd}
-+ 3870.0045u {0.1*vdd} 3870.005u 0 3920u 0 3920.0005u {0.1*vdd} 3920.001u {0.2*vdd}
-+ 3920.0015u {0.3*vdd} 3920.002u {0.4*vdd} 3920.0025u {0.5*vdd} 3920.003u {0.6*vdd}
-+ 3920.0035u {0.7*vdd} 3920.004u {0.8*vdd} 3920.0045u {0.9*vdd} 3920.005u {vdd} 3970u {vdd}
-+ 3970.0005u {0.9*vdd} 3970.001u {0.8*vdd} 3970.0015u {0.7*vdd} 3970.002u {0.6*vdd}
-+ 3970.0025u {0.5*vdd} 3970.003u {0.4*vdd} 3970.0035u {0.3*vdd} 3970.004u {0.2*vdd}
-+ 3970.0045u {0.1*vdd} 3970.005u 0 4020u 0 4020.0005u {0.1*vdd} 4020.001u {0.2*vdd}
-+ 4020.0015u {0.3*vdd} 4020.002u {0.4*vdd} 4020.0025u {0.5*vdd} 4020.003u {0.6*vdd}
-+ 4020.0035u {0.7*vdd} 4020.004u {0.8*vdd} 4020.0045u {0.9*vdd} 4020.005u {vdd} 4070u {vdd}
-+ 4070.0005u {0.9*vdd} 4070.001u {0.8*vdd} 4070.0015u {0.7*vdd} 4070.002u {0.6*vdd}
-+ 4070.0025u {0.5*vdd} 4070.003u {0.4*vdd} 4070.0035u {0.3*vdd} 4070.004u {0.2*vdd}
-+ 4070.0045u {0.1*vdd} 4070.005u 0 4120u 0 4120.0005u {0.1*vdd} 4120.001u {0.2*vdd}
-+ 4120.0015u {0.3*vdd} 4120.002u {0.4*vdd} 4120.0025u {0.5*vdd} 4120.003u {0.6*vdd}
-+ 4120.0035u {0.7*vdd} 4120.004u {0.8*vdd} 4120.0045u {0.9*vdd} 4120.005u {vdd} 4170u {vdd}
-+ 4170.0005u {0.9*vdd} 4170.001u {0.8*vdd} 4170.0015u {0.7*vdd} 4170.002u {0.6*vdd}
-+ 4170.0025u {0.5*vdd} 4170.003u {0.4*vdd} 4170.0035u {0.3*vdd} 4170.004u {0.2*vdd}
-+ 4170.0045u {0.1*vdd} 4170.005u 0 4220u 0 4220.0005u {0.1*vdd} 4220.001u {0.2*vdd}
-+ 4220.0015u {0.3*vdd} 4220.002u {0.4*vdd} 4220.0025u {0.5*vdd} 4220.003u {0.6*vdd}
-+ 4220.0035u {0.7*vdd} 4220.004u {0.8*vdd} 4220.0045u {0.9*vdd} 4220.005u {vdd} 4270u {vdd}
-+ 4270.0005u {0.9*vdd} 4270.001u {0.8*vdd} 4270.0015u {0.7*vdd} 4270.002u {0.6*vdd}
-+ 4270.0025u {0.5*vdd} 4270.003u {0.4*vdd} 4270.0035u {0.3*vdd} 4270.004u {0.2*vdd}
-+ 4270.0045u {0.1*vdd} 4270.005u 0 4320u 0 4320.0005u {0.1*vdd} 4320.001u {0.2*vdd}
-+ 4320.0015u {0.3*vdd} 4320.002u {0.4*vdd} 4320.0025u {0.5*vdd} 4320.003u {0.6*vdd}
-+ 4320.0035u {0.7*vdd} 4320.004u {0.8*vdd} 4320.0045u {0.9*vdd} 4320.005u {vdd} 4370u {vdd}
-+ 4370.0005u {0.9*vdd} 4370.001u {0.8*vdd} 4370.0015u {0.7*vdd} 4370.002u {0.6*vdd}
-+ 4370.0025u {0.5*vdd} 4370.003u {0.4*vdd} 4370.0035u {0.3*vdd} 4370.004u {0.2*vdd}
-+ 4370.0045u {0.1*vdd} 4370.005u 0 4420u 0 4420.0005u {0.1*vdd} 4420.001u {0.2*vdd}
-+ 4420.0015u {0.3*vdd} 4420.002u {0.4*vdd} 4420.0025u {0.5*vdd} 4420.003u {0.6*vdd}
-+ 4420.0035u {0.7*vdd} 4420.004u {0.8*vdd} 4420.0045u {0.9*vdd} 4420.005u {vdd} 4470u {vdd}
-+ 4470.0005u {0.9*vdd} 4470.001u {0.8*vdd} 4470.0015u {0.7*vdd} 4470.002u {0.6*vdd}
-+ 4470.0025u {0.5*vdd} 4470.003u {0.4*vdd} 4470.0035u {0.3*vdd} 4470.004u {0.2*vdd}
-+ 4470.0045u {0.1*vdd} 4470.005u 0 4520u 0 4520.0005u {0.1*vdd} 4520.001u {0.2*vdd}
-+ 4520.0015u {0.3*vdd} 4520.002u {0.4*vdd} 4520.0025u {0.5*vdd} 4520.003u {0.6*vdd}
-+ 4520.0035u {0.7*vdd} 4520.004u {0.8*vdd} 4520.0045u {0.9*vdd} 4520.005u {vdd} 4570u {vdd}
-+ 4570.0005u {0.9*vdd} 4570.001u {0.8*vdd} 4570.0015u {0.7*vdd} 4570.002u {0.6*vdd}
-+ 4570.0025u {0.5*vdd} 4570.003u {0.4*vdd} 4570.0035u {0.3*vdd} 4570.004u {0.2*vdd}
-+ 4570.0045u {0.1*vdd} 4570.005u 0 4620u 0 4620.0005u {0.1*vdd} 4620.001u {0.2*vdd}
-+ 4620.0015u {0.3*vdd} 4620.002u {0.4*vdd} 4620.0025u {0.5*vdd} 4620.003u {0.6*vdd}
-+ 4620.0035u {0.7*vdd} 4620.004u {0.8*vdd} 4620.0045u {0.9*vdd} 4620.005u {vdd} 4670u {vdd}
-+ 4670.0005u {0.9*vdd} 4670.001u {0.8*vdd} 4670.0015u {0.7*vdd} 4670.002u {0.6*vdd}
-+ 4670.0025u {0.5*vdd} 4670.003u {0.4*vdd} 4670.0035u {0.3*vdd} 4670.004u {0.2*vdd}
-+ 4670.0045u {0.1*vdd} 4670.005u 0 4720u 0 4720.0005u {0.1*vdd} 4720.001u {0.2*vdd}
-+ 4720.0015u {0.3*vdd} 4720.002u {0.4*vdd} 4720.0025u {0.5*vdd} 4720.003u {0.6*vdd}
-+ 4720.0035u {0.7*vdd} 4720.004u {0.8*vdd} 4720.0045u {0.9*vdd} 4720.005u {vdd} 4770u {vdd}
-+ 4770.0005u {0.9*vdd} 4770.001u {0.8*vdd} 4770.0015u {0.7*vdd} 4770.002u {0.6*vdd}
-+ 4770.0025u {0.5*vdd} 4770.003u {0.4*vdd} 4770.0035u {0.3*vdd} 4770.004u {0.2*vdd}
-+ 4770.0045u {0.1*vdd} 4770.005u 0 4820u 0 4820.0005u {0.1*vdd} 4820.001u {0.2*vdd}
-+ 4820.0015u {0.3*vdd} 4820.002u {0.4*vdd} 4820.0025u {0.5*vdd} 4820.003u {0.6*vdd}
-+ 4820.0035u {0.7*vdd} 4820.004u {0.8*vdd} 4820.0045u {0.9*vdd} 4820.005u {vdd} 4870u {vdd}
-+ 4870.0005u {0.9*vdd} 4870.001u {0.8*vdd} 4870.0015u {0.7*vdd} 4870.002u {0.6*vdd}
-+ 4870.0025u {0.5*vdd} 4870.003u {0.4*vdd} 4870.0035u {0.3*vdd} 4870.004u {0.2*vdd}
-+ 4870.0045u {0.1*vdd} 4870.005u 0 4920u 0 4920.0005u {0.1*vdd} 4920.001u {0.2*vdd}
-+ 4920.0015u {0.3*vdd} 4920.002u {0.4*vdd} 4920.0025u {0.5*vdd} 4920.003u {0.6*vdd}
-+ 4920.0035u {0.7*vdd} 4920.004u {0.8*vdd} 4920.0045u {0.9*vdd} 4920.005u {vdd} 4970u {vdd}
-+ 4970.0005u {0.9*vdd} 4970.001u {0.8*vdd} 4970.0015u {0.7*vdd} 4970.002u {0.6*vdd}
-+ 4970.0025u {0.5*vdd} 4970.003u {0.4*vdd} 4970.0035u {0.3*vdd} 4970.004u {0.2*vdd}
-+ 4970.0045u {0.1*vdd} 4970.005u 0 5020u 0 5020.0005u {0.1*vdd} 5020.001u {0.2*vdd}
-+ 5020.0015u {0.3*vdd} 5020.002u {0.4*vdd} 5020.0025u {0.5*vdd} 5020.003u {0.6*vdd}
-+ 5020.0035u {0.7*vdd} 5020.004u {0.8*vdd} 5020.0045u {0.9*vdd} 5020.005u {vdd} 5070u {vdd}
-+ 5070.0005u {0.9*vdd} 5070.001u {0.8*vdd} 5070.0015u {0.7*vdd} 5070.002u {0.6*vdd}
-+ 5070.0025u {0.5*vdd} 5070.003u {0.4*vdd} 5070.0035u {0.3*vdd} 5070.004u {0.2*vdd}
-+ 5070.0045u {0.1*vdd} 5070.005u 0)
++ 3070.0045u {0.1*vdd} 3070.005u 0)
 Vclk clk_src 0 0
-Vatt3 att3_src 0 PWL(0 0 2695u 0 2695.0005u {0.1*vdd} 2695.001u {0.2*vdd} 2695.0015u {0.3*vdd}
-+ 2695.002u {0.4*vdd} 2695.0025u {0.5*vdd} 2695.003u {0.6*vdd} 2695.0035u {0.7*vdd}
-+ 2695.004u {0.8*vdd} 2695.0045u {0.9*vdd} 2695.005u {vdd})
-Vatt2 att2_src 0 PWL(0 0 1495u 0 1495.0005u {0.1*vdd} 1495.001u {0.2*vdd} 1495.0015u {0.3*vdd}
-+ 1495.002u {0.4*vdd} 1495.0025u {0.5*vdd} 1495.003u {0.6*vdd} 1495.0035u {0.7*vdd}
-+ 1495.004u {0.8*vdd} 1495.0045u {0.9*vdd} 1495.005u {vdd} 2695u {vdd} 2695.0005u {0.9*vdd}
-+ 2695.001u {0.8*vdd} 2695.0015u {0.7*vdd} 2695.002u {0.6*vdd} 2695.0025u {0.5*vdd}
-+ 2695.003u {0.4*vdd} 2695.0035u {0.3*vdd} 2695.004u {0.2*vdd} 2695.0045u {0.1*vdd} 2695.005u 0
-+ 3895u 0 3895.0005u {0.1*vdd} 3895.001u {0.2*vdd} 3895.0015u {0.3*vdd} 3895.002u {0.4*vdd}
-+ 3895.0025u {0.5*vdd} 3895.003u {0.6*vdd} 3895.0035u {0.7*vdd} 3895.004u {0.8*vdd}
-+ 3895.0045u {0.9*vdd} 3895.005u {vdd})
-Vatt1 att1_src 0 PWL(0 0 895u 0 895.0005u {0.1*vdd} 895.001u {0.2*vdd} 895.0015u {0.3*vdd}
-+ 895.002u {0.4*vdd} 895.0025u {0.5*vdd} 895.003u {0.6*vdd} 895.0035u {0.7*vdd}
-+ 895.004u {0.8*vdd} 895.0045u {0.9*vdd} 895.005u {vdd} 1495u {vdd} 1495.0005u {0.9*vdd}
-+ 1495.001u {0.8*vdd} 1495.0015u {0.7*vdd} 1495.002u {0.6*vdd} 1495.0025u {0.5*vdd}
-+ 1495.003u {0.4*vdd} 1495.0035u {0.3*vdd} 1495.004u {0.2*vdd} 1495.0045u {0.1*vdd} 1495.005u 0
-+ 2095u 0 2095.0005u {0.1*vdd} 2095.001u {0.2*vdd} 2095.0015u {0.3*vdd} 2095.002u {0.4*vdd}
-+ 2095.0025u {0.5*vdd} 2095.003u {0.6*vdd} 2095.0035u {0.7*vdd} 2095.004u {0.8*vdd}
-+ 2095.0045u {0.9*vdd} 2095.005u {vdd} 2695u {vdd} 2695.0005u {0.9*vdd} 2695.001u {0.8*vdd}
-+ 2695.0015u {0.7*vdd} 2695.002u {0.6*vdd} 2695.0025u {0.5*vdd} 2695.003u {0.4*vdd}
-+ 2695.0035u {0.3*vdd} 2695.004u {0.2*vdd} 2695.0045u {0.1*vdd} 2695.005u 0 3295u 0
-+ 3295.0005u {0.1*vdd} 3295.001u {0.2*vdd} 3295.0015u {0.3*vdd} 3295.002u {0.4*vdd}
-+ 3295.0025u {0.5*vdd} 3295.003u {0.6*vdd} 3295.0035u {0.7*vdd} 3295.004u {0.8*vdd}
-+ 3295.0045u {0.9*vdd} 3295.005u {vdd} 3895u {vdd} 3895.0005u {0.9*vdd} 3895.001u {0.8*vdd}
-+ 3895.0015u {0.7*vdd} 3895.002u {0.6*vdd} 3895.0025u {0.5*vdd} 3895.003u {0.4*vdd}
-+ 3895.0035u {0.3*vdd} 3895.004u {0.2*vdd} 3895.0045u {0.1*vdd} 3895.005u 0 4495u 0
-+ 4495.0005u {0.1*vdd} 4495.001u {0.2*vdd} 4495.0015u {0.3*vdd} 4495.002u {0.4*vdd}
-+ 4495.0025u {0.5*vdd} 4495.003u {0.6*vdd} 4495.0035u {0.7*vdd} 4495.004u {0.8*vdd}
-+ 4495.0045u {0.9*vdd} 4495.005u {vdd})
-Vatt0 att0_src 0 PWL(0 0 595u 0 595.0005u {0.1*vdd} 595.001u {0.2*vdd} 595.0015u {0.3*vdd}
-+ 595.002u {0.4*vdd} 595.0025u {0.5*vdd} 595.003u {0.6*vdd} 595.0035u {0.7*vdd}
-+ 595.004u {0.8*vdd} 595.0045u {0.9*vdd} 595.005u {vdd} 895u {vdd} 895.0005u {0.9*vdd}
-+ 895.001u {0.8*vdd} 895.0015u {0.7*vdd} 895.002u {0.6*vdd} 895.0025u {0.5*vdd}
-+ 895.003u {0.4*vdd} 895.0035u {0.3*vdd} 895.004u {0.2*vdd} 895.0045u {0.1*vdd} 895.005u 0
-+ 1195u 0 1195.0005u {0.1*vdd} 1195.001u {0.2*vdd} 1195.0015u {0.3*vdd} 1195.002u {0.4*vdd}
-+ 1195.0025u {0.5*vdd} 1195.003u {0.6*vdd} 1195.0035u {0.7*vdd} 1195.004u {0.8*vdd}
-+ 1195.0045u {0.9*vdd} 1195.005u {vdd} 1495u {vdd} 1495.0005u {0.9*vdd} 1495.001u {0.8*vdd}
-+ 1495.0015u {0.7*vdd} 1495.002u {0.6*vdd} 1495.0025u {0.5*vdd} 1495.003u {0.4*vdd}
-+ 1495.0035u {0.3*vdd} 1495.004u {0.2*vdd} 1495.0045u {0.1*vdd} 1495.005u 0 1795u 0
-+ 1795.0005u {0.1*vdd} 1795.001u {0.2*vdd} 1795.0015u {0.3*vdd} 1795.002u {0.4*vdd}
-+ 1795.0025u {0.5*vdd} 1795.003u {0.6*vdd} 1795.0035u {0.7*vdd} 1795.004u {0.8*vdd}
-+ 1795.0045u {0.9*vdd} 1795.005u {vdd} 2095u {vdd} 2095.0005u {0.9*vdd} 2095.001u {0.8*vdd}
-+ 2095.0015u {0.7*vdd} 2095.002u {0.6*vdd} 2095.0025u {0.5*vdd} 2095.003u {0.4*vdd}
-+ 2095.0035u {0.3*vdd} 2095.004u {0.2*vdd} 2095.0045u {0.1*vdd} 2095.005u 0 2395u 0
-+ 2395.0005u {0.1*vdd} 2395.001u {0.2*vdd} 2395.0015u {0.3*vdd} 2395.002u {0.4*vdd}
-+ 2395.0025u {0.5*vdd} 2395.003u {0.6*vdd} 2395.0035u {0.7*vdd} 2395.004u {0.8*vdd}
-+ 2395.0045u {0.9*vdd} 2395.005u {vdd} 2695u {vdd} 2695.0005u {0.9*vdd} 2695.001u {0.8*vdd}
-+ 2695.0015u {0.7*vdd} 2695.002u {0.6*vdd} 2695.0025u {0.5*vdd} 2695.003u {0.4*vdd}
-+ 2695.0035u {0.3*vdd} 2695.004u {0.2*vdd} 2695.0045u {0.1*vdd} 2695.005u 0 2995u 0
-+ 2995.0005u {0.1*vdd} 2995.001u {0.2*vdd} 2995.0015u {0.3*vdd} 2995.002u {0.4*vdd}
-+ 2995.0025u {0.5*vdd} 2995.003u {0.6*vdd} 2995.0035u {0.7*vdd} 2995.004u {0.8*vdd}
-+ 2995.0045u {0.9*vdd} 2995.005u {vdd} 3295u {vdd} 3295.0005u {0.9*vdd} 3295.001u {0.8*vdd}
-+ 3295.0015u {0.7*vdd} 3295.002u {0.6*vdd} 3295.0025u {0.5*vdd} 3295.003u {0.4*vdd}
-+ 3295.0035u {0.3*vdd} 3295.004u {0.2*vdd} 3295.0045u {0.1*vdd} 3295.005u 0 3595u 0
-+ 3595.0005u {0.1*vdd} 3595.001u {0.2*vdd} 3595.0015u {0.3*vdd} 3595.002u {0.4*vdd}
-+ 3595.0025u {0.5*vdd} 3595.003u {0.6*vdd} 3595.0035u {0.7*vdd} 3595.004u {0.8*vdd}
-+ 3595.0045u {0.9*vdd} 3595.005u {vdd} 3895u {vdd} 3895.0005u {0.9*vdd} 3895.001u {0.8*vdd}
-+ 3895.0015u {0.7*vdd} 3895.002u {0.6*vdd} 3895.0025u {0.5*vdd} 3895.003u {0.4*vdd}
-+ 3895.0035u {0.3*vdd} 3895.004u {0.2*vdd} 3895.0045u {0.1*vdd} 3895.005u 0 4195u 0
-+ 4195.0005u {0.1*vdd} 4195.001u {0.2*vdd} 4195.0015u {0.3*vdd} 4195.002u {0.4*vdd}
-+ 4195.0025u {0.5*vdd} 4195.003u {0.6*vdd} 4195.0035u {0.7*vdd} 4195.004u {0.8*vdd}
-+ 4195.0045u {0.9*vdd} 4195.005u {vdd} 4495u {vdd} 4495.0005u {0.9*vdd} 4495.001u {0.8*vdd}
-+ 4495.0015u {0.7*vdd} 4495.002u {0.6*vdd} 4495.0025u {0.5*vdd} 4495.003u {0.4*vdd}
-+ 4495.0035u {0.3*vdd} 4495.004u {0.2*vdd} 4495.0045u {0.1*vdd} 4495.005u 0 4795u 0
-+ 4795.0005u {0.1*vdd} 4795.001u {0.2*vdd} 4795.0015u {0.3*vdd} 4795.002u {0.4*vdd}
-+ 4795.0025u {0.5*vdd} 4795.003u {0.6*vdd} 4795.0035u {0.7*vdd} 4795.004u {0.8*vdd}
-+ 4795.0045u {0.9*vdd} 4795.005u {vdd})
+Vatt3 att3_src 0 PWL(0 {vdd} 1391u {vdd} 1391.0005u {0.9*vdd} 1391.001u {0.8*vdd}
++ 1391.0015u {0.7*vdd} 1391.002u {0.6*vdd} 1391.0025u {0.5*vdd} 1391.003u {0.4*vdd}
++ 1391.0035u {0.3*vdd} 1391.004u {0.2*vdd} 1391.0045u {0.1*vdd} 1391.005u 0)
+Vatt2 att2_src 0 PWL(0 {vdd} 791u {vdd} 791.0005u {0.9*vdd} 791.001u {0.8*vdd}
++ 791.0015u {0.7*vdd} 791.002u {0.6*vdd} 791.0025u {0.5*vdd} 791.003u {0.4*vdd}
++ 791.0035u {0.3*vdd} 791.004u {0.2*vdd} 791.0045u {0.1*vdd} 791.005u 0 1391u 0
++ 1391.0005u {0.1*vdd} 1391.001u {0.2*vdd} 1391.0015u {0.3*vdd} 1391.002u {0.4*vdd}
++ 1391.0025u {0.5*vdd} 1391.003u {0.6*vdd} 1391.0035u {0.7*vdd} 1391.004u {0.8*vdd}
++ 1391.0045u {0.9*vdd} 1391.005u {vdd} 2041u {vdd} 2041.0005u {0.9*vdd} 2041.001u {0.8*vdd}
++ 2041.0015u {0.7*vdd} 2041.002u {0.6*vdd} 2041.0025u {0.5*vdd} 2041.003u {0.4*vdd}
++ 2041.0035u {0.3*vdd} 2041.004u {0.2*vdd} 2041.0045u {0.1*vdd} 2041.005u 0)
+Vatt1 att1_src 0 PWL(0 {vdd} 491u {vdd} 491.0005u {0.9*vdd} 491.001u {0.8*vdd}
++ 491.0015u {0.7*vdd} 491.002u {0.6*vdd} 491.0025u {0.5*vdd} 491.003u {0.4*vdd}
++ 491.0035u {0.3*vdd} 491.004u {0.2*vdd} 491.0045u {0.1*vdd} 491.005u 0 791u 0
++ 791.0005u {0.1*vdd} 791.001u {0.2*vdd} 791.0015u {0.3*vdd} 791.002u {0.4*vdd}
++ 791.0025u {0.5*vdd} 791.003u {0.6*vdd} 791.0035u {0.7*vdd} 791.004u {0.8*vdd}
++ 791.0045u {0.9*vdd} 791.005u {vdd} 1091u {vdd} 1091.0005u {0.9*vdd} 1091.001u {0.8*vdd}
++ 1091.0015u {0.7*vdd} 1091.002u {0.6*vdd} 1091.0025u {0.5*vdd} 1091.003u {0.4*vdd}
++ 1091.0035u {0.3*vdd} 1091.004u {0.2*vdd} 1091.0045u {0.1*vdd} 1091.005u 0 1391u 0
++ 1391.0005u {0.1*vdd} 1391.001u {0.2*vdd} 1391.0015u {0.3*vdd} 1391.002u {0.4*vdd}
++ 1391.0025u {0.5*vdd} 1391.003u {0.6*vdd} 1391.0035u {0.7*vdd} 1391.004u {0.8*vdd}
++ 1391.0045u {0.9*vdd} 1391.005u {vdd} 1691u {vdd} 1691.0005u {0.9*vdd} 1691.001u {0.8*vdd}
++ 1691.0015u {0.7*vdd} 1691.002u {0.6*vdd} 1691.0025u {0.5*vdd} 1691.003u {0.4*vdd}
++ 1691.0035u {0.3*vdd} 1691.004u {0.2*vdd} 1691.0045u {0.1*vdd} 1691.005u 0 2041u 0
++ 2041.0005u {0.1*vdd} 2041.001u {0.2*vdd} 2041.0015u {0.3*vdd} 2041.002u {0.4*vdd}
++ 2041.0025u {0.5*vdd} 2041.003u {0.6*vdd} 2041.0035u {0.7*vdd} 2041.004u {0.8*vdd}
++ 2041.0045u {0.9*vdd} 2041.005u {vdd} 2491u {vdd} 2491.0005u {0.9*vdd} 2491.001u {0.8*vdd}
++ 2491.0015u {0.7*vdd} 2491.002u {0.6*vdd} 2491.0025u {0.5*vdd} 2491.003u {0.4*vdd}
++ 2491.0035u {0.3*vdd} 2491.004u {0.2*vdd} 2491.0045u {0.1*vdd} 2491.005u 0)
+Vatt0 att0_src 0 PWL(0 {vdd} 341u {vdd} 341.0005u {0.9*vdd} 341.001u {0.8*vdd}
++ 341.0015u {0.7*vdd} 341.002u {0.6*vdd} 341.0025u {0.5*vdd} 341.003u {0.4*vdd}
++ 341.0035u {0.3*vdd} 341.004u {0.2*vdd} 341.0045u {0.1*vdd} 341.005u 0 491u 0
++ 491.0005u {0.1*vdd} 491.001u {0.2*vdd} 491.0015u {0.3*vdd} 491.002u {0.4*vdd}
++ 491.0025u {0.5*vdd} 491.003u {0.6*vdd} 491.0035u {0.7*vdd} 491.004u {0.8*vdd}
++ 491.0045u {0.9*vdd} 491.005u {vdd} 641u {vdd} 641.0005u {0.9*vdd} 641.001u {0.8*vdd}
++ 641.0015u {0.7*vdd} 641.002u {0.6*vdd} 641.0025u {0.5*vdd} 641.003u {0.4*vdd}
++ 641.0035u {0.3*vdd} 641.004u {0.2*vdd} 641.0045u {0.1*vdd} 641.005u 0 791u 0
++ 791.0005u {0.1*vdd} 791.001u {0.2*vdd} 791.0015u {0.3*vdd} 791.002u {0.4*vdd}
++ 791.0025u {0.5*vdd} 791.003u {0.6*vdd} 791.0035u {0.7*vdd} 791.004u {0.8*vdd}
++ 791.0045u {0.9*vdd} 791.005u {vdd} 941u {vdd} 941.0005u {0.9*vdd} 941.001u {0.8*vdd}
++ 941.0015u {0.7*vdd} 941.002u {0.6*vdd} 941.0025u {0.5*vdd} 941.003u {0.4*vdd}
++ 941.0035u {0.3*vdd} 941.004u {0.2*vdd} 941.0045u {0.1*vdd} 941.005u 0 1091u 0
++ 1091.0005u {0.1*vdd} 1091.001u {0.2*vdd} 1091.0015u {0.3*vdd} 1091.002u {0.4*vdd}
++ 1091.0025u {0.5*vdd} 1091.003u {0.6*vdd} 1091.0035u {0.7*vdd} 1091.004u {0.8*vdd}
++ 1091.0045u {0.9*vdd} 1091.005u {vdd} 1241u {vdd} 1241.0005u {0.9*vdd} 1241.001u {0.8*vdd}
++ 1241.0015u {0.7*vdd} 1241.002u {0.6*vdd} 1241.0025u {0.5*vdd} 1241.003u {0.4*vdd}
++ 1241.0035u {0.3*vdd} 1241.004u {0.2*vdd} 1241.0045u {0.1*vdd} 1241.005u 0 1391u 0
++ 1391.0005u {0.1*vdd} 1391.001u {0.2*vdd} 1391.0015u {0.3*vdd} 1391.002u {0.4*vdd}
++ 1391.0025u {0.5*vdd} 1391.003u {0.6*vdd} 1391.0035u {0.7*vdd} 1391.004u {0.8*vdd}
++ 1391.0045u {0.9*vdd} 1391.005u {vdd} 1541u {vdd} 1541.0005u {0.9*vdd} 1541.001u {0.8*vdd}
++ 1541.0015u {0.7*vdd} 1541.002u {0.6*vdd} 1541.0025u {0.5*vdd} 1541.003u {0.4*vdd}
++ 1541.0035u {0.3*vdd} 1541.004u {0.2*vdd} 1541.0045u {0.1*vdd} 1541.005u 0 1691u 0
++ 1691.0005u {0.1*vdd} 1691.001u {0.2*vdd} 1691.0015u {0.3*vdd} 1691.002u {0.4*vdd}
++ 1691.0025u {0.5*vdd} 1691.003u {0.6*vdd} 1691.0035u {0.7*vdd} 1691.004u {0.8*vdd}
++ 1691.0045u {0.9*vdd} 1691.005u {vdd} 1841u {vdd} 1841.0005u {0.9*vdd} 1841.001u {0.8*vdd}
++ 1841.0015u {0.7*vdd} 1841.002u {0.6*vdd} 1841.0025u {0.5*vdd} 1841.003u {0.4*vdd}
++ 1841.0035u {0.3*vdd} 1841.004u {0.2*vdd} 1841.0045u {0.1*vdd} 1841.005u 0 2041u 0
++ 2041.0005u {0.1*vdd} 2041.001u {0.2*vdd} 2041.0015u {0.3*vdd} 2041.002u {0.4*vdd}
++ 2041.0025u {0.5*vdd} 2041.003u {0.6*vdd} 2041.0035u {0.7*vdd} 2041.004u {0.8*vdd}
++ 2041.0045u {0.9*vdd} 2041.005u {vdd} 2241u {vdd} 2241.0005u {0.9*vdd} 2241.001u {0.8*vdd}
++ 2241.0015u {0.7*vdd} 2241.002u {0.6*vdd} 2241.0025u {0.5*vdd} 2241.003u {0.4*vdd}
++ 2241.0035u {0.3*vdd} 2241.004u {0.2*vdd} 2241.0045u {0.1*vdd} 2241.005u 0 2491u 0
++ 2491.0005u {0.1*vdd} 2491.001u {0.2*vdd} 2491.0015u {0.3*vdd} 2491.002u {0.4*vdd}
++ 2491.0025u {0.5*vdd} 2491.003u {0.6*vdd} 2491.0035u {0.7*vdd} 2491.004u {0.8*vdd}
++ 2491.0045u {0.9*vdd} 2491.005u {vdd} 2741u {vdd} 2741.0005u {0.9*vdd} 2741.001u {0.8*vdd}
++ 2741.0015u {0.7*vdd} 2741.002u {0.6*vdd} 2741.0025u {0.5*vdd} 2741.003u {0.4*vdd}
++ 2741.0035u {0.3*vdd} 2741.004u {0.2*vdd} 2741.0045u {0.1*vdd} 2741.005u 0)
 Ven en_src 0 {vdd}
 Vtest_en test_en_src 0 0
 Vtest_step test_step_src 0 0

@@ -1,4 +1,4 @@
-* ATT steps every 200 us in the middle of a low half, code 0 400 us, written by benches/stimulus.tcl; do not edit
+* ATT steps every 100 us in the middle of a low half, code 0 200 us, written by benches/stimulus.tcl; do not edit
 Vtone tone_src 0 PWL(0 0 20u 0 20.0005u {0.1*vdd} 20.001u {0.2*vdd} 20.0015u {0.3*vdd}
 + 20.002u {0.4*vdd} 20.0025u {0.5*vdd} 20.003u {0.6*vdd} 20.0035u {0.7*vdd} 20.004u {0.8*vdd}
 + 20.0045u {0.9*vdd} 20.005u {vdd} 70u {vdd} 70.0005u {0.9*vdd} 70.001u {0.8*vdd}
@@ -88,160 +88,75 @@ Vtone tone_src 0 PWL(0 0 20u 0 20.0005u {0.1*vdd} 20.001u {0.2*vdd} 20.0015u {0.
 + 1720.0035u {0.7*vdd} 1720.004u {0.8*vdd} 1720.0045u {0.9*vdd} 1720.005u {vdd} 1770u {vdd}
 + 1770.0005u {0.9*vdd} 1770.001u {0.8*vdd} 1770.0015u {0.7*vdd} 1770.002u {0.6*vdd}
 + 1770.0025u {0.5*vdd} 1770.003u {0.4*vdd} 1770.0035u {0.3*vdd} 1770.004u {0.2*vdd}
-+ 1770.0045u {0.1*vdd} 1770.005u 0 1820u 0 1820.0005u {0.1*vdd} 1820.001u {0.2*vdd}
-+ 1820.0015u {0.3*vdd} 1820.002u {0.4*vdd} 1820.0025u {0.5*vdd} 1820.003u {0.6*vdd}
-+ 1820.0035u {0.7*vdd} 1820.004u {0.8*vdd} 1820.0045u {0.9*vdd} 1820.005u {vdd} 1870u {vdd}
-+ 1870.0005u {0.9*vdd} 1870.001u {0.8*vdd} 1870.0015u {0.7*vdd} 1870.002u {0.6*vdd}
-+ 1870.0025u {0.5*vdd} 1870.003u {0.4*vdd} 1870.0035u {0.3*vdd} 1870.004u {0.2*vdd}
-+ 1870.0045u {0.1*vdd} 1870.005u 0 1920u 0 1920.0005u {0.1*vdd} 1920.001u {0.2*vdd}
-+ 1920.0015u {0.3*vdd} 1920.002u {0.4*vdd} 1920.0025u {0.5*vdd} 1920.003u {0.6*vdd}
-+ 1920.0035u {0.7*vdd} 1920.004u {0.8*vdd} 1920.0045u {0.9*vdd} 1920.005u {vdd} 1970u {vdd}
-+ 1970.0005u {0.9*vdd} 1970.001u {0.8*vdd} 1970.0015u {0.7*vdd} 1970.002u {0.6*vdd}
-+ 1970.0025u {0.5*vdd} 1970.003u {0.4*vdd} 1970.0035u {0.3*vdd} 1970.004u {0.2*vdd}
-+ 1970.0045u {0.1*vdd} 1970.005u 0 2020u 0 2020.0005u {0.1*vdd} 2020.001u {0.2*vdd}
-+ 2020.0015u {0.3*vdd} 2020.002u {0.4*vdd} 2020.0025u {0.5*vdd} 2020.003u {0.6*vdd}
-+ 2020.0035u {0.7*vdd} 2020.004u {0.8*vdd} 2020.0045u {0.9*vdd} 2020.005u {vdd} 2070u {vdd}
-+ 2070.0005u {0.9*vdd} 2070.001u {0.8*vdd} 2070.0015u {0.7*vdd} 2070.002u {0.6*vdd}
-+ 2070.0025u {0.5*vdd} 2070.003u {0.4*vdd} 2070.0035u {0.3*vdd} 2070.004u {0.2*vdd}
-+ 2070.0045u {0.1*vdd} 2070.005u 0 2120u 0 2120.0005u {0.1*vdd} 2120.001u {0.2*vdd}
-+ 2120.0015u {0.3*vdd} 2120.002u {0.4*vdd} 2120.0025u {0.5*vdd} 2120.003u {0.6*vdd}
-+ 2120.0035u {0.7*vdd} 2120.004u {0.8*vdd} 2120.0045u {0.9*vdd} 2120.005u {vdd} 2170u {vdd}
-+ 2170.0005u {0.9*vdd} 2170.001u {0.8*vdd} 2170.0015u {0.7*vdd} 2170.002u {0.6*vdd}
-+ 2170.0025u {0.5*vdd} 2170.003u {0.4*vdd} 2170.0035u {0.3*vdd} 2170.004u {0.2*vdd}
-+ 2170.0045u {0.1*vdd} 2170.005u 0 2220u 0 2220.0005u {0.1*vdd} 2220.001u {0.2*vdd}
-+ 2220.0015u {0.3*vdd} 2220.002u {0.4*vdd} 2220.0025u {0.5*vdd} 2220.003u {0.6*vdd}
-+ 2220.0035u {0.7*vdd} 2220.004u {0.8*vdd} 2220.0045u {0.9*vdd} 2220.005u {vdd} 2270u {vdd}
-+ 2270.0005u {0.9*vdd} 2270.001u {0.8*vdd} 2270.0015u {0.7*vdd} 2270.002u {0.6*vdd}
-+ 2270.0025u {0.5*vdd} 2270.003u {0.4*vdd} 2270.0035u {0.3*vdd} 2270.004u {0.2*vdd}
-+ 2270.0045u {0.1*vdd} 2270.005u 0 2320u 0 2320.0005u {0.1*vdd} 2320.001u {0.2*vdd}
-+ 2320.0015u {0.3*vdd} 2320.002u {0.4*vdd} 2320.0025u {0.5*vdd} 2320.003u {0.6*vdd}
-+ 2320.0035u {0.7*vdd} 2320.004u {0.8*vdd} 2320.0045u {0.9*vdd} 2320.005u {vdd} 2370u {vdd}
-+ 2370.0005u {0.9*vdd} 2370.001u {0.8*vdd} 2370.0015u {0.7*vdd} 2370.002u {0.6*vdd}
-+ 2370.0025u {0.5*vdd} 2370.003u {0.4*vdd} 2370.0035u {0.3*vdd} 2370.004u {0.2*vdd}
-+ 2370.0045u {0.1*vdd} 2370.005u 0 2420u 0 2420.0005u {0.1*vdd} 2420.001u {0.2*vdd}
-+ 2420.0015u {0.3*vdd} 2420.002u {0.4*vdd} 2420.0025u {0.5*vdd} 2420.003u {0.6*vdd}
-+ 2420.0035u {0.7*vdd} 2420.004u {0.8*vdd} 2420.0045u {0.9*vdd} 2420.005u {vdd} 2470u {vdd}
-+ 2470.0005u {0.9*vdd} 2470.001u {0.8*vdd} 2470.0015u {0.7*vdd} 2470.002u {0.6*vdd}
-+ 2470.0025u {0.5*vdd} 2470.003u {0.4*vdd} 2470.0035u {0.3*vdd} 2470.004u {0.2*vdd}
-+ 2470.0045u {0.1*vdd} 2470.005u 0 2520u 0 2520.0005u {0.1*vdd} 2520.001u {0.2*vdd}
-+ 2520.0015u {0.3*vdd} 2520.002u {0.4*vdd} 2520.0025u {0.5*vdd} 2520.003u {0.6*vdd}
-+ 2520.0035u {0.7*vdd} 2520.004u {0.8*vdd} 2520.0045u {0.9*vdd} 2520.005u {vdd} 2570u {vdd}
-+ 2570.0005u {0.9*vdd} 2570.001u {0.8*vdd} 2570.0015u {0.7*vdd} 2570.002u {0.6*vdd}
-+ 2570.0025u {0.5*vdd} 2570.003u {0.4*vdd} 2570.0035u {0.3*vdd} 2570.004u {0.2*vdd}
-+ 2570.0045u {0.1*vdd} 2570.005u 0 2620u 0 2620.0005u {0.1*vdd} 2620.001u {0.2*vdd}
-+ 2620.0015u {0.3*vdd} 2620.002u {0.4*vdd} 2620.0025u {0.5*vdd} 2620.003u {0.6*vdd}
-+ 2620.0035u {0.7*vdd} 2620.004u {0.8*vdd} 2620.0045u {0.9*vdd} 2620.005u {vdd} 2670u {vdd}
-+ 2670.0005u {0.9*vdd} 2670.001u {0.8*vdd} 2670.0015u {0.7*vdd} 2670.002u {0.6*vdd}
-+ 2670.0025u {0.5*vdd} 2670.003u {0.4*vdd} 2670.0035u {0.3*vdd} 2670.004u {0.2*vdd}
-+ 2670.0045u {0.1*vdd} 2670.005u 0 2720u 0 2720.0005u {0.1*vdd} 2720.001u {0.2*vdd}
-+ 2720.0015u {0.3*vdd} 2720.002u {0.4*vdd} 2720.0025u {0.5*vdd} 2720.003u {0.6*vdd}
-+ 2720.0035u {0.7*vdd} 2720.004u {0.8*vdd} 2720.0045u {0.9*vdd} 2720.005u {vdd} 2770u {vdd}
-+ 2770.0005u {0.9*vdd} 2770.001u {0.8*vdd} 2770.0015u {0.7*vdd} 2770.002u {0.6*vdd}
-+ 2770.0025u {0.5*vdd} 2770.003u {0.4*vdd} 2770.0035u {0.3*vdd} 2770.004u {0.2*vdd}
-+ 2770.0045u {0.1*vdd} 2770.005u 0 2820u 0 2820.0005u {0.1*vdd} 2820.001u {0.2*vdd}
-+ 2820.0015u {0.3*vdd} 2820.002u {0.4*vdd} 2820.0025u {0.5*vdd} 2820.003u {0.6*vdd}
-+ 2820.0035u {0.7*vdd} 2820.004u {0.8*vdd} 2820.0045u {0.9*vdd} 2820.005u {vdd} 2870u {vdd}
-+ 2870.0005u {0.9*vdd} 2870.001u {0.8*vdd} 2870.0015u {0.7*vdd} 2870.002u {0.6*vdd}
-+ 2870.0025u {0.5*vdd} 2870.003u {0.4*vdd} 2870.0035u {0.3*vdd} 2870.004u {0.2*vdd}
-+ 2870.0045u {0.1*vdd} 2870.005u 0 2920u 0 2920.0005u {0.1*vdd} 2920.001u {0.2*vdd}
-+ 2920.0015u {0.3*vdd} 2920.002u {0.4*vdd} 2920.0025u {0.5*vdd} 2920.003u {0.6*vdd}
-+ 2920.0035u {0.7*vdd} 2920.004u {0.8*vdd} 2920.0045u {0.9*vdd} 2920.005u {vdd} 2970u {vdd}
-+ 2970.0005u {0.9*vdd} 2970.001u {0.8*vdd} 2970.0015u {0.7*vdd} 2970.002u {0.6*vdd}
-+ 2970.0025u {0.5*vdd} 2970.003u {0.4*vdd} 2970.0035u {0.3*vdd} 2970.004u {0.2*vdd}
-+ 2970.0045u {0.1*vdd} 2970.005u 0 3020u 0 3020.0005u {0.1*vdd} 3020.001u {0.2*vdd}
-+ 3020.0015u {0.3*vdd} 3020.002u {0.4*vdd} 3020.0025u {0.5*vdd} 3020.003u {0.6*vdd}
-+ 3020.0035u {0.7*vdd} 3020.004u {0.8*vdd} 3020.0045u {0.9*vdd} 3020.005u {vdd} 3070u {vdd}
-+ 3070.0005u {0.9*vdd} 3070.001u {0.8*vdd} 3070.0015u {0.7*vdd} 3070.002u {0.6*vdd}
-+ 3070.0025u {0.5*vdd} 3070.003u {0.4*vdd} 3070.0035u {0.3*vdd} 3070.004u {0.2*vdd}
-+ 3070.0045u {0.1*vdd} 3070.005u 0 3120u 0 3120.0005u {0.1*vdd} 3120.001u {0.2*vdd}
-+ 3120.0015u {0.3*vdd} 3120.002u {0.4*vdd} 3120.0025u {0.5*vdd} 3120.003u {0.6*vdd}
-+ 3120.0035u {0.7*vdd} 3120.004u {0.8*vdd} 3120.0045u {0.9*vdd} 3120.005u {vdd} 3170u {vdd}
-+ 3170.0005u {0.9*vdd} 3170.001u {0.8*vdd} 3170.0015u {0.7*vdd} 3170.002u {0.6*vdd}
-+ 3170.0025u {0.5*vdd} 3170.003u {0.4*vdd} 3170.0035u {0.3*vdd} 3170.004u {0.2*vdd}
-+ 3170.0045u {0.1*vdd} 3170.005u 0 3220u 0 3220.0005u {0.1*vdd} 3220.001u {0.2*vdd}
-+ 3220.0015u {0.3*vdd} 3220.002u {0.4*vdd} 3220.0025u {0.5*vdd} 3220.003u {0.6*vdd}
-+ 3220.0035u {0.7*vdd} 3220.004u {0.8*vdd} 3220.0045u {0.9*vdd} 3220.005u {vdd} 3270u {vdd}
-+ 3270.0005u {0.9*vdd} 3270.001u {0.8*vdd} 3270.0015u {0.7*vdd} 3270.002u {0.6*vdd}
-+ 3270.0025u {0.5*vdd} 3270.003u {0.4*vdd} 3270.0035u {0.3*vdd} 3270.004u {0.2*vdd}
-+ 3270.0045u {0.1*vdd} 3270.005u 0 3320u 0 3320.0005u {0.1*vdd} 3320.001u {0.2*vdd}
-+ 3320.0015u {0.3*vdd} 3320.002u {0.4*vdd} 3320.0025u {0.5*vdd} 3320.003u {0.6*vdd}
-+ 3320.0035u {0.7*vdd} 3320.004u {0.8*vdd} 3320.0045u {0.9*vdd} 3320.005u {vdd} 3370u {vdd}
-+ 3370.0005u {0.9*vdd} 3370.001u {0.8*vdd} 3370.0015u {0.7*vdd} 3370.002u {0.6*vdd}
-+ 3370.0025u {0.5*vdd} 3370.003u {0.4*vdd} 3370.0035u {0.3*vdd} 3370.004u {0.2*vdd}
-+ 3370.0045u {0.1*vdd} 3370.005u 0 3420u 0 3420.0005u {0.1*vdd} 3420.001u {0.2*vdd}
-+ 3420.0015u {0.3*vdd} 3420.002u {0.4*vdd} 3420.0025u {0.5*vdd} 3420.003u {0.6*vdd}
-+ 3420.0035u {0.7*vdd} 3420.004u {0.8*vdd} 3420.0045u {0.9*vdd} 3420.005u {vdd} 3470u {vdd}
-+ 3470.0005u {0.9*vdd} 3470.001u {0.8*vdd} 3470.0015u {0.7*vdd} 3470.002u {0.6*vdd}
-+ 3470.0025u {0.5*vdd} 3470.003u {0.4*vdd} 3470.0035u {0.3*vdd} 3470.004u {0.2*vdd}
-+ 3470.0045u {0.1*vdd} 3470.005u 0)
++ 1770.0045u {0.1*vdd} 1770.005u 0)
 Vclk clk_src 0 0
-Vatt3 att3_src 0 PWL(0 0 1795u 0 1795.0005u {0.1*vdd} 1795.001u {0.2*vdd} 1795.0015u {0.3*vdd}
-+ 1795.002u {0.4*vdd} 1795.0025u {0.5*vdd} 1795.003u {0.6*vdd} 1795.0035u {0.7*vdd}
-+ 1795.004u {0.8*vdd} 1795.0045u {0.9*vdd} 1795.005u {vdd})
-Vatt2 att2_src 0 PWL(0 0 995u 0 995.0005u {0.1*vdd} 995.001u {0.2*vdd} 995.0015u {0.3*vdd}
-+ 995.002u {0.4*vdd} 995.0025u {0.5*vdd} 995.003u {0.6*vdd} 995.0035u {0.7*vdd}
-+ 995.004u {0.8*vdd} 995.0045u {0.9*vdd} 995.005u {vdd} 1795u {vdd} 1795.0005u {0.9*vdd}
-+ 1795.001u {0.8*vdd} 1795.0015u {0.7*vdd} 1795.002u {0.6*vdd} 1795.0025u {0.5*vdd}
-+ 1795.003u {0.4*vdd} 1795.0035u {0.3*vdd} 1795.004u {0.2*vdd} 1795.0045u {0.1*vdd} 1795.005u 0
-+ 2595u 0 2595.0005u {0.1*vdd} 2595.001u {0.2*vdd} 2595.0015u {0.3*vdd} 2595.002u {0.4*vdd}
-+ 2595.0025u {0.5*vdd} 2595.003u {0.6*vdd} 2595.0035u {0.7*vdd} 2595.004u {0.8*vdd}
-+ 2595.0045u {0.9*vdd} 2595.005u {vdd})
-Vatt1 att1_src 0 PWL(0 0 595u 0 595.0005u {0.1*vdd} 595.001u {0.2*vdd} 595.0015u {0.3*vdd}
-+ 595.002u {0.4*vdd} 595.0025u {0.5*vdd} 595.003u {0.6*vdd} 595.0035u {0.7*vdd}
-+ 595.004u {0.8*vdd} 595.0045u {0.9*vdd} 595.005u {vdd} 995u {vdd} 995.0005u {0.9*vdd}
-+ 995.001u {0.8*vdd} 995.0015u {0.7*vdd} 995.002u {0.6*vdd} 995.0025u {0.5*vdd}
-+ 995.003u {0.4*vdd} 995.0035u {0.3*vdd} 995.004u {0.2*vdd} 995.0045u {0.1*vdd} 995.005u 0
-+ 1395u 0 1395.0005u {0.1*vdd} 1395.001u {0.2*vdd} 1395.0015u {0.3*vdd} 1395.002u {0.4*vdd}
-+ 1395.0025u {0.5*vdd} 1395.003u {0.6*vdd} 1395.0035u {0.7*vdd} 1395.004u {0.8*vdd}
-+ 1395.0045u {0.9*vdd} 1395.005u {vdd} 1795u {vdd} 1795.0005u {0.9*vdd} 1795.001u {0.8*vdd}
-+ 1795.0015u {0.7*vdd} 1795.002u {0.6*vdd} 1795.0025u {0.5*vdd} 1795.003u {0.4*vdd}
-+ 1795.0035u {0.3*vdd} 1795.004u {0.2*vdd} 1795.0045u {0.1*vdd} 1795.005u 0 2195u 0
-+ 2195.0005u {0.1*vdd} 2195.001u {0.2*vdd} 2195.0015u {0.3*vdd} 2195.002u {0.4*vdd}
-+ 2195.0025u {0.5*vdd} 2195.003u {0.6*vdd} 2195.0035u {0.7*vdd} 2195.004u {0.8*vdd}
-+ 2195.0045u {0.9*vdd} 2195.005u {vdd} 2595u {vdd} 2595.0005u {0.9*vdd} 2595.001u {0.8*vdd}
-+ 2595.0015u {0.7*vdd} 2595.002u {0.6*vdd} 2595.0025u {0.5*vdd} 2595.003u {0.4*vdd}
-+ 2595.0035u {0.3*vdd} 2595.004u {0.2*vdd} 2595.0045u {0.1*vdd} 2595.005u 0 2995u 0
-+ 2995.0005u {0.1*vdd} 2995.001u {0.2*vdd} 2995.0015u {0.3*vdd} 2995.002u {0.4*vdd}
-+ 2995.0025u {0.5*vdd} 2995.003u {0.6*vdd} 2995.0035u {0.7*vdd} 2995.004u {0.8*vdd}
-+ 2995.0045u {0.9*vdd} 2995.005u {vdd})
-Vatt0 att0_src 0 PWL(0 0 395u 0 395.0005u {0.1*vdd} 395.001u {0.2*vdd} 395.0015u {0.3*vdd}
-+ 395.002u {0.4*vdd} 395.0025u {0.5*vdd} 395.003u {0.6*vdd} 395.0035u {0.7*vdd}
-+ 395.004u {0.8*vdd} 395.0045u {0.9*vdd} 395.005u {vdd} 595u {vdd} 595.0005u {0.9*vdd}
-+ 595.001u {0.8*vdd} 595.0015u {0.7*vdd} 595.002u {0.6*vdd} 595.0025u {0.5*vdd}
-+ 595.003u {0.4*vdd} 595.0035u {0.3*vdd} 595.004u {0.2*vdd} 595.0045u {0.1*vdd} 595.005u 0
-+ 795u 0 795.0005u {0.1*vdd} 795.001u {0.2*vdd} 795.0015u {0.3*vdd} 795.002u {0.4*vdd}
+Vatt3 att3_src 0 PWL(0 0 895u 0 895.0005u {0.1*vdd} 895.001u {0.2*vdd} 895.0015u {0.3*vdd}
++ 895.002u {0.4*vdd} 895.0025u {0.5*vdd} 895.003u {0.6*vdd} 895.0035u {0.7*vdd}
++ 895.004u {0.8*vdd} 895.0045u {0.9*vdd} 895.005u {vdd})
+Vatt2 att2_src 0 PWL(0 0 495u 0 495.0005u {0.1*vdd} 495.001u {0.2*vdd} 495.0015u {0.3*vdd}
++ 495.002u {0.4*vdd} 495.0025u {0.5*vdd} 495.003u {0.6*vdd} 495.0035u {0.7*vdd}
++ 495.004u {0.8*vdd} 495.0045u {0.9*vdd} 495.005u {vdd} 895u {vdd} 895.0005u {0.9*vdd}
++ 895.001u {0.8*vdd} 895.0015u {0.7*vdd} 895.002u {0.6*vdd} 895.0025u {0.5*vdd}
++ 895.003u {0.4*vdd} 895.0035u {0.3*vdd} 895.004u {0.2*vdd} 895.0045u {0.1*vdd} 895.005u 0
++ 1295u 0 1295.0005u {0.1*vdd} 1295.001u {0.2*vdd} 1295.0015u {0.3*vdd} 1295.002u {0.4*vdd}
++ 1295.0025u {0.5*vdd} 1295.003u {0.6*vdd} 1295.0035u {0.7*vdd} 1295.004u {0.8*vdd}
++ 1295.0045u {0.9*vdd} 1295.005u {vdd})
+Vatt1 att1_src 0 PWL(0 0 295u 0 295.0005u {0.1*vdd} 295.001u {0.2*vdd} 295.0015u {0.3*vdd}
++ 295.002u {0.4*vdd} 295.0025u {0.5*vdd} 295.003u {0.6*vdd} 295.0035u {0.7*vdd}
++ 295.004u {0.8*vdd} 295.0045u {0.9*vdd} 295.005u {vdd} 495u {vdd} 495.0005u {0.9*vdd}
++ 495.001u {0.8*vdd} 495.0015u {0.7*vdd} 495.002u {0.6*vdd} 495.0025u {0.5*vdd}
++ 495.003u {0.4*vdd} 495.0035u {0.3*vdd} 495.004u {0.2*vdd} 495.0045u {0.1*vdd} 495.005u 0
++ 695u 0 695.0005u {0.1*vdd} 695.001u {0.2*vdd} 695.0015u {0.3*vdd} 695.002u {0.4*vdd}
++ 695.0025u {0.5*vdd} 695.003u {0.6*vdd} 695.0035u {0.7*vdd} 695.004u {0.8*vdd}
++ 695.0045u {0.9*vdd} 695.005u {vdd} 895u {vdd} 895.0005u {0.9*vdd} 895.001u {0.8*vdd}
++ 895.0015u {0.7*vdd} 895.002u {0.6*vdd} 895.0025u {0.5*vdd} 895.003u {0.4*vdd}
++ 895.0035u {0.3*vdd} 895.004u {0.2*vdd} 895.0045u {0.1*vdd} 895.005u 0 1095u 0
++ 1095.0005u {0.1*vdd} 1095.001u {0.2*vdd} 1095.0015u {0.3*vdd} 1095.002u {0.4*vdd}
++ 1095.0025u {0.5*vdd} 1095.003u {0.6*vdd} 1095.0035u {0.7*vdd} 1095.004u {0.8*vdd}
++ 1095.0045u {0.9*vdd} 1095.005u {vdd} 1295u {vdd} 1295.0005u {0.9*vdd} 1295.001u {0.8*vdd}
++ 1295.0015u {0.7*vdd} 1295.002u {0.6*vdd} 1295.0025u {0.5*vdd} 1295.003u {0.4*vdd}
++ 1295.0035u {0.3*vdd} 1295.004u {0.2*vdd} 1295.0045u {0.1*vdd} 1295.005u 0 1495u 0
++ 1495.0005u {0.1*vdd} 1495.001u {0.2*vdd} 1495.0015u {0.3*vdd} 1495.002u {0.4*vdd}
++ 1495.0025u {0.5*vdd} 1495.003u {0.6*vdd} 1495.0035u {0.7*vdd} 1495.004u {0.8*vdd}
++ 1495.0045u {0.9*vdd} 1495.005u {vdd})
+Vatt0 att0_src 0 PWL(0 0 195u 0 195.0005u {0.1*vdd} 195.001u {0.2*vdd} 195.0015u {0.3*vdd}
++ 195.002u {0.4*vdd} 195.0025u {0.5*vdd} 195.003u {0.6*vdd} 195.0035u {0.7*vdd}
++ 195.004u {0.8*vdd} 195.0045u {0.9*vdd} 195.005u {vdd} 295u {vdd} 295.0005u {0.9*vdd}
++ 295.001u {0.8*vdd} 295.0015u {0.7*vdd} 295.002u {0.6*vdd} 295.0025u {0.5*vdd}
++ 295.003u {0.4*vdd} 295.0035u {0.3*vdd} 295.004u {0.2*vdd} 295.0045u {0.1*vdd} 295.005u 0
++ 395u 0 395.0005u {0.1*vdd} 395.001u {0.2*vdd} 395.0015u {0.3*vdd} 395.002u {0.4*vdd}
++ 395.0025u {0.5*vdd} 395.003u {0.6*vdd} 395.0035u {0.7*vdd} 395.004u {0.8*vdd}
++ 395.0045u {0.9*vdd} 395.005u {vdd} 495u {vdd} 495.0005u {0.9*vdd} 495.001u {0.8*vdd}
++ 495.0015u {0.7*vdd} 495.002u {0.6*vdd} 495.0025u {0.5*vdd} 495.003u {0.4*vdd}
++ 495.0035u {0.3*vdd} 495.004u {0.2*vdd} 495.0045u {0.1*vdd} 495.005u 0 595u 0
++ 595.0005u {0.1*vdd} 595.001u {0.2*vdd} 595.0015u {0.3*vdd} 595.002u {0.4*vdd}
++ 595.0025u {0.5*vdd} 595.003u {0.6*vdd} 595.0035u {0.7*vdd} 595.004u {0.8*vdd}
++ 595.0045u {0.9*vdd} 595.005u {vdd} 695u {vdd} 695.0005u {0.9*vdd} 695.001u {0.8*vdd}
++ 695.0015u {0.7*vdd} 695.002u {0.6*vdd} 695.0025u {0.5*vdd} 695.003u {0.4*vdd}
++ 695.0035u {0.3*vdd} 695.004u {0.2*vdd} 695.0045u {0.1*vdd} 695.005u 0 795u 0
++ 795.0005u {0.1*vdd} 795.001u {0.2*vdd} 795.0015u {0.3*vdd} 795.002u {0.4*vdd}
 + 795.0025u {0.5*vdd} 795.003u {0.6*vdd} 795.0035u {0.7*vdd} 795.004u {0.8*vdd}
-+ 795.0045u {0.9*vdd} 795.005u {vdd} 995u {vdd} 995.0005u {0.9*vdd} 995.001u {0.8*vdd}
-+ 995.0015u {0.7*vdd} 995.002u {0.6*vdd} 995.0025u {0.5*vdd} 995.003u {0.4*vdd}
-+ 995.0035u {0.3*vdd} 995.004u {0.2*vdd} 995.0045u {0.1*vdd} 995.005u 0 1195u 0
++ 795.0045u {0.9*vdd} 795.005u {vdd} 895u {vdd} 895.0005u {0.9*vdd} 895.001u {0.8*vdd}
++ 895.0015u {0.7*vdd} 895.002u {0.6*vdd} 895.0025u {0.5*vdd} 895.003u {0.4*vdd}
++ 895.0035u {0.3*vdd} 895.004u {0.2*vdd} 895.0045u {0.1*vdd} 895.005u 0 995u 0
++ 995.0005u {0.1*vdd} 995.001u {0.2*vdd} 995.0015u {0.3*vdd} 995.002u {0.4*vdd}
++ 995.0025u {0.5*vdd} 995.003u {0.6*vdd} 995.0035u {0.7*vdd} 995.004u {0.8*vdd}
++ 995.0045u {0.9*vdd} 995.005u {vdd} 1095u {vdd} 1095.0005u {0.9*vdd} 1095.001u {0.8*vdd}
++ 1095.0015u {0.7*vdd} 1095.002u {0.6*vdd} 1095.0025u {0.5*vdd} 1095.003u {0.4*vdd}
++ 1095.0035u {0.3*vdd} 1095.004u {0.2*vdd} 1095.0045u {0.1*vdd} 1095.005u 0 1195u 0
 + 1195.0005u {0.1*vdd} 1195.001u {0.2*vdd} 1195.0015u {0.3*vdd} 1195.002u {0.4*vdd}
 + 1195.0025u {0.5*vdd} 1195.003u {0.6*vdd} 1195.0035u {0.7*vdd} 1195.004u {0.8*vdd}
-+ 1195.0045u {0.9*vdd} 1195.005u {vdd} 1395u {vdd} 1395.0005u {0.9*vdd} 1395.001u {0.8*vdd}
-+ 1395.0015u {0.7*vdd} 1395.002u {0.6*vdd} 1395.0025u {0.5*vdd} 1395.003u {0.4*vdd}
-+ 1395.0035u {0.3*vdd} 1395.004u {0.2*vdd} 1395.0045u {0.1*vdd} 1395.005u 0 1595u 0
++ 1195.0045u {0.9*vdd} 1195.005u {vdd} 1295u {vdd} 1295.0005u {0.9*vdd} 1295.001u {0.8*vdd}
++ 1295.0015u {0.7*vdd} 1295.002u {0.6*vdd} 1295.0025u {0.5*vdd} 1295.003u {0.4*vdd}
++ 1295.0035u {0.3*vdd} 1295.004u {0.2*vdd} 1295.0045u {0.1*vdd} 1295.005u 0 1395u 0
++ 1395.0005u {0.1*vdd} 1395.001u {0.2*vdd} 1395.0015u {0.3*vdd} 1395.002u {0.4*vdd}
++ 1395.0025u {0.5*vdd} 1395.003u {0.6*vdd} 1395.0035u {0.7*vdd} 1395.004u {0.8*vdd}
++ 1395.0045u {0.9*vdd} 1395.005u {vdd} 1495u {vdd} 1495.0005u {0.9*vdd} 1495.001u {0.8*vdd}
++ 1495.0015u {0.7*vdd} 1495.002u {0.6*vdd} 1495.0025u {0.5*vdd} 1495.003u {0.4*vdd}
++ 1495.0035u {0.3*vdd} 1495.004u {0.2*vdd} 1495.0045u {0.1*vdd} 1495.005u 0 1595u 0
 + 1595.0005u {0.1*vdd} 1595.001u {0.2*vdd} 1595.0015u {0.3*vdd} 1595.002u {0.4*vdd}
 + 1595.0025u {0.5*vdd} 1595.003u {0.6*vdd} 1595.0035u {0.7*vdd} 1595.004u {0.8*vdd}
-+ 1595.0045u {0.9*vdd} 1595.005u {vdd} 1795u {vdd} 1795.0005u {0.9*vdd} 1795.001u {0.8*vdd}
-+ 1795.0015u {0.7*vdd} 1795.002u {0.6*vdd} 1795.0025u {0.5*vdd} 1795.003u {0.4*vdd}
-+ 1795.0035u {0.3*vdd} 1795.004u {0.2*vdd} 1795.0045u {0.1*vdd} 1795.005u 0 1995u 0
-+ 1995.0005u {0.1*vdd} 1995.001u {0.2*vdd} 1995.0015u {0.3*vdd} 1995.002u {0.4*vdd}
-+ 1995.0025u {0.5*vdd} 1995.003u {0.6*vdd} 1995.0035u {0.7*vdd} 1995.004u {0.8*vdd}
-+ 1995.0045u {0.9*vdd} 1995.005u {vdd} 2195u {vdd} 2195.0005u {0.9*vdd} 2195.001u {0.8*vdd}
-+ 2195.0015u {0.7*vdd} 2195.002u {0.6*vdd} 2195.0025u {0.5*vdd} 2195.003u {0.4*vdd}
-+ 2195.0035u {0.3*vdd} 2195.004u {0.2*vdd} 2195.0045u {0.1*vdd} 2195.005u 0 2395u 0
-+ 2395.0005u {0.1*vdd} 2395.001u {0.2*vdd} 2395.0015u {0.3*vdd} 2395.002u {0.4*vdd}
-+ 2395.0025u {0.5*vdd} 2395.003u {0.6*vdd} 2395.0035u {0.7*vdd} 2395.004u {0.8*vdd}
-+ 2395.0045u {0.9*vdd} 2395.005u {vdd} 2595u {vdd} 2595.0005u {0.9*vdd} 2595.001u {0.8*vdd}
-+ 2595.0015u {0.7*vdd} 2595.002u {0.6*vdd} 2595.0025u {0.5*vdd} 2595.003u {0.4*vdd}
-+ 2595.0035u {0.3*vdd} 2595.004u {0.2*vdd} 2595.0045u {0.1*vdd} 2595.005u 0 2795u 0
-+ 2795.0005u {0.1*vdd} 2795.001u {0.2*vdd} 2795.0015u {0.3*vdd} 2795.002u {0.4*vdd}
-+ 2795.0025u {0.5*vdd} 2795.003u {0.6*vdd} 2795.0035u {0.7*vdd} 2795.004u {0.8*vdd}
-+ 2795.0045u {0.9*vdd} 2795.005u {vdd} 2995u {vdd} 2995.0005u {0.9*vdd} 2995.001u {0.8*vdd}
-+ 2995.0015u {0.7*vdd} 2995.002u {0.6*vdd} 2995.0025u {0.5*vdd} 2995.003u {0.4*vdd}
-+ 2995.0035u {0.3*vdd} 2995.004u {0.2*vdd} 2995.0045u {0.1*vdd} 2995.005u 0 3195u 0
-+ 3195.0005u {0.1*vdd} 3195.001u {0.2*vdd} 3195.0015u {0.3*vdd} 3195.002u {0.4*vdd}
-+ 3195.0025u {0.5*vdd} 3195.003u {0.6*vdd} 3195.0035u {0.7*vdd} 3195.004u {0.8*vdd}
-+ 3195.0045u {0.9*vdd} 3195.005u {vdd})
++ 1595.0045u {0.9*vdd} 1595.005u {vdd})
 Ven en_src 0 {vdd}
 Vtest_en test_en_src 0 0
 Vtest_step test_step_src 0 0

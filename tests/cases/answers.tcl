@@ -36,6 +36,14 @@ namespace eval answers {
     variable worst_mean_early 25
     variable worst_mean_late 31
 
+    # Periods each code holds in the falling-code records, codes 14 down to 0
+    variable falling_holds {1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 2 2 2.5 2.5 3.5}
+
+    # Code 15 with CLK running: error in the period after the step, then in the next, in percent
+    variable clock_first_error 1.1
+    variable clock_error -0.6
+    variable clock_error_bad 2.4
+
     # Loopback ratio errors in percent
     variable loop_errors_early {0 0.1 0 0 2.2 0 0 0.3 0 0 0 -0.5 0 0 0 0.1}
     variable loop_errors_late  {0 0.1 0 0 0.9 0 0 0.3 0 0 0 -2.6 0 0 0 0.1}

@@ -55,6 +55,53 @@ whole-chip figures from the signoff runs named in the README.
   0.5 %. The 244-unit ladder runs faster and departs from the law by up to 1.04 % (codes 6
   and 10). Only the declared ratios are binding, and they come from the simulated ladder.
 
+- **The loopback ratio at code 15 moved 0.21 % with the VCM source impedance.** ATEST over
+  DRV read 0.49658 with the VCM source at 500 Ohm and 0.49762 at 0 Ohm (vcm_loopback bench at
+  tt), against the 0.1 % that the design review asks. The tester's 10 MOhm load returns to
+  ground, so about 0.5 % of the VCM pin's 62 uV ripple, the ladder current through 500 Ohm,
+  reached ATEST. The chopper now drives a balance branch: a second pair of transmission gates
+  puts TOPB in antiphase to TOP, and 21 rhigh units (as R0) return its current to VCM, so the
+  ladder's code-15 current is cancelled at the pin and the references carry a steady load. At
+  tt the two source impedances now give 0.49762 and 0.49762 (0.0014 % apart) in loopback, and
+  code 15 reads 299.00 uV with both in normal mode (0.0004 % apart, against 0.044 % before).
+  At code 0 the ladder draws nothing, so the balance current moves the VCM pin by 31 uV in
+  antiphase and code 0 reads 0.04 points higher. The worst amplitude error went from 0.443,
+  0.402 and 1.193 % to 0.402, 0.372 and 1.134 % (tt, slow_cold, fast_hot; amplitude bench on
+  the schematic), and the power-down current at fast_hot from 6.17 to 6.18 nA.
+
+## Layout
+
+- **Via resistance in the drawn ladder.** Signed off with capacitance only, the ladder hides
+  its wire resistance, so one extra run of the ladder_ratios bench used an rc extraction (a
+  configuration outside git). In the first layout code 15 read 0.83 % high at tt and 1.23 %
+  at fast_hot, from single via cuts of about 9 Ohm (20 Ohm at wcs), thin wires on the switch
+  side and thin trunks for the fine codes. Vias along every switch strip, double cuts at the
+  unit heads, wide Metal4 row wires with the fine-code and VCM trunks on TopMetal1, and OUT
+  taken at the MS15 end brought code 15 to 0.10 % at tt, 0.02 % at slow_cold and 0.17 % at
+  fast_hot.
+- **Gate leakage in the ladder_ratios load.** A follower-input load with its channel held at a
+  fixed potential turned about 30 pA of gate current into a 1.8 % error at code 0. In the
+  follower the source follows the input and the gate current changes by only 6 pA between the
+  two reference levels, so the bench's load now has its channel nodes follow OUT.
+- **The first follower routing gave 54.4 deg at fast_hot**, against 55.9 deg on the schematic
+  (follower_stability bench, worst case at VREFP with E_high). Removing extracted capacitors
+  one net at a time showed 9.7 fF from INM to INP (adjacent trunks and gate buses) costing
+  0.7 deg and DRV to TAIL 0.3 deg, while INP's capacitance to VDD helps because it steadies
+  INP behind the 1.2 MOhm source. INP now runs beside VDD, a VDD gate bus parts INM from INP,
+  and DRV is kept away from TAIL, which gave 56.05 deg.
+- **Supply buses beside GATE lowered the margin to 55.81 deg.** Capacitance from GATE to ground
+  adds to the first-stage load and lowers the output pole, so GATE has empty tracks on both
+  sides, which gives 56.16 deg.
+- **Magic's GDS lacks implants on the kit resistors.** rppd and rhigh come out without EXTBlock
+  and rhigh without nSD, and LVS sees no resistor. The ladder build adds both over every
+  rhigh region (`layout/ladder_implants.py`), and the follower script appends EXTBlock over
+  RNULL after `gds write`.
+- **Magic exits 0 when a batch script fails.** Both scripts delete their GDS first and write it
+  last, and the Makefile checks that it was written.
+- **The MOS generator's default vias put Metal2 over every contact.** That blocks buses across
+  a row and leaves Metal2 pieces under the minimum area on narrow devices (M2.b, M2.d, M1.d).
+  Both scripts draw with `viasrc 0 viadrn 0 viagate 0` and place their own via stacks.
+
 ## Refmux and logic
 
 - **Inverter leakage of 3.7 nA at fast_hot** from a 0.15u/1u NMOS. Longer lv NMOS leak more in
@@ -133,11 +180,35 @@ whole-chip figures from the signoff runs named in the README.
   both settings run). The settling deck keeps reltol 1e-5, which gives 1.72 us at tt, set by code
   0, in 1.6 times the run time (610 s against 387 s); slow_cold gives 2.37 us (code 0) and
   fast_hot 2.02 us (code 15).
-- **The loopback ratio at code 15 moves 0.21 % with the VCM source impedance.** ATEST over DRV
-  reads 0.49658 with the VCM source at 500 Ohm and 0.49762 at 0 Ohm (vcm_loopback bench at tt).
-  The tester's 10 MOhm load returns to ground, so about 0.5 % of the VCM pin's 62 uV ripple,
-  the ladder current through 500 Ohm, reaches ATEST: 0.31 uV of its 150 uV swing. The design
-  review's test asks for 0.1 %. Not fixed yet: cancelling the ladder current at VCM with a
-  matched resistor from an antiphase chopper output would remove the ripple at its source.
 - **signoff sim runs a bench's mismatch samples too.** A tt run of the amplitude bench went on
   into its 30 samples, so working runs pass `--samples 0`.
+- **The charge figure was read before the electrode settled.** With ATT stepping in the middle
+  of a low half, the first period after a step read 30 to 114 nA, and after three periods codes
+  0 and 1 still carried about 0.5 nA, so the old figures (1.07, 1.19 and 3.63 nA at tt,
+  slow_cold and fast_hot) stood for settled values near 0.53, 0.59 and 3.15 nA. The double
+  layer of E_low behind Rdivider crosses its mean 21 us after each TONE edge in the periodic
+  steady state of every code, so ATT now steps there and the codes run down from 15, which
+  leaves the electrode on the new code's trajectory.
+- **At fast_hot the mean current itself steps with the code** (3.15 nA at code 0 against
+  1.90 nA at code 1, from the open-switch leakage) and settles with the electrode's 71 to
+  77 us, which no step instant removes. Codes 14 to 5 are held 1.5 periods, codes 4 and 3 two,
+  codes 2 and 1 two and a half and code 0 three and a half, and every code reads within
+  0.04 nA of its settled value at every corner.
+- **An ATT edge moved DRV before the fall had settled.** With one tone period per code in the
+  settling bench, the ATT step in the low half already moved DRV out of code 13's 7 uV band in
+  the last sample before it, so the fall is read up to 1 % of its half ahead of the step.
+- **The stability bench's operating points failed at slow_cold with the real ladder.** With
+  Sparse or KLU the direct Newton operating point ran away on some cases (7 to 20 of 32 in a
+  16-code sweep, and code 15 with TONE low when only codes 0 and 15 are run), left NaN in the
+  kit's OSDI states, and no later case converged. Skipping the direct Newton step for a single
+  gmin step (`noopiter gminsteps=1`) converges every case at every corner, and the margins at
+  tt and fast_hot equal KLU's within 0.001 deg.
+- **The ladder bench's slow_cold operating point failed with the extracted ladder.** Sparse's
+  gmin and source stepping failed at every code, and one transient operating point ended in
+  NaN. With KLU every code converges directly, and the extracted ladder reads within 0.03 % of
+  the schematic.
+- **The follower's return ratio at INM falls from 68 to 80 dB at code 0 to about 53 dB at code
+  15** in the stability bench. The electrode or Rref current through the VCM pin's 500 Ohm
+  moves VCM, and the ladder's small lower arm passes that to INP, which we take to be the
+  cause. No run has separated it from the follower's own gain yet, so it stays noted here. The
+  amplitude bench reads code 15 directly (0.07 % at tt).
