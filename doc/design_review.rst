@@ -99,7 +99,7 @@ extracted (capacitance only) and every other block from its schematic.
      - Amplitude, charge and settling benches hold CLK low. Normal mode is combinational
        from ATT, so the clock's effect is left to the chain, supply and loopback benches.
      - Run times recorded in the README, with the wall time of one 16-code run (amplitude at
-       tt, 76 s) and of the whole CI run. The chain's normal half holds CLK low, and the
+       tt, 85 s with three to seven runs sharing the cores) and of the whole CI run. The chain's normal half holds CLK low, and the
        loopback bench and the chain's loopback half run it at 100 kHz.
    * - R8
      - Nine flops on a free-running 1 MHz clock draw more than the logic's budget line.

@@ -1,10 +1,10 @@
 # usage: tclsh settling.tcl RAW [RAW ...]
 source [file join [file dirname [info script]] bench.tcl]
 
-# Tone periods as {code {rise fall end}}, where end is the next rise or, where ATT steps in the
-# low half, 1 % of the time from the fall ahead of that step. The switch gates couple into OUT
-# as soon as ATT crosses, so the last sample before the step can already sit outside the band
-# of the fine codes.
+# Tone periods as {code {rise fall end}}, where end is 1 % of the time from the fall ahead of
+# the next rise or, where ATT steps in the low half, ahead of that step. The switch gates couple
+# into OUT as soon as ATT crosses, and the chopper as soon as TONE starts its ramp, so the last
+# sample before either edge can already sit outside the band of the fine codes.
 proc edge_periods {vectors} {
     set changes {}
     foreach pin {v(att3) v(att2) v(att1) v(att0)} {
@@ -12,10 +12,12 @@ proc edge_periods {vectors} {
     }
     set result {}
     foreach period [bench::tone_periods $vectors] {
-        lassign $period rise fall end
+        lassign $period rise fall next
+        set stop $next
         foreach t $changes {
-            if {$t > $fall && $t < $end} { set end [expr {$t - 0.01 * ($t - $fall)}] }
+            if {$t > $fall && $t < $stop} { set stop $t }
         }
+        set end [expr {$stop - 0.01 * ($stop - $fall)}]
         set code [bench::att_code $vectors [expr {$rise + 0.01 * ($end - $rise)}]]
         if {$code == [bench::att_code $vectors [expr {$end - 0.01 * ($end - $fall)}]]} {
             lappend result [list $code [list $rise $fall $end]]

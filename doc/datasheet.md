@@ -8,6 +8,11 @@ resistor (Rdivider), and the node between Rdivider and the electrode is the ELEC
 swing depends only on the reference span and on resistor ratios, never on the supply. There
 is no trim, and every figure below is untrimmed.
 
+A second pair of gates in the chopper drives a balance branch (21 rhigh units, as R0) in
+antiphase to the ladder top. It returns the ladder's code-15 current to VCM with the opposite
+sign, so the VCM pin carries almost no current at the tone rate and the references see a
+steady load of about 62 nA each.
+
 All amplitudes are taken against the VCM pin, which is the electrode return.
 
 ## Pins
@@ -40,7 +45,8 @@ In loopback (TEST_EN high) the code comes from a 4-bit counter that starts at 0.
 rising edge of TEST_STEP, synchronised to CLK, advances it by one, and code 15 wraps to 0.
 ELEC is tied through Rref (100 kOhm rppd, matched to Rdivider) to VCM and brought out on
 ATEST, so ATEST swings half of DRV at every code. Loopback holds only with no electrode on
-ELEC, since an electrode in parallel with Rref changes the ratio (E_low gives about 0.33).
+ELEC, since an electrode in parallel with Rref changes the ratio (E_low gives 0.33 at DC and
+0.17 at 10 kHz).
 
 The loopback pin rules are:
 
@@ -81,28 +87,50 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 
 ## Characteristics
 
-Schematic figures (transistors with estimated wire loads, logic as sg13g2_stdcell
-transistors), E_low electrode and 10 kHz tone unless stated, from single-bench runs of
-`signoff sim signoff/gause.toml BENCH --corner CORNER` on commit 4da326f, which its CI run
-repeated to every printed digit. Nothing here comes from a drawn or extracted
-layout, and nothing from a model.
+E_low electrode and 10 kHz tone unless stated. The ladder and follower are drawn and
+simulated extracted (capacitance only), and the other blocks are schematics with estimated
+wire loads and the logic as sg13g2_stdcell transistors. The figures are from the CI run of
+commit e957842 (`signoff run signoff/gause.toml`), except where a row names another run. That
+run failed on the settling figure at fast_hot, which comes from the mended settling script
+run on that run's own records.
+Nothing here comes from a model.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | VDD current, enabled | normal mode, 1 MHz CLK | 3.34 uA | | | 6 uA at tt |
 | VDDL (logic) current | normal mode, 1 MHz CLK | 0.130 uA | | | |
-| VDDL (logic) current | loopback, 100 kHz CLK | 0.137 uA | | | |
 | VDD current, power-down | EN low, tone and CLK running | | | 6.17 nA | 20 nA |
-| DRV amplitude error | worst of 16 codes | 0.443 % | 0.402 % | 1.193 % | 2 % |
-| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.44 to 0.71 % | | | 2 % |
-| ladder ratio error, mismatch | 3 sigma, worst code (code 11), 30 samples at tt | 0.72 % | | | |
-| mean electrode current | worst of 16 codes | 1.07 nA | 1.19 nA | 3.63 nA | 40 nA |
-| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.42 to 5.71 nA | | | 40 nA |
-| phase margin | worst of normal and loopback, ideal ladder stand-in | 70.4 deg | 76.6 deg | 64.1 deg | 55 deg |
-| start-up | EN rising to DRV within 1 % | 2.43 us | 2.77 us | 2.15 us | 100 us |
-| settling to 1 % | worst code and edge, E_low and E_high | 1.72 us | 2.37 us | 2.02 us | 10 us |
-| loopback ratio error | ATEST over DRV against 0.5, worst of 16 codes (code 15) | 0.68 % | 0.70 % | 0.70 % | 3 % |
-| loopback ratio, E_low on ELEC | code 15, 10 kHz | 0.168 | | | loopback needs ELEC open |
+| DRV amplitude error | worst of 16 codes | 0.402 % | 0.373 % | 1.129 % | 2 % |
+| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.40 to 0.68 % | | | 2 % |
+| DRV amplitude error, clock running | code 15, CLK at 1 MHz | 0.068 % | 0.130 % | 0.130 % | 2 % |
+| mean electrode current | worst of 16 codes | 0.45 nA | 0.58 nA | 3.03 nA | 40 nA |
+| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.08 to 8.16 nA | | | 40 nA |
+| phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 69.2 deg | 75.8 deg | 61.5 deg | 55 deg |
+| start-up | EN rising to DRV within 1 % | 2.32 us | 3.81 us | 2.32 us | 100 us |
+| settling to 1 % | worst code and edge, E_low and E_high | 3.05 us | 4.07 us | 2.09 us (mended script on the CI records) | 10 us |
+| loopback ratio error | ATEST over DRV against 0.5, worst of 16 codes | 0.48 % | 0.53 % | 0.43 % | 3 % |
+| loopback ratio, E_low on ELEC | code 15, 10 kHz (vcm_loopback bench, schematic) | 0.170 | | | loopback needs ELEC open |
 
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors
-wcs) and fast_hot (ff, 1.32 V, 70 C, bcs).
+wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). The crossings (ss at 70 C and 1.08 V, ff at 0 C and
+1.08 V, ss with bcs resistors, ff with wcs resistors) are kept in `doc/crossings.md`, and every
+specification row holds there.
+
+## Layout
+
+The ladder is a common-centroid array of the one rhigh unit (1 x 40 um), 7 by 35 active units
+inside a full ring of dummies tied to VSS, 333 units and 13,320 um2 of drawn rhigh. Every
+branch's units are point-symmetric pairs about the array centre, and the worst branch centroid
+sits 0.34 um from it against a 1.18 um column pitch. The step switches sit in a row at the OUT
+end, and the foot leaves on its own TopMetal1 wire (0.018 Ohm). The follower's input pair and
+mirror loads are interdigitated (ABBA and ABBA-BAAB) with dummies at both ends, the 4u/10u
+mirror stacks form a cross-coupled quad, and RNULL is 15 rppd strips of 20 um in series.
+
+| block | size | area |
+|---|---|---|
+| gause_ladder | 55.5 x 400.6 um | 22,223 um2 |
+| gause_follower | 64.2 x 108.7 um | 6,984 um2 |
+
+![gause_ladder](gause_ladder.png) ![gause_follower](gause_follower.png)
+
+The pictures are written by `make layout_png` from the GDS that `make layout` builds.
