@@ -143,6 +143,17 @@ proc bench::figure {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }
 
+# Prints each code's signed ratio error under name_format and the worst magnitude under worst_name
+proc bench::ratio_errors {errors name_format worst_name} {
+    set worst 0.0
+    for {set code 0} {$code < 16} {incr code} {
+        set error_pct [dict get $errors $code]
+        set worst [expr {max($worst, abs($error_pct))}]
+        figure [format $name_format $code] $error_pct
+    }
+    figure $worst_name $worst
+}
+
 proc bench::main {body} {
     if {[catch {uplevel 1 $body} message]} {
         puts stderr "error: $message"

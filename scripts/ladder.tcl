@@ -7,12 +7,6 @@ bench::main {
     if {$log_path eq ""} { error "usage: ladder.tcl LADDER_LOG \[CODE_TABLE\]" }
     if {$table_path eq ""} { set table_path data/code_table.csv }
     set errors [codes::errors_pct [codes::read_log $log_path] [codes::read $table_path]]
-    set worst 0.0
-    for {set code 0} {$code < 16} {incr code} {
-        # signed, so a mismatch run can tell a shift from a spread
-        set error_pct [dict get $errors $code]
-        set worst [expr {max($worst, abs($error_pct))}]
-        bench::figure [format ratio_error_%02d_pct $code] $error_pct
-    }
-    bench::figure worst_ratio_error_pct $worst
+    # signed, so a mismatch run can tell a shift from a spread
+    bench::ratio_errors $errors ratio_error_%02d_pct worst_ratio_error_pct
 }
