@@ -69,8 +69,9 @@ stimulus:
 test:
 	tclsh tests/run.tcl
 
+# Every configuration runs even after one fails, so a failure shows every verdict
 signoff: netlist synth layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
