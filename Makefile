@@ -8,7 +8,7 @@ CHAIN_RUN := build/signoff/gause.sim.chain/spec/chain/tt
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist synth layout layout_png stimulus test signoff check demo codes mismatch crossings clean
+.PHONY: all netlist synth layout layout_png stimulus test signoff check demo codes mismatch crossings logic flow plots clean model-long
 
 all: netlist synth
 
@@ -85,6 +85,24 @@ LADDER_MC := build/runs/ladder_mc
 mismatch: netlist
 	signoff sim signoff/gause.toml ladder --corner tt --samples 30 --out $(LADDER_MC)
 	tclsh scripts/ratio_sigma.tcl $(LADDER_MC)/spec/ladder/tt_sample_*/run.log
+
+# LOGIC: the sequencer's self-checking bench and reset test, and the stock OpenROAD flow
+logic: synth
+	scripts/logic.sh build/logic
+
+flow:
+	scripts/flow.sh build/flow
+
+# MODEL: long records on the Verilog-A model, with the parameters of a model bench run at tt
+MODEL_RUN := build/model/spec/model/tt
+model-long: netlist synth layout
+	signoff sim signoff/gause.toml model --corner tt --samples 0 -j 1 --out build/model
+	tclsh scripts/model_long.tcl $(MODEL_RUN) doc/model_long.md
+
+# PLOTS for the datasheet, from the records of a sign-off run
+PLOT_RUN ?= build/signoff/gause/spec
+plots:
+	tclsh scripts/plots.tcl $(PLOT_RUN) doc
 
 # DEMO: chain bench at tt, results table and plot
 demo: netlist synth

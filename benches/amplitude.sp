@@ -10,7 +10,7 @@ GAUSE amplitude: 16 codes stepped by ATT, 10 kHz, E_low, CLK held low
 .control
 set num_threads=1
 set filetype=ascii
-tran 5u 1.73m
+tran 5u 1.63m
 write amplitude.raw
 .endc
 .end

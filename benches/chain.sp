@@ -21,7 +21,7 @@ alterparam loop_delay=1
 alterparam normal_delay=0
 alterparam rs=10k
 reset
-tran 1u 3.091m
+tran 1u 2.991m
 write chain_normal.raw
 .endc
 .end

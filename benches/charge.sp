@@ -10,7 +10,7 @@ GAUSE electrode charge: 16 codes stepped down by ATT at the electrode's mean cro
 .control
 set num_threads=1
 set filetype=ascii
-tran 1u 3.091m
+tran 1u 2.991m
 write charge.raw
 .endc
 .end

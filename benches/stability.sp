@@ -106,6 +106,8 @@ set lowest_gain = 1000
 * CODES 0 AND 15 WITH TONE HELD LOW, THEN HIGH
 * Code 0 has the highest source resistance (R0 alone) and code 15 the most switch capacitance on
 * OUT.
+set wr_singlescale
+set wr_vecnames
 foreach level 0 1
   if $level > 0
     alter vtone dc = $vhigh
@@ -138,6 +140,7 @@ foreach level 0 1
       let pm = 180 + crossing
       let pm = pm - 360*floor((pm + 180)/360)
       let ugf_khz = ugf/1e3
+      wrdata stability_{$load}_tone{$level}_code{$label}.dat magnitude phase
       echo "pm_{$load}_tone{$level}_code{$label}_deg = $&pm"
       echo "ugf_{$load}_tone{$level}_code{$label}_khz = $&ugf_khz"
       echo "gain_{$load}_tone{$level}_code{$label}_db = $&dc_gain"

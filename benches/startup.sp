@@ -10,7 +10,7 @@ GAUSE start-up: EN rises with the 10 kHz tone running, code 0, E_low
 .control
 set num_threads=1
 set filetype=ascii
-tran 0.5u 430u
+tran 0.5u 230u
 write startup.raw
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes the logic-pin sources of every bench, one include each in benches/pins/.
-# Every 5 ns edge is a straight ramp with a corner every 0.5 ns. The kit's PSP103 and r3_cmc
+# Every 5 ns edge is a straight ramp with a corner every 1 ns. The kit's PSP103 and r3_cmc
 # models have no limiting, so a time step that jumps across a logic edge can send a Newton
 # iterate to NaN, from which ngspice never recovers ("Timestep too small"); the corners cut
 # the step along the ramp without changing the waveform.
@@ -11,7 +11,7 @@ set output [expr {$argc > 0 ? [lindex $argv 0] : [file join $here pins]}]
 
 # Times in us
 set edge 0.005
-set corners_per_edge 10
+set corners_per_edge 5
 
 # Four decimals in us keep 0.5 ns apart at any record length
 proc format_time {us} {
@@ -176,8 +176,10 @@ proc write_pins {name title body} {
 # BENCHES
 proc tone {stop} { return [pin tone [square 20.0 100.0 $stop]] }
 
-write_pins amplitude "ATT steps on the TONE rising edges, one period per code, code 0 two" \
-    [join [list [tone 1730.0] [pin clk {}] [att_pins [code_steps 220.0 100.0]] [normal_mode]] "\n"]
+# Code 0 reads 0.012 points lower in its first period than in a second one (tt), from the
+# electrode charging away from the operating point
+write_pins amplitude "ATT steps on the TONE rising edges, one period per code" \
+    [join [list [tone 1630.0] [pin clk {}] [att_pins [code_steps 120.0 100.0]] [normal_mode]] "\n"]
 
 # E_low behind Rdivider, with the 11 pF of pad and recording input on ELEC, crosses its mean
 # 21.0 us after each TONE edge in the periodic steady state of every code (20.8 to 21.1 us over
@@ -187,7 +189,7 @@ write_pins amplitude "ATT steps on the TONE rising edges, one period per code, c
 # held longer. The codes run from 15 down, so the operating point starts at the smallest swing.
 set mean_crossing 21.0
 set charge_holds {1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 1.5 2 2 2.5 2.5 3.5}
-set charge_first [expr {320.0 + $mean_crossing}]
+set charge_first [expr {220.0 + $mean_crossing}]
 set charge_stop [expr {$charge_first + 100.0 * [total $charge_holds]}]
 set charge_steps [falling_code_steps $charge_first $charge_holds]
 
@@ -200,16 +202,18 @@ write_pins charge "Code 15, then ATT down a code 21 us after a TONE edge, codes 
 write_pins settling "ATT steps every 100 us in the middle of a low half, code 0 200 us" \
     [join [list [tone 1725.0] [pin clk {}] [att_pins [code_steps 195.0 100.0]] [normal_mode]] "\n"]
 
-# Code 15 from 300.25 us, between CLK edges, for two whole tone periods after the average
-write_pins supply "Normal mode at code 0, then code 15, with CLK at 1 MHz" \
-    [join [list [tone 530.0] [pin clk [square 0.5 1.0 521.0]] [att_pins {0 0 300.25 15}] [normal_mode]] "\n"]
+# Code 15 first, whose operating point is close to its periodic steady state, for two whole
+# tone periods. Code 0 then starts at the electrode's mean crossing, between CLK edges, so the
+# supply average over its next two periods sees no charging of the double layer.
+write_pins supply "Normal mode at code 15, then code 0, with CLK at 1 MHz" \
+    [join [list [tone 450.0] [pin clk [square 0.5 1.0 442.0]] [att_pins {0 15 241.25 0}] [normal_mode]] "\n"]
 
 write_pins powerdown "EN low at code 15 with TONE and CLK at 1 MHz running" \
     [join [list [tone 150.0] [pin clk [square 0.5 1.0 150.0]] [att_pins {0 15}] \
         [pin en {} 0] [pin test_en {}] [pin test_step {}] [pin rst_n {} 1]] "\n"]
 
 write_pins startup "EN rises at 45 us at code 0, CLK low" \
-    [join [list [tone 430.0] [pin clk {}] [att_pins {}] [pin en {45.0}] \
+    [join [list [tone 230.0] [pin clk {}] [att_pins {}] [pin en {45.0}] \
         [pin test_en {}] [pin test_step {}] [pin rst_n {} 1] [wake_breakpoints 45.0]] "\n"]
 
 write_pins vcm_source "Normal mode at code 15, CLK low" \
@@ -239,3 +243,8 @@ write_pins chain "Loopback through a power-down (parameter loop_delay), then 16 
         [pin test_step [pulses [concat [series 62.0 50.0 6] 822.0] 25.0] 0 loop_delay] \
         [pin rst_n {} 1] \
         [wake_breakpoints 525.0 loop_delay]] "\n"]
+
+# Codes 15, 10, 5 and 0, each stepped at the electrode's mean crossing after a TONE edge, code 0
+# held two periods
+write_pins model "Codes 15, 10, 5 and 0 by ATT at the mean crossing, CLK low" \
+    [join [list [tone 741.0] [pin clk {}] [att_pins [list 0 15 241.0 10 391.0 5 541.0 0]] [normal_mode]] "\n"]

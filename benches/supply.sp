@@ -1,4 +1,4 @@
-GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK, then two tone periods at code 15
+GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK, two tone periods at code 15, then code 0
 .include fixture.spice
 .include electrode.spice
 .options klu method=gear reltol=1e-4
@@ -12,9 +12,9 @@ GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK, then tw
 .control
 set num_threads=1
 set filetype=ascii
-tran 0.1u 521u
-meas tran idd avg i(vdd) from=100u to=300u
-meas tran iddl avg @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids] from=100u to=300u
+tran 0.1u 442u
+meas tran idd avg i(vdd) from=241.25u to=441.25u
+meas tran iddl avg @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids] from=241.25u to=441.25u
 let idd_ua = -1e6 * idd
 let iddl_normal_ua = abs(1e6 * iddl)
 echo "idd_ua = $&idd_ua"

@@ -113,7 +113,9 @@ extracted (capacitance only) and every other block from its schematic.
        one.
      - minor
      - Pin rule: TEST_STEP low for 3 CLK periods after TEST_EN rises.
-     - Logic bench, not built yet (listed in signoff/pending).
+     - ``logic`` bench: TEST_STEP swept from -2 to +4 CLK periods around TEST_EN rising in
+       quarter periods. A rise up to 2.5 periods after TEST_EN is lost and one from 2.75
+       periods on is counted, inside the 5 periods of the pin rule. Met (0 failures).
    * - C1
      - In loopback at code 6, TEST_EN falls with EN and RST_N high. The clock gate closes
        at once, so a TEST_EN synchroniser never sees the low and the counter resumes at
@@ -122,7 +124,9 @@ extracted (capacitance only) and every other block from its schematic.
      - TEST_EN is part of the sequencer's asynchronous clear, released through the reset
        synchroniser, so every entry into loopback starts at code 0.
      - Transistor-level run of the synthesised logic (leave at code 6, re-enter, code 0).
-       The logic bench case is not built yet (listed). Fixed in the RTL. A transistor-level run of the synthesised sequencer at tt, outside CI and not committed, restarted at code 0 on re-entry.
+       Fixed in the RTL. The ``logic`` bench leaves loopback at code 6, runs normal mode at
+       ATT 11 and re-enters at code 0 (met). A transistor-level run of the synthesised
+       sequencer at tt, outside CI and not committed, also restarted at code 0 on re-entry.
    * - C2
      - TEST_STEP high when EN, RST_N or TEST_EN rises is taken as a rising edge after reset
        release and starts the sweep at code 1. A pulse sent while reset is still held is
@@ -131,16 +135,19 @@ extracted (capacitance only) and every other block from its schematic.
      - The synchroniser and edge flops leave reset high, so a level held through the
        release never counts. Pin rule: TEST_STEP stays low until 100 us after EN rises and
        5 CLK periods after RST_N or TEST_EN rises.
-     - Transistor-level run of the synthesised logic with TEST_STEP held high through the
-       release. Both limits of the pin rule in the logic and chain benches are not built
-       yet (listed). Fixed in the RTL. The same transistor-level run held code 0 with TEST_STEP high through the release of TEST_EN and of RST_N, and advanced on the next pulse.
+     - Fixed in the RTL. The ``logic`` bench holds TEST_STEP high through the release of
+       RST_N, RDY and TEST_EN, and places the first rise exactly 5 periods after each
+       release and the pulse levels at 2 periods at both CLK phases (met). A transistor-level
+       run of the synthesised logic, outside CI, held code 0 with TEST_STEP high through the
+       release of TEST_EN and of RST_N, and advanced on the next pulse.
    * - F1
      - The decks' tight tolerances cost the time, and the transient stalls were a Newton
        iterate turning NaN in the kit's PSP103 and r3_cmc models.
      - serious
      - The kit-notes transient recipe in every transient deck (second-order gear, reltol 1e-4,
-       KLU, rshunt kept, every stimulus edge with a corner every 0.5 ns, wake-up
-       breakpoints). The settling deck keeps reltol 1e-5, a measured need.
+       KLU, rshunt kept, wake-up breakpoints), with every stimulus edge given a corner every
+       1 ns in place of the recipe's 0.5 ns, which gave equal figures in a fifth less time
+       on the clocked records. The settling deck keeps reltol 1e-5, a measured need.
      - Every bench gives its figure at every corner and in the 30 samples, the chain's
        wake-up included (CI run named in the README). reltol 1e-5 moves the code-15 amplitude
        error from 0.072376 to 0.072394 % at tt (``vcm_source`` bench), far under a tenth of
@@ -154,8 +161,10 @@ extracted (capacitance only) and every other block from its schematic.
        its loopback half keeps only the power-down case. The charge bench steps ATT at the
        electrode's mean crossing, 21 us after a TONE edge, and the settling bench holds one
        tone period per code.
-     - Run times in the README and the CI wall time there. The 30-minute aim is measured on
-       the clean-clone CI run.
+     - Run times in the README and the CI wall time there. The clean-clone CI run of
+       05fd7c4 took 38 minutes against the 30-minute aim (56 before the last recut), so the
+       aim stays listed after three attempts (design notes). The CI run of 461e299, with
+       the model, logic, flow and faults added, took 64 minutes on a slower machine.
    * - F3
      - The stability bench stood an ideal resistor in for the ladder and loaded only E_low.
      - serious

@@ -1,3 +1,6 @@
+# A failed script leaves no GDS behind, because Magic exits 0 either way
+file delete -force build/gds/gause_follower.gds
+
 # DRAWING HELPERS
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -11,8 +11,7 @@ bench::main {
     set drv [bench::against_vcm $vectors v(xdut.drv)]
     set span [bench::reference_span $vectors]
 
-    set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] \
-        [list bench::att_code $vectors]]]
+    set last [bench::last_att_periods $vectors]
     set worst 0.0
     for {set code 0} {$code < 16} {incr code} {
         if {![dict exists $last $code]} { error "no whole period at code $code" }

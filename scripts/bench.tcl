@@ -132,6 +132,28 @@ proc bench::last_of_each {coded} {
     return $result
 }
 
+# Last whole period of each code set by the ATT pins, as a dict code -> period
+proc bench::last_att_periods {vectors {from 0.01}} {
+    return [last_of_each [coded_periods [tone_periods $vectors] [list bench::att_code $vectors] $from]]
+}
+
+# Every "name = value" line of a log, as a dict; each value must be a number
+proc bench::log_figures {path} {
+    if {![file readable $path]} { error "$path: not readable" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^([a-z][a-z0-9_]*) = (\S*)\s*$} $line -> name value]} { continue }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "$path: $name has an unreadable value '$value'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 proc bench::reference_span {vectors} {
     set time [rawfile::vector $vectors time]
     set t [lindex $time 0]

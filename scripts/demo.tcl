@@ -15,8 +15,7 @@ bench::main {
     set current [rawfile::vector $vectors i(vel)]
     set span [bench::reference_span $vectors]
     # ATT steps within a tone period, so a code need only hold over both plateau windows
-    set last [bench::last_of_each [bench::coded_periods [bench::tone_periods $vectors] \
-        [list bench::att_code $vectors] 0.4]]
+    set last [bench::last_att_periods $vectors 0.4]
     set windows [bench::last_windows $vectors]
 
     # LOOPBACK, after the power-down

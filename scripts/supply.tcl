@@ -1,7 +1,7 @@
 # usage: tclsh supply.tcl RAW [CODE_TABLE]
 source [file join [file dirname [info script]] bench.tcl]
 
-# Code held with CLK running after the supply average
+# Code held with CLK running ahead of the supply average
 set clock_code 15
 
 bench::main {
@@ -21,7 +21,7 @@ bench::main {
     }
     if {[llength $periods] < 2} { error "[llength $periods] whole periods at code $clock_code, two expected" }
 
-    # The first period follows the code step, and the figure is the last one's, as in the amplitude bench
+    # The first period follows the start of the record, and the figure is the last one's
     set errors {}
     foreach period [lrange $periods end-1 end] {
         set pp [bench::pp $time $drv $period]

@@ -1,37 +1,18 @@
 * EN rises at 45 us at code 0, CLK low, written by benches/stimulus.tcl; do not edit
-Vtone tone_src 0 PWL(0 0 20u 0 20.0005u {0.1*vdd} 20.001u {0.2*vdd} 20.0015u {0.3*vdd}
-+ 20.002u {0.4*vdd} 20.0025u {0.5*vdd} 20.003u {0.6*vdd} 20.0035u {0.7*vdd} 20.004u {0.8*vdd}
-+ 20.0045u {0.9*vdd} 20.005u {vdd} 70u {vdd} 70.0005u {0.9*vdd} 70.001u {0.8*vdd}
-+ 70.0015u {0.7*vdd} 70.002u {0.6*vdd} 70.0025u {0.5*vdd} 70.003u {0.4*vdd} 70.0035u {0.3*vdd}
-+ 70.004u {0.2*vdd} 70.0045u {0.1*vdd} 70.005u 0 120u 0 120.0005u {0.1*vdd} 120.001u {0.2*vdd}
-+ 120.0015u {0.3*vdd} 120.002u {0.4*vdd} 120.0025u {0.5*vdd} 120.003u {0.6*vdd}
-+ 120.0035u {0.7*vdd} 120.004u {0.8*vdd} 120.0045u {0.9*vdd} 120.005u {vdd} 170u {vdd}
-+ 170.0005u {0.9*vdd} 170.001u {0.8*vdd} 170.0015u {0.7*vdd} 170.002u {0.6*vdd}
-+ 170.0025u {0.5*vdd} 170.003u {0.4*vdd} 170.0035u {0.3*vdd} 170.004u {0.2*vdd}
-+ 170.0045u {0.1*vdd} 170.005u 0 220u 0 220.0005u {0.1*vdd} 220.001u {0.2*vdd}
-+ 220.0015u {0.3*vdd} 220.002u {0.4*vdd} 220.0025u {0.5*vdd} 220.003u {0.6*vdd}
-+ 220.0035u {0.7*vdd} 220.004u {0.8*vdd} 220.0045u {0.9*vdd} 220.005u {vdd} 270u {vdd}
-+ 270.0005u {0.9*vdd} 270.001u {0.8*vdd} 270.0015u {0.7*vdd} 270.002u {0.6*vdd}
-+ 270.0025u {0.5*vdd} 270.003u {0.4*vdd} 270.0035u {0.3*vdd} 270.004u {0.2*vdd}
-+ 270.0045u {0.1*vdd} 270.005u 0 320u 0 320.0005u {0.1*vdd} 320.001u {0.2*vdd}
-+ 320.0015u {0.3*vdd} 320.002u {0.4*vdd} 320.0025u {0.5*vdd} 320.003u {0.6*vdd}
-+ 320.0035u {0.7*vdd} 320.004u {0.8*vdd} 320.0045u {0.9*vdd} 320.005u {vdd} 370u {vdd}
-+ 370.0005u {0.9*vdd} 370.001u {0.8*vdd} 370.0015u {0.7*vdd} 370.002u {0.6*vdd}
-+ 370.0025u {0.5*vdd} 370.003u {0.4*vdd} 370.0035u {0.3*vdd} 370.004u {0.2*vdd}
-+ 370.0045u {0.1*vdd} 370.005u 0 420u 0 420.0005u {0.1*vdd} 420.001u {0.2*vdd}
-+ 420.0015u {0.3*vdd} 420.002u {0.4*vdd} 420.0025u {0.5*vdd} 420.003u {0.6*vdd}
-+ 420.0035u {0.7*vdd} 420.004u {0.8*vdd} 420.0045u {0.9*vdd} 420.005u {vdd} 470u {vdd}
-+ 470.0005u {0.9*vdd} 470.001u {0.8*vdd} 470.0015u {0.7*vdd} 470.002u {0.6*vdd}
-+ 470.0025u {0.5*vdd} 470.003u {0.4*vdd} 470.0035u {0.3*vdd} 470.004u {0.2*vdd}
-+ 470.0045u {0.1*vdd} 470.005u 0)
+Vtone tone_src 0 PWL(0 0 20u 0 20.001u {0.2*vdd} 20.002u {0.4*vdd} 20.003u {0.6*vdd}
++ 20.004u {0.8*vdd} 20.005u {vdd} 70u {vdd} 70.001u {0.8*vdd} 70.002u {0.6*vdd}
++ 70.003u {0.4*vdd} 70.004u {0.2*vdd} 70.005u 0 120u 0 120.001u {0.2*vdd} 120.002u {0.4*vdd}
++ 120.003u {0.6*vdd} 120.004u {0.8*vdd} 120.005u {vdd} 170u {vdd} 170.001u {0.8*vdd}
++ 170.002u {0.6*vdd} 170.003u {0.4*vdd} 170.004u {0.2*vdd} 170.005u 0 220u 0 220.001u {0.2*vdd}
++ 220.002u {0.4*vdd} 220.003u {0.6*vdd} 220.004u {0.8*vdd} 220.005u {vdd} 270u {vdd}
++ 270.001u {0.8*vdd} 270.002u {0.6*vdd} 270.003u {0.4*vdd} 270.004u {0.2*vdd} 270.005u 0)
 Vclk clk_src 0 0
 Vatt3 att3_src 0 0
 Vatt2 att2_src 0 0
 Vatt1 att1_src 0 0
 Vatt0 att0_src 0 0
-Ven en_src 0 PWL(0 0 45u 0 45.0005u {0.1*vdd} 45.001u {0.2*vdd} 45.0015u {0.3*vdd}
-+ 45.002u {0.4*vdd} 45.0025u {0.5*vdd} 45.003u {0.6*vdd} 45.0035u {0.7*vdd} 45.004u {0.8*vdd}
-+ 45.0045u {0.9*vdd} 45.005u {vdd})
+Ven en_src 0 PWL(0 0 45u 0 45.001u {0.2*vdd} 45.002u {0.4*vdd} 45.003u {0.6*vdd}
++ 45.004u {0.8*vdd} 45.005u {vdd})
 Vtest_en test_en_src 0 0
 Vtest_step test_step_src 0 0
 Vrst_n rst_n_src 0 {vdd}

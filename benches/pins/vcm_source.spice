@@ -1,24 +1,14 @@
 * Normal mode at code 15, CLK low, written by benches/stimulus.tcl; do not edit
-Vtone tone_src 0 PWL(0 0 20u 0 20.0005u {0.1*vdd} 20.001u {0.2*vdd} 20.0015u {0.3*vdd}
-+ 20.002u {0.4*vdd} 20.0025u {0.5*vdd} 20.003u {0.6*vdd} 20.0035u {0.7*vdd} 20.004u {0.8*vdd}
-+ 20.0045u {0.9*vdd} 20.005u {vdd} 70u {vdd} 70.0005u {0.9*vdd} 70.001u {0.8*vdd}
-+ 70.0015u {0.7*vdd} 70.002u {0.6*vdd} 70.0025u {0.5*vdd} 70.003u {0.4*vdd} 70.0035u {0.3*vdd}
-+ 70.004u {0.2*vdd} 70.0045u {0.1*vdd} 70.005u 0 120u 0 120.0005u {0.1*vdd} 120.001u {0.2*vdd}
-+ 120.0015u {0.3*vdd} 120.002u {0.4*vdd} 120.0025u {0.5*vdd} 120.003u {0.6*vdd}
-+ 120.0035u {0.7*vdd} 120.004u {0.8*vdd} 120.0045u {0.9*vdd} 120.005u {vdd} 170u {vdd}
-+ 170.0005u {0.9*vdd} 170.001u {0.8*vdd} 170.0015u {0.7*vdd} 170.002u {0.6*vdd}
-+ 170.0025u {0.5*vdd} 170.003u {0.4*vdd} 170.0035u {0.3*vdd} 170.004u {0.2*vdd}
-+ 170.0045u {0.1*vdd} 170.005u 0 220u 0 220.0005u {0.1*vdd} 220.001u {0.2*vdd}
-+ 220.0015u {0.3*vdd} 220.002u {0.4*vdd} 220.0025u {0.5*vdd} 220.003u {0.6*vdd}
-+ 220.0035u {0.7*vdd} 220.004u {0.8*vdd} 220.0045u {0.9*vdd} 220.005u {vdd} 270u {vdd}
-+ 270.0005u {0.9*vdd} 270.001u {0.8*vdd} 270.0015u {0.7*vdd} 270.002u {0.6*vdd}
-+ 270.0025u {0.5*vdd} 270.003u {0.4*vdd} 270.0035u {0.3*vdd} 270.004u {0.2*vdd}
-+ 270.0045u {0.1*vdd} 270.005u 0 320u 0 320.0005u {0.1*vdd} 320.001u {0.2*vdd}
-+ 320.0015u {0.3*vdd} 320.002u {0.4*vdd} 320.0025u {0.5*vdd} 320.003u {0.6*vdd}
-+ 320.0035u {0.7*vdd} 320.004u {0.8*vdd} 320.0045u {0.9*vdd} 320.005u {vdd} 370u {vdd}
-+ 370.0005u {0.9*vdd} 370.001u {0.8*vdd} 370.0015u {0.7*vdd} 370.002u {0.6*vdd}
-+ 370.0025u {0.5*vdd} 370.003u {0.4*vdd} 370.0035u {0.3*vdd} 370.004u {0.2*vdd}
-+ 370.0045u {0.1*vdd} 370.005u 0)
+Vtone tone_src 0 PWL(0 0 20u 0 20.001u {0.2*vdd} 20.002u {0.4*vdd} 20.003u {0.6*vdd}
++ 20.004u {0.8*vdd} 20.005u {vdd} 70u {vdd} 70.001u {0.8*vdd} 70.002u {0.6*vdd}
++ 70.003u {0.4*vdd} 70.004u {0.2*vdd} 70.005u 0 120u 0 120.001u {0.2*vdd} 120.002u {0.4*vdd}
++ 120.003u {0.6*vdd} 120.004u {0.8*vdd} 120.005u {vdd} 170u {vdd} 170.001u {0.8*vdd}
++ 170.002u {0.6*vdd} 170.003u {0.4*vdd} 170.004u {0.2*vdd} 170.005u 0 220u 0 220.001u {0.2*vdd}
++ 220.002u {0.4*vdd} 220.003u {0.6*vdd} 220.004u {0.8*vdd} 220.005u {vdd} 270u {vdd}
++ 270.001u {0.8*vdd} 270.002u {0.6*vdd} 270.003u {0.4*vdd} 270.004u {0.2*vdd} 270.005u 0 320u 0
++ 320.001u {0.2*vdd} 320.002u {0.4*vdd} 320.003u {0.6*vdd} 320.004u {0.8*vdd} 320.005u {vdd}
++ 370u {vdd} 370.001u {0.8*vdd} 370.002u {0.6*vdd} 370.003u {0.4*vdd} 370.004u {0.2*vdd}
++ 370.005u 0)
 Vclk clk_src 0 0
 Vatt3 att3_src 0 {vdd}
 Vatt2 att2_src 0 {vdd}

@@ -25,41 +25,65 @@ unit. The datasheet is in `doc/datasheet.md`.
 gause_ladder and gause_follower are drawn in Magic and every whole-chip bench simulates them
 extracted (capacitance only). The other blocks are schematics (transistors with estimated wire
 loads, the logic as sg13g2_stdcell transistors). The figures come from the CI run of commit
-e957842 named under Run times. That run failed: the settling script found no settling for
-code 15 at fast_hot, because the last fall window ran into the next TONE ramp. The script now
-stops 1 % ahead of every edge, and run on that CI run's own records it gives the fast_hot
-figure below with tt and slow_cold unchanged. CI has not run since.
+461e299 named under Run times, in which signoff printed SIGNOFF PASS for the chip (every
+binding row, the lock and the three planted faults of the chip) and for both drawn blocks.
+Every figure of the rows that the CI run of 05fd7c4 also had came out the same.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
 | supply_current | at most 6 uA, tt | 3.34 uA | | | supply | met |
 | supply_current_stretch | at most 2 uA, tt | 3.34 uA | | | supply | stretch, missed |
 | powerdown_current | at most 20 nA, fast_hot | | | 6.17 nA | powerdown | met |
-| amplitude_error | at most 2 % | 0.402 % | 0.373 % | 1.129 % | amplitude | met; 1 % stretch missed at fast_hot |
-| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.40 to 0.68 % | | | amplitude | met |
-| electrode_current | at most 40 nA | 0.45 nA | 0.58 nA | 3.03 nA | charge | met |
+| amplitude_error | at most 2 % | 0.414 % | 0.384 % | 1.150 % | amplitude | met; 1 % stretch missed at fast_hot |
+| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.41 to 0.68 % | | | amplitude | met |
+| electrode_current | at most 40 nA | 0.44 nA | 0.61 nA | 3.03 nA | charge | met |
 | electrode_current_mismatch | at most 40 nA, 30 samples | 0.08 to 8.16 nA | | | charge | met |
-| settling | at most 10 us | 3.05 us | 4.07 us | no figure in CI; 2.09 us from the mended script on the CI run's records | settling | failed in CI at fast_hot, mended, not rerun in CI |
+| settling | at most 10 us | 3.05 us | 4.08 us | 2.09 us | settling | met |
 | phase_margin | at least 55 deg | 69.2 deg | 75.8 deg | 61.5 deg | stability | met, real chopper and ladder |
 | startup | at most 100 us | 2.32 us | 3.81 us | 2.32 us | startup | met |
 | loopback_ratio | at most 3 % | 0.48 % | 0.53 % | 0.43 % | loopback | met |
 | function_typical, function_corners | 0 codes missed | 0 | 0 | 0 | chain | met |
-| clock_amplitude_code15 (own row, F4) | at most 2 % | 0.068 % | 0.130 % | 0.130 % | supply | met |
+| clock_amplitude_code15 (own row, F4) | at most 2 % | 0.071 % | 0.127 % | 0.110 % | supply | met |
 | ladder_switch_fraction (own row) | at most 0.4 %, tt | 0.372 % | | | ladder | met |
 | ladder_ratio_mismatch (own row) | at most 1 %, 30 samples | 0.16 to 0.85 % | | | ladder | met |
-| model_agreement, logic_*, flow_* | | | | | | not built |
+| model_agreement | at most 2 % | 0.52 % | 0.76 % | 0.49 % | model | met |
+| logic_bench | 0 failures | 0 | | | logic | met (no corners) |
+| logic_reset | 0 unknown outputs | 0 | | | logic | met (no corners) |
+| flow_violations | 0 | 0 | | | flow | met (no corners) |
+| flow_setup_slack | at least 0 ns, slow and fast corners, 5 % derate | 598.37 ns | | | flow | met (no corners) |
+| flow_hold_slack | at least 0 ns, slow and fast corners, 5 % derate | 0.152 ns | | | flow | met (no corners) |
 
 The two drawn blocks also sign off on their own, extracted, in `signoff/gause_ladder.toml`
 and `signoff/gause_follower.toml`. Each gave SIGNOFF PASS (lock, DRC, LVS, extraction and the
-block's row) in single `signoff run` calls on this tree. The failed CI run stopped before
-reaching them.
+block's row) in the same CI run.
 
 | block | row | limit | tt | slow_cold | fast_hot | area |
 |---|---|---|---|---|---|---|
 | gause_ladder | ladder_ratio_error, at most 2 % | 0.005 % | 0.058 % | 0.656 % | 22,223 um2 |
 | gause_follower | follower_phase_margin, at least 55 deg | 64.4 deg | 72.1 deg | 56.2 deg | 6,984 um2 |
 
+The model row compares the Verilog-A model with
+the transistors (ladder and follower extracted); `doc/model.md` describes the model and its
+bench, and `doc/model_long.md` holds the long 1 Hz to 10 kHz records on it. The logic bench
+runs the sequencer's RTL in Icarus against a reference model of the code sequence (2,117
+checks in 39 cases) and the reset test runs the synthesised netlist on the kit's cell models.
+The flow runs the kit's stock OpenROAD flow on gause_ctrl at 1 MHz.
+
 `signoff/pending` lists each row and part not met or not built, with its reason.
+
+Planted faults. Each is a patch under `tests/faults/` whose first lines say that it is a
+deliberate test bug; `signoff run` applies it to a copy of the project, rebuilds and runs the
+check named, which must go from pass to fail.
+
+| fault | patch | caught by |
+|---|---|---|
+| R2_15 built from 4 of its 8 rhigh units, in schematic and layout | `r2_15_half.patch` | `spec:amplitude_error`: 19.93 to 20.01 % over the three corners; the model's ratio_15 moves from 0.00199 to 0.00240 (single model run at tt, `doc/model.md`) |
+| the follower's nulling resistor shorted | `rnull_shorted.patch` | `spec:phase_margin`: 41.11 to 42.72 deg over the three corners |
+| one ladder unit moved off its common-centroid place and left unconnected | `ladder_unit_stray.patch` | `lvs` of gause_ladder: 24 rhigh in the layout against 22 in the schematic, 47 nets against 43 |
+| the edge detector reads the first synchroniser stage | `edge_first_stage.patch` | `spec:logic_bench`: 37 failures |
+
+All four were caught in the CI run of 461e299; the chip's three took 178 s of it and the
+ladder's 4 s.
 
 Review runs (by `signoff sim`, at tt unless named). The `vcm_source` and `vcm_loopback`
 benches carry no row, so `signoff run` and CI do not run them; `make mismatch` and `make
@@ -76,8 +100,8 @@ crossings` are outside CI too.
   ladder).
 - R6, E_low attached in loopback: ATEST over DRV at code 15 reads 0.170 at 10 kHz (third
   record of the `vcm_loopback` bench); 0.33 is its DC value.
-- R8, VDDL current: 0.130 uA in normal mode with CLK at 1 MHz (`supply` bench) and 0.137 uA
-  in loopback with CLK at 100 kHz (`loopback` bench, schematic run of commit 4da326f).
+- R8, VDDL current: 0.132 uA in normal mode with CLK at 1 MHz (`supply` bench, CI run) and 0.137 uA
+  in loopback with CLK at 100 kHz (`loopback` bench, CI run).
 - Tolerance: at code 15, reltol 1e-5 moves the amplitude error from 0.072376 % to 0.072394 %
   (`vcm_source` bench, third record), far under a tenth of its 1.93-point margin. The settling
   bench runs at reltol 1e-5, since at 1e-4 codes 10 to 15 read up to 1.1 us slower (design
@@ -93,7 +117,10 @@ The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (0.3.0), xschem, ngspice 
 with read_slang, Magic with the kit's magicrc, netgen, KLayout and its Python module, tclsh
 with tcltest, and `signoff`. `signoff` is the project's sign-off
 command and a required tool: only a run whose last line is SIGNOFF PASS is signed off.
-gnuplot (Debian's gnuplot-nox) draws the demo plot.
+The logic and model benches need Icarus Verilog (iverilog, vvp) and OpenVAF, the flow needs
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and tcllib's json package, and
+gnuplot (Debian's gnuplot-nox) draws the plots. `.ci/run` installs the Debian packages and
+checks the rest.
 
 | command | what it does |
 |---|---|
@@ -104,7 +131,10 @@ Other targets: `make netlist` (xschem leaf netlists into `build/netlist`), `make
 (the Magic scripts in `layout/` write the drawn blocks into `build/gds` and print the foot
 wire's resistance and the ladder's area), `make layout_png` (the layout pictures in `doc/`),
 `make crossings` (each block's shortest bench at the four crossings of `crossings/gause.toml`,
-written to `doc/crossings.md`), `make synth`
+written to `doc/crossings.md`), `make logic` (the sequencer's bench and reset test into
+`build/logic`), `make flow` (the OpenROAD flow into `build/flow`), `make model-long` (the model
+bench at tt, then the long records on the model, written to `doc/model_long.md`), `make plots
+PLOT_RUN=FOLDER` (the datasheet's plots from the `spec` folder of a sign-off run), `make synth`
 (Yosys and the SPICE netlist of the logic), `make test` (Tcl tests), `make codes`
 (regenerates `data/code_table.csv` from the ladder bench at tt), `make mismatch` (the ladder
 bench over 30 samples and each code's 3-sigma ratio error), `make stimulus` (rewrites the
@@ -120,51 +150,65 @@ one bench at one corner.
 | `layout/` | Magic Tcl scripts that draw gause_ladder and gause_follower |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
 | `rtl/`, `synth/` | the sequencer in SystemVerilog, its Yosys script and the netlist writer |
+| `tb/` | the sequencer's self-checking bench and reset test, in SystemVerilog for Icarus |
+| `flow/` | the OpenROAD flow's design configuration and constraints for gause_ctrl |
+| `model/` | the Verilog-A model |
 | `spice/` | the `gause` top level and its estimated wire loads |
 | `benches/` | ngspice decks, one for each bench, the shared bench fixture, and the stimulus generator with the pin includes it writes |
 | `scripts/` | Tcl extraction of the figures from ngspice raw files, and the layout picture script |
 | `data/` | the declared code table, read by every bench |
 | `signoff/` | the sign-off configurations (the chip and the two drawn blocks), the locked limits and the pending list |
-| `tests/` | tcltest suites, with generated inputs in `tests/cases/` |
+| `tests/` | tcltest suites, with generated inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and design notes |
 
 ## Run times
 
-Wall time of single-bench runs of the final tree (ladder and follower extracted), one ngspice
-thread each, with three to seven runs sharing the 8 cores, so each is an upper bound on a quiet
-machine. Each run is one bench at one corner; a 30-sample row adds 30 such runs at tt. Figures
-marked (s) were measured on the schematic ladder and follower just before they were drawn, with
-the same schedule.
+Wall time of each run inside the CI run of commit 461e299, one ngspice thread each with eight
+runs sharing the 8 cores (from the run folders' file times). Each run is one bench at one
+corner; a 30-sample row adds 30 such runs at tt. This machine ran the same decks slower than
+the one that ran 05fd7c4: start-up at tt took 160 s alone here against 104 s alone there, and
+the runs that both CI runs made took 1.2 to 1.8 times as long here.
 
 | bench | record | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| amplitude, 16 codes, one period each, CLK low | 1.73 ms | 85 s | 82 s | 75 s |
-| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each | 3.09 ms | 172 s (s) | 180 s (s) | 177 s |
-| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 273 s (s) | 376 s | 290 s (s) |
-| startup, wake-up breakpoints | 0.43 ms | 113 s | 119 s | 112 s |
-| supply, CLK at 1 MHz, then two tone periods at code 15 | 0.521 ms | 1110 s | 734 s (s) | 909 s (s) |
-| powerdown, CLK at 1 MHz | 0.15 ms | | | 232 s |
-| loopback, 16 codes, CLK at 100 kHz | 1.625 ms | 554 s | 527 s | 575 s |
-| chain, loopback half at 100 kHz, then 16 codes with CLK low | 0.925 ms + 3.09 ms | 383 s (s) | 530 s | 398 s (s) |
-| stability (.ac, codes 0 and 15, both levels, three loads) | | 29 s | 36 s | 23 s |
-| ladder (operating points) | | 11 s (30 samples: 106 s on 2 cores) | 12 s | 8 s |
-| vcm_source, code 15, three records (schematic) | 3 x 0.33 ms | 55 s | | |
-| vcm_loopback, code 15, three records, CLK at 100 kHz (schematic) | 3 x 0.825 ms | about 15 min | | |
+| amplitude, 16 codes, one period each, CLK low | 1.63 ms | 97 s (30 samples: 82 to 102 s) | 94 s | 97 s |
+| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each | 2.99 ms | 261 s (30 samples: 205 to 273 s) | 252 s | 271 s |
+| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 666 s | 639 s | 661 s |
+| startup, wake-up breakpoints | 0.23 ms | 195 s | 192 s | 189 s |
+| supply, CLK at 1 MHz, two tone periods at code 15, then code 0 | 0.442 ms | 1197 s | 968 s | 1409 s |
+| powerdown, CLK at 1 MHz | 0.15 ms | | | 236 s |
+| loopback, 16 codes, CLK at 100 kHz | 1.625 ms | 873 s | 815 s | 896 s |
+| chain, loopback half at 100 kHz, then 16 codes with CLK low | 0.925 ms + 2.99 ms | 868 s | 867 s | 874 s |
+| stability (.ac, codes 0 and 15, both levels, three loads) | | 52 s | 55 s | 43 s |
+| model, block benches, then model and transistors, 4 codes | 0.741 ms | 91 s | 88 s | 84 s |
+| logic, Icarus bench and reset test (no corners) | | under 1 s | | |
+| flow, OpenROAD on gause_ctrl (no corners) | | 61 s | | |
+| ladder (operating points) | | 10 s (30 samples: 8 to 16 s) | | |
+| faults of the chip (three patched copies, each running its row) | | 178 s | | |
+| vcm_source, code 15, three records (schematic, single run, earlier machine) | 3 x 0.33 ms | 55 s | | |
+| vcm_loopback, code 15, three records, CLK at 100 kHz (schematic, single run, earlier machine) | 3 x 0.825 ms | about 15 min | | |
 | `make layout` (both blocks) | | a few seconds | | |
-| `signoff run` of gause_ladder and gause_follower (DRC, LVS, extraction, one bench at three corners, 2 cores) | | 13 s and 10 s | | |
-| `make -j6 crossings` (20 runs) | | 13 min | | |
+| `signoff run` of gause_follower and gause_ladder (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | 8 s and 14 s | | |
+| `make model-long` (model bench at tt, then 36 records on the model; single run) | | 62 s | | |
+| `make -j6 crossings` (20 runs, commit e957842, earlier machine) | | 13 min | | |
 
-One typical 16-code run (amplitude at tt) takes 85 s.
-The CI run (`.ci/run` on a clean clone of commit e957842 beside the shared folder, with an
-empty HOME) spent 2969 s (49 minutes) in `signoff run signoff/gause.toml` on 8 cores, over the
-30-minute aim, and failed on the settling figure at fast_hot. The extracted core and the
-longer runs of the supply bench at every corner cost more than the recut schedules saved.
+The runs of the chip sum to 23,204 core-seconds here, against 14,722 for 05fd7c4, of which
+the model, logic and flow benches are 324. The CI run (`.ci/run` on a clean clone of commit
+461e299 beside the shared folder, with an empty HOME) took 3863 s (64 minutes) on 8 cores, of
+which 3656 s in the chip's spec group and 178 s in its faults. The CI run of 05fd7c4, 2302 s
+(38 minutes) on the earlier machine, is the best figure; both are over the 30-minute aim,
+which stays listed after three attempts. signoff starts the supply runs at slow_cold and
+fast_hot last, because only the project's clock row asks for them, and the one at fast_hot
+ran 1409 s, the last 400 s of it alone.
+The CI run of commit 0516278, which shares a few post-script helpers and changes no bench,
+took 4042 s on the same machine (3794 s spec, 214 s faults), and every item of the three
+configurations printed the same text as in the run of 461e299.
 
 ## Open items
 
 `signoff/pending` lists every row and part not met or not built yet, with its reason, and CI
-prints it. The Verilog-A model, the logic's self-checking bench and OpenROAD flow and the
-planted faults are not built yet. The tt-only switch-fraction row is over 0.4 % at three
-crossings, the switch-term spread of the design review is not separated from open-switch
-leakage at codes 1 to 3, and both stretch goals that are missed (supply current, and
-amplitude error at fast_hot) stay listed too.
+prints it. Every row, part and fault of the specification is built. The tt-only
+switch-fraction row is over 0.4 % at three crossings, the switch-term spread of the design
+review is not separated from open-switch leakage at codes 1 to 3, CI takes 38 minutes at best
+(64 minutes on the machine of the last run) against its 30-minute aim, and both stretch goals
+that are missed (supply current, and amplitude error at fast_hot) stay listed too.

@@ -90,24 +90,22 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 E_low electrode and 10 kHz tone unless stated. The ladder and follower are drawn and
 simulated extracted (capacitance only), and the other blocks are schematics with estimated
 wire loads and the logic as sg13g2_stdcell transistors. The figures are from the CI run of
-commit e957842 (`signoff run signoff/gause.toml`), except where a row names another run. That
-run failed on the settling figure at fast_hot, which comes from the mended settling script
-run on that run's own records.
-Nothing here comes from a model.
+commit 461e299 (`signoff run signoff/gause.toml`), except where a row names another run.
+Nothing in this table comes from the model.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| VDD current, enabled | normal mode, 1 MHz CLK | 3.34 uA | | | 6 uA at tt |
-| VDDL (logic) current | normal mode, 1 MHz CLK | 0.130 uA | | | |
+| VDD current, enabled | normal mode, code 0, 1 MHz CLK | 3.34 uA | | | 6 uA at tt |
+| VDDL (logic) current | normal mode, 1 MHz CLK | 0.132 uA | | | |
 | VDD current, power-down | EN low, tone and CLK running | | | 6.17 nA | 20 nA |
-| DRV amplitude error | worst of 16 codes | 0.402 % | 0.373 % | 1.129 % | 2 % |
-| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.40 to 0.68 % | | | 2 % |
-| DRV amplitude error, clock running | code 15, CLK at 1 MHz | 0.068 % | 0.130 % | 0.130 % | 2 % |
-| mean electrode current | worst of 16 codes | 0.45 nA | 0.58 nA | 3.03 nA | 40 nA |
+| DRV amplitude error | worst of 16 codes | 0.414 % | 0.384 % | 1.150 % | 2 % |
+| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.41 to 0.68 % | | | 2 % |
+| DRV amplitude error, clock running | code 15, CLK at 1 MHz | 0.071 % | 0.127 % | 0.110 % | 2 % |
+| mean electrode current | worst of 16 codes | 0.44 nA | 0.61 nA | 3.03 nA | 40 nA |
 | mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.08 to 8.16 nA | | | 40 nA |
 | phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 69.2 deg | 75.8 deg | 61.5 deg | 55 deg |
 | start-up | EN rising to DRV within 1 % | 2.32 us | 3.81 us | 2.32 us | 100 us |
-| settling to 1 % | worst code and edge, E_low and E_high | 3.05 us | 4.07 us | 2.09 us (mended script on the CI records) | 10 us |
+| settling to 1 % | worst code and edge, E_low and E_high | 3.05 us | 4.08 us | 2.09 us | 10 us |
 | loopback ratio error | ATEST over DRV against 0.5, worst of 16 codes | 0.48 % | 0.53 % | 0.43 % | 3 % |
 | loopback ratio, E_low on ELEC | code 15, 10 kHz (vcm_loopback bench, schematic) | 0.170 | | | loopback needs ELEC open |
 
@@ -115,6 +113,67 @@ The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and cap
 wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). The crossings (ss at 70 C and 1.08 V, ff at 0 C and
 1.08 V, ss with bcs resistors, ff with wcs resistors) are kept in `doc/crossings.md`, and every
 specification row holds there.
+
+## Plots
+
+Written by `make plots PLOT_RUN=build/signoff/gause/spec` (`scripts/plots.tcl`) from the records
+of the CI run of commit 461e299, with the ladder and follower extracted and the other blocks
+from their schematics.
+
+![DRV and ELEC over the 16 codes](gause_levels.png)
+
+DRV and ELEC peak-to-peak against VCM over the 16 codes, from the chain bench's normal half
+at tt (E_low, 10 kHz), beside the declared ratios.
+
+![amplitude error per code](gause_amplitude_error.png)
+
+DRV amplitude error of each code against its declared ratio, amplitude bench, at the three
+corners.
+
+![loopback ratio per code](gause_loopback.png)
+
+ATEST over DRV at each code in loopback, loopback bench, at the three corners.
+
+![follower loop gain and phase](gause_loop_gain.png)
+
+The follower's return ratio at INM (loop broken there), stability bench at tt, TONE low,
+codes 0 and 15, with E_low, E_high and the loopback load. At code 15 the low-frequency phase
+reads -180 deg and the gain about 53 dB, where code 0 reads 68 to 80 dB. The cause is taken
+to be the electrode or Rref current moving VCM through the pin's 500 Ohm, which the ladder's
+small lower arm passes to INP; no run has separated it from the follower's own gain.
+
+## Model
+
+`model/gause.va` is a continuous-time Verilog-A model of the chip (tanh-shaped logic edges,
+the 16 measured ratios, the follower as offset, DC gain, one pole and output resistance,
+Rdivider, Rref and the ladder current into VCM), compiled by OpenVAF. Its parameters are
+measured at each corner by the `model` bench from the block netlists, and the model then
+matches the transistors on ELEC peak-to-peak at codes 0, 5, 10 and 15 (10 kHz, E_low) within
+0.52 % at tt, 0.76 % at slow_cold and 0.49 % at fast_hot (CI run of commit 461e299, ladder
+and follower extracted, the other blocks from their schematics; limit 2 %). `doc/model.md` gives its equations and parameters, and
+`doc/model_long.md` its records from 1 Hz to 10 kHz with E_low and E_high. The model leaves
+out the supply current, the sequencer and the chopper's charge injection.
+
+## Sequencer
+
+gause_ctrl is synthesised from `rtl/gause_ctrl.sv` onto sg13g2_stdcell and runs on VDDL.
+
+- Self-checking bench (`tb/gause_ctrl_tb.sv`, Icarus, `logic` bench): STEP[15:1] against a
+  reference model of the code sequence written in the bench, over all 16 codes in normal
+  mode, TEST_STEP swept from -2 to +4 CLK periods around TEST_EN rising in quarter periods,
+  loopback left at code 6 and entered again without a reset, TEST_STEP held high through
+  the release of RST_N, RDY and TEST_EN, both limits of the pin rule at both CLK phases, the
+  wrap from 15 to 0, RDY falling in loopback and the synchroniser latency (the code changes
+  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit 461e299).
+  A TEST_STEP rise up to 2.5 CLK periods after TEST_EN rises is lost and one from 2.75
+  periods on is counted, inside the pin rule's 5 periods.
+- Reset test (`tb/gause_ctrl_reset_tb.sv`): the synthesised netlist on the kit's cell models,
+  with their specify blocks stripped by `scripts/strip_specify.tcl`, every flop forced
+  unknown while RDY is low; 0 outputs unknown after the release (same run).
+- Flow (`scripts/flow.tcl`, the kit's stock OpenROAD flow scripts, `flow/config.mk`): CLK at
+  1 MHz (`flow/gause_ctrl.sdc`), slow and fast Liberty corners with a 5 % derate; 0 routing
+  violations, worst setup slack 598.37 ns and hold slack 0.152 ns (same run). 1 MHz is CLK's nominal
+  rate in the pin table; no faster CLK has been timed.
 
 ## Layout
 

@@ -140,19 +140,19 @@ whole-chip figures from the signoff runs named in the README.
   leakage, which is femtoamps when cold. `rshunt=1e12` in the sign-off configuration gives
   every node 1 TOhm to ground (0.2 pA at these levels), and the operating point converges.
 - **Transient runs stopped once the sequencer flops clocked, and on coinciding edges.** Every
-  loopback run stopped with "Timestep too small" 1 to 1.5 ns after a logic input's corner,
-  as did the slow_cold amplitude, charge and settling runs and most mismatch samples where
+  loopback run stopped with "Timestep too small" 1 to 1.5 ns after a logic input's corner, as
+  did the slow_cold amplitude, charge and settling runs and most mismatch samples where
   several ATT bits switch together. With `set ngdebug` a Newton iterate turns NaN just before
   each stall. The kit's PSP103 and r3_cmc models have no `$limit`, OSDI devices are not
   restored after a rejected step, and every retry at a smaller step starts from the NaN, so
   the node that ngspice names is stale. First-order gear, tighter tolerances, cshunt and
   trapezoidal integration each cured some cases and not others. The cure is to keep a step
   from jumping across a switching event. `benches/stimulus.tcl` now writes every 5 ns logic
-  edge with a corner every 0.5 ns on the same ramp, and every transient deck runs second-order
-  gear at reltol 1e-4 with KLU and without the old maxord, vntol and abstol overrides
-  (rshunt stays). At tt the amplitude run gives the same figures as the old decks (code 0 at
-  0.44267 %) and all 30 mismatch samples run through, as do the loopback run, the chain with
-  its wake-up, and the slow_cold amplitude run that used to stall at 920 us.
+  edge with a corner every 0.5 ns on the same ramp (1 ns since, below), and every transient
+  deck runs second-order gear at reltol 1e-4 with KLU and without the old maxord, vntol and
+  abstol overrides (rshunt stays). At tt the amplitude run gives the same figures as the old
+  decks (code 0 at 0.44267 %) and all 30 mismatch samples run through, as do the loopback run,
+  the chain with its wake-up, and the slow_cold amplitude run that used to stall at 920 us.
 - **The wake-up from power-down stalled between stimulus corners.** After EN rises, the RDY
   comparator's sense node ramps slowly, the step grows to 13 to 20 ns, and the next step
   would span RDY's 2 ns edge into the sequencer's clear. A PWL source that drives only its
@@ -194,6 +194,49 @@ whole-chip figures from the signoff runs named in the README.
   77 us, which no step instant removes. Codes 14 to 5 are held 1.5 periods, codes 4 and 3 two,
   codes 2 and 1 two and a half and code 0 three and a half, and every code reads within
   0.04 nA of its settled value at every corner.
+- **CI ran over its 30-minute aim three times.** The first landing's CI took 53 minutes with
+  the chain and loopback runs timed out. After the recipe, the one-code-per-period loopback,
+  the shorter chain and the mean-crossing charge schedule, `signoff run` of the chip took
+  2,969 s in the CI run of e957842, and the landed CI of 1d55a87 took 3,369 s in all. The sum
+  of single-run times was about 16,200 core-seconds, so even a perfect packing on 8 cores is
+  34 minutes, and runs sharing the cores are up to a fifth slower than alone (start-up at tt,
+  104 s alone and 124 s beside six others). A probe configuration whose benches only sleep
+  showed that signoff starts the runs in the order of the rows, so the supply runs at
+  slow_cold and fast_hot, which only the project's clock row asks for, start last and set
+  the tail. The 60 sample runs of the amplitude and charge benches are half the total, and
+  signoff runs two benches that share a deck as two sets of runs.
+  The third attempt, the two changes below, brought the runs to 14,722 core-seconds and the CI
+  run of 05fd7c4 to 2,302 s, still over the aim, so it stays listed with that figure. The
+  amplitude and charge samples are 6,690 core-seconds of it, and the supply runs, whose 1 MHz
+  CLK costs about 1 s per edge even behind the closed clock gate, 2,368.
+  The CI run of 461e299, which added the model, logic and flow benches (324 core-seconds) and
+  the faults (178 s), took 3,863 s on another machine, where start-up at tt took 160 s alone
+  against 104 s on the first and the runs of both CI runs took 1.2 to 1.8 times as long; every
+  figure came out the same.
+- **Corners every 1 ns cut the clocked records by a fifth.** Over 60 us of the supply bench
+  at tt, corners every 0.5, 1 and 2.5 ns took 8,666, 5,815 and 4,272 points and 129, 105 and
+  84 s, with the supply current at 3.3319, 3.3326 and 3.3342 uA and the VDDL current at
+  0.1305, 0.1312 and 0.1328 uA. The first 0.4 ms of the loopback bench at slow_cold took
+  7,645 points and 158 s with 0.5 ns and 5,878 points and 128 s with 1 ns, and ran through
+  at slow_cold and fast_hot where it used to stall. The amplitude bench with 1 ns corners
+  took 3,578 points against 4,176 at tt with code 0 at 0.40178 % both times, and ran through
+  at slow_cold (0.37263 %, the old stall case) and in two mismatch samples. The stimulus uses
+  1 ns. 2.5 ns was not taken, because it moved the VDDL current by 1.8 %.
+- **Three records started later than they needed to.** The supply bench now holds code 15
+  first, whose operating point is already near its periodic steady state, reads the clock row
+  over its two periods, and steps to code 0 at the electrode's mean crossing (241.25 us) for
+  the 200 us supply average, 0.442 ms in all against 0.521 ms. The supply current at tt reads
+  3.3393 uA against 3.34 uA, and the clock row 0.0714 % against 0.068 %. The charge bench
+  starts its falling codes one period earlier (2.991 ms, code 0 at 3.0285 nA at fast_hot and
+  0.4384 nA at tt, as before). The amplitude bench gives code 0 one period (1.63 ms), which
+  reads code 0 0.012 points lower than its second period did (0.4138 % against 0.4018 % at tt),
+  and the start-up bench takes its settled level one period after the wake-up (0.23 ms, 3.81 us
+  at slow_cold as before).
+- **Rising codes after code 0 cost the charge figures their accuracy.** A schedule that went
+  from code 15 to code 0, held it 3.5 periods and then rose through codes 1 to 14 at 1.5
+  periods each would have saved 0.3 ms more. Code 0 still read its settled value (3.135 nA at
+  fast_hot), but at slow_cold code 1 read 0.044 nA between neighbours at 0.60 and 0.61 nA, so
+  the falling schedule stays.
 - **An ATT edge moved DRV before the fall had settled.** With one tone period per code in the
   settling bench, the ATT step in the low half already moved DRV out of code 13's 7 uV band in
   the last sample before it, so the fall is read up to 1 % of its half ahead of the step.
@@ -212,3 +255,17 @@ whole-chip figures from the signoff runs named in the README.
   moves VCM, and the ladder's small lower arm passes that to INP, which we take to be the
   cause. No run has separated it from the follower's own gain yet, so it stays noted here. The
   amplitude bench reads code 15 directly (0.07 % at tt).
+- **The model bench first stopped on a missing subcircuit.** Its block deck instantiates the
+  bias block beside the chopper and ladder, and its transistor record the whole chip, but its
+  `cell` list named only the four analog blocks of the signal path, so ngspice stopped on
+  "unknown subckt ... gause_bias" and then on the missing gause_ctrl netlist. The bench now
+  lists all six blocks.
+- **A patched copy without `build/` had no logic netlist.** Run on a copy of the tree without
+  its build folder, the R2_15 fault rebuilt with `make netlist layout` and the model bench
+  stopped on "no file build/netlist/gause_ctrl.spice", since every chip bench instantiates
+  the synthesised sequencer. Both analog faults now rebuild with `make netlist synth layout`.
+- **A fault check run alone reruns the whole chip.** `signoff run signoff/gause.toml --only
+  faults` had no spec results of its own run to compare with, so it started the whole spec
+  group again in a clean copy on 2 cores; it was stopped after five minutes. The faults are
+  checked inside the whole run, which CI makes, and each patched copy then runs only its
+  row (the amplitude row at three corners, the phase-margin row, the logic bench).
