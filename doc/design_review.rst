@@ -161,10 +161,10 @@ extracted (capacitance only) and every other block from its schematic.
        its loopback half keeps only the power-down case. The charge bench steps ATT at the
        electrode's mean crossing, 21 us after a TONE edge, and the settling bench holds one
        tone period per code.
-     - Run times in the README and the CI wall time there. The clean-clone CI run of
-       05fd7c4 took 38 minutes against the 30-minute aim (56 before the last recut), so the
-       aim stays listed after three attempts (design notes). The CI run of 461e299, with
-       the model, logic, flow and faults added, took 64 minutes on a slower machine.
+     - Run times in the README and the CI wall time there. After the last recut a
+       clean-clone CI run took 38 minutes against the 30-minute aim (56 before it), so the
+       aim stays listed after three attempts (design notes). The CI run of 7ea1dd6, with
+       the model, logic, flow and faults added, took 55 minutes.
    * - F3
      - The stability bench stood an ideal resistor in for the ladder and loaded only E_low.
      - serious

@@ -25,9 +25,10 @@ unit. The datasheet is in `doc/datasheet.md`.
 gause_ladder and gause_follower are drawn in Magic and every whole-chip bench simulates them
 extracted (capacitance only). The other blocks are schematics (transistors with estimated wire
 loads, the logic as sg13g2_stdcell transistors). The figures come from the CI run of commit
-461e299 named under Run times, in which signoff printed SIGNOFF PASS for the chip (every
+7ea1dd6 named under Run times, in which signoff printed SIGNOFF PASS for the chip (every
 binding row, the lock and the three planted faults of the chip) and for both drawn blocks.
-Every figure of the rows that the CI run of 05fd7c4 also had came out the same.
+Two earlier CI runs of the same decks, on another machine of this kind, printed the same
+figures.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -82,8 +83,8 @@ check named, which must go from pass to fail.
 | one ladder unit moved off its common-centroid place and left unconnected | `ladder_unit_stray.patch` | `lvs` of gause_ladder: 24 rhigh in the layout against 22 in the schematic, 47 nets against 43 |
 | the edge detector reads the first synchroniser stage | `edge_first_stage.patch` | `spec:logic_bench`: 37 failures |
 
-All four were caught in the CI run of 461e299; the chip's three took 178 s of it and the
-ladder's 4 s.
+All four were caught in the CI run of 7ea1dd6; the chip's three took 168 s of it and the
+ladder's 3 s.
 
 Review runs (by `signoff sim`, at tt unless named). The `vcm_source` and `vcm_loopback`
 benches carry no row, so `signoff run` and CI do not run them; `make mismatch` and `make
@@ -163,52 +164,51 @@ one bench at one corner.
 
 ## Run times
 
-Wall time of each run inside the CI run of commit 461e299, one ngspice thread each with eight
+Wall time of each run inside the CI run of commit 7ea1dd6, one ngspice thread each with eight
 runs sharing the 8 cores (from the run folders' file times). Each run is one bench at one
-corner; a 30-sample row adds 30 such runs at tt. This machine ran the same decks slower than
-the one that ran 05fd7c4: start-up at tt took 160 s alone here against 104 s alone there, and
-the runs that both CI runs made took 1.2 to 1.8 times as long here.
+corner; a 30-sample row adds 30 such runs at tt. Machines of this kind differ: start-up at tt
+took 104 s alone on one and 160 s alone on another, and 126 s here beside seven other runs.
 
 | bench | record | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| amplitude, 16 codes, one period each, CLK low | 1.63 ms | 97 s (30 samples: 82 to 102 s) | 94 s | 97 s |
-| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each | 2.99 ms | 261 s (30 samples: 205 to 273 s) | 252 s | 271 s |
-| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 666 s | 639 s | 661 s |
-| startup, wake-up breakpoints | 0.23 ms | 195 s | 192 s | 189 s |
-| supply, CLK at 1 MHz, two tone periods at code 15, then code 0 | 0.442 ms | 1197 s | 968 s | 1409 s |
-| powerdown, CLK at 1 MHz | 0.15 ms | | | 236 s |
-| loopback, 16 codes, CLK at 100 kHz | 1.625 ms | 873 s | 815 s | 896 s |
-| chain, loopback half at 100 kHz, then 16 codes with CLK low | 0.925 ms + 2.99 ms | 868 s | 867 s | 874 s |
-| stability (.ac, codes 0 and 15, both levels, three loads) | | 52 s | 55 s | 43 s |
-| model, block benches, then model and transistors, 4 codes | 0.741 ms | 91 s | 88 s | 84 s |
-| logic, Icarus bench and reset test (no corners) | | under 1 s | | |
-| flow, OpenROAD on gause_ctrl (no corners) | | 61 s | | |
-| ladder (operating points) | | 10 s (30 samples: 8 to 16 s) | | |
-| faults of the chip (three patched copies, each running its row) | | 178 s | | |
+| amplitude, 16 codes, one period each, CLK low | 1.63 ms | 129 s (30 samples: 84 to 136 s) | 123 s | 131 s |
+| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each | 2.99 ms | 185 s (30 samples: 164 to 218 s) | 183 s | 206 s |
+| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 515 s | 505 s | 511 s |
+| startup, wake-up breakpoints | 0.23 ms | 126 s | 128 s | 141 s |
+| supply, CLK at 1 MHz, two tone periods at code 15, then code 0 | 0.442 ms | 1145 s | 791 s | 1147 s |
+| powerdown, CLK at 1 MHz | 0.15 ms | | | 282 s |
+| loopback, 16 codes, CLK at 100 kHz | 1.625 ms | 645 s | 620 s | 669 s |
+| chain, loopback half at 100 kHz, then 16 codes with CLK low | 0.925 ms + 2.99 ms | 639 s | 630 s | 667 s |
+| stability (.ac, codes 0 and 15, both levels, three loads) | | 30 s | 34 s | 27 s |
+| model, block benches, then model and transistors, 4 codes | 0.741 ms | 56 s | 53 s | 51 s |
+| logic, Icarus bench and reset test (no corners) | | about 1 s | | |
+| flow, OpenROAD on gause_ctrl (no corners) | | 50 s | | |
+| ladder (operating points) | | 7 s (30 samples: 5 to 11 s) | | |
+| faults of the chip (three patched copies, each running its row) | | 168 s | | |
 | vcm_source, code 15, three records (schematic, single run, earlier machine) | 3 x 0.33 ms | 55 s | | |
 | vcm_loopback, code 15, three records, CLK at 100 kHz (schematic, single run, earlier machine) | 3 x 0.825 ms | about 15 min | | |
 | `make layout` (both blocks) | | a few seconds | | |
-| `signoff run` of gause_follower and gause_ladder (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | 8 s and 14 s | | |
-| `make model-long` (model bench at tt, then 36 records on the model; single run) | | 62 s | | |
+| `signoff run` of gause_follower and gause_ladder (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | 12 s and 21 s | | |
+| `make model-long` (model bench at tt, then 36 records on the model; single run, earlier machine) | | 62 s | | |
 | `make -j6 crossings` (20 runs, commit e957842, earlier machine) | | 13 min | | |
 
-The runs of the chip sum to 23,204 core-seconds here, against 14,722 for 05fd7c4, of which
-the model, logic and flow benches are 324. The CI run (`.ci/run` on a clean clone of commit
-461e299 beside the shared folder, with an empty HOME) took 3863 s (64 minutes) on 8 cores, of
-which 3656 s in the chip's spec group and 178 s in its faults. The CI run of 05fd7c4, 2302 s
-(38 minutes) on the earlier machine, is the best figure; both are over the 30-minute aim,
-which stays listed after three attempts. signoff starts the supply runs at slow_cold and
-fast_hot last, because only the project's clock row asks for them, and the one at fast_hot
-ran 1409 s, the last 400 s of it alone.
-The CI run of commit 0516278, which shares a few post-script helpers and changes no bench,
-took 4042 s on the same machine (3794 s spec, 214 s faults), and every item of the three
-configurations printed the same text as in the run of 461e299.
+The runs of the chip sum to 19,696 core-seconds, of which the model, logic and flow benches are
+211, and its faults' runs to 355. The CI run (`.ci/run` on a clean clone of commit 7ea1dd6
+beside the shared folder, with an empty HOME) took 3305 s (55 minutes) on 8 cores, of which
+3108 s in the chip's spec group and 168 s in its faults. Even perfectly packed, 19,696
+core-seconds are 41 minutes on 8 cores, so the 30-minute aim stays listed after three attempts
+(design notes). Without the model, logic and flow benches and the faults, the same decks and
+schedules took 2302 s (38 minutes) in a CI run of an earlier tree that is not a commit of the
+history. signoff starts the supply runs at slow_cold and fast_hot last, because only the
+project's clock row asks for them, and the one at fast_hot ran 1147 s, the last 356 s of it
+alone.
 
 ## Open items
 
 `signoff/pending` lists every row and part not met or not built yet, with its reason, and CI
 prints it. Every row, part and fault of the specification is built. The tt-only
 switch-fraction row is over 0.4 % at three crossings, the switch-term spread of the design
-review is not separated from open-switch leakage at codes 1 to 3, CI takes 38 minutes at best
-(64 minutes on the machine of the last run) against its 30-minute aim, and both stretch goals
+review is not separated from open-switch leakage at codes 1 to 3, CI took 55 minutes in its last
+run (38 minutes before the model, logic and flow benches and the faults were added) against its
+30-minute aim, and both stretch goals
 that are missed (supply current, and amplitude error at fast_hot) stay listed too.

@@ -90,7 +90,7 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 E_low electrode and 10 kHz tone unless stated. The ladder and follower are drawn and
 simulated extracted (capacitance only), and the other blocks are schematics with estimated
 wire loads and the logic as sg13g2_stdcell transistors. The figures are from the CI run of
-commit 461e299 (`signoff run signoff/gause.toml`), except where a row names another run.
+commit 7ea1dd6 (`signoff run signoff/gause.toml`), except where a row names another run.
 Nothing in this table comes from the model.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
@@ -117,7 +117,7 @@ specification row holds there.
 ## Plots
 
 Written by `make plots PLOT_RUN=build/signoff/gause/spec` (`scripts/plots.tcl`) from the records
-of the CI run of commit 461e299, with the ladder and follower extracted and the other blocks
+of the CI run of commit 7ea1dd6, with the ladder and follower extracted and the other blocks
 from their schematics.
 
 ![DRV and ELEC over the 16 codes](gause_levels.png)
@@ -149,7 +149,7 @@ the 16 measured ratios, the follower as offset, DC gain, one pole and output res
 Rdivider, Rref and the ladder current into VCM), compiled by OpenVAF. Its parameters are
 measured at each corner by the `model` bench from the block netlists, and the model then
 matches the transistors on ELEC peak-to-peak at codes 0, 5, 10 and 15 (10 kHz, E_low) within
-0.52 % at tt, 0.76 % at slow_cold and 0.49 % at fast_hot (CI run of commit 461e299, ladder
+0.52 % at tt, 0.76 % at slow_cold and 0.49 % at fast_hot (CI run of commit 7ea1dd6, ladder
 and follower extracted, the other blocks from their schematics; limit 2 %). `doc/model.md` gives its equations and parameters, and
 `doc/model_long.md` its records from 1 Hz to 10 kHz with E_low and E_high. The model leaves
 out the supply current, the sequencer and the chopper's charge injection.
@@ -164,7 +164,7 @@ gause_ctrl is synthesised from `rtl/gause_ctrl.sv` onto sg13g2_stdcell and runs 
   loopback left at code 6 and entered again without a reset, TEST_STEP held high through
   the release of RST_N, RDY and TEST_EN, both limits of the pin rule at both CLK phases, the
   wrap from 15 to 0, RDY falling in loopback and the synchroniser latency (the code changes
-  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit 461e299).
+  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit 7ea1dd6).
   A TEST_STEP rise up to 2.5 CLK periods after TEST_EN rises is lost and one from 2.75
   periods on is counted, inside the pin rule's 5 periods.
 - Reset test (`tb/gause_ctrl_reset_tb.sv`): the synthesised netlist on the kit's cell models,

@@ -206,13 +206,16 @@ whole-chip figures from the signoff runs named in the README.
   the tail. The 60 sample runs of the amplitude and charge benches are half the total, and
   signoff runs two benches that share a deck as two sets of runs.
   The third attempt, the two changes below, brought the runs to 14,722 core-seconds and the CI
-  run of 05fd7c4 to 2,302 s, still over the aim, so it stays listed with that figure. The
+  run to 2,302 s (a tree before the model, logic and flow benches and the faults were added,
+  not kept as a commit of the history), still over the aim, so it stays listed with that
+  figure. The
   amplitude and charge samples are 6,690 core-seconds of it, and the supply runs, whose 1 MHz
   CLK costs about 1 s per edge even behind the closed clock gate, 2,368.
-  The CI run of 461e299, which added the model, logic and flow benches (324 core-seconds) and
-  the faults (178 s), took 3,863 s on another machine, where start-up at tt took 160 s alone
-  against 104 s on the first and the runs of both CI runs took 1.2 to 1.8 times as long; every
-  figure came out the same.
+  With the model, logic and flow benches and the faults added, two CI runs on a slower machine
+  of this kind (start-up at tt 160 s alone against 104 s) took 3,863 and 4,042 s, and the CI
+  run of 7ea1dd6 took 3,305 s, its chip runs summing to 19,696 core-seconds (211 of them the
+  model, logic and flow benches) and its faults to 168 s; every figure came out the same in
+  all three.
 - **Corners every 1 ns cut the clocked records by a fifth.** Over 60 us of the supply bench
   at tt, corners every 0.5, 1 and 2.5 ns took 8,666, 5,815 and 4,272 points and 129, 105 and
   84 s, with the supply current at 3.3319, 3.3326 and 3.3342 uA and the VDDL current at

@@ -57,8 +57,8 @@ C --samples 0 -j 1` runs (ladder and follower extracted, the rest schematic):
 
 The limit is 2 %. The parameters at tt were r0 1.250 MOhm, rbalance 1.245 MOhm, cout 0.31 pF,
 a0 12,553, fp 363 Hz (4.6 MHz gain-bandwidth), rout 618 kOhm, vos 0.18 mV, rdiv 99.995 kOhm,
-rref 100.05 kOhm and rtest 1.13 kOhm. The CI run of commit 461e299 gave the same figure
-at every code and corner in 91, 88 and 84 s, with eight runs sharing the cores.
+rref 100.05 kOhm and rtest 1.13 kOhm. The CI run of commit 7ea1dd6 gave the same figure
+at every code and corner in 56, 53 and 51 s, with eight runs sharing the cores.
 
 With the planted fault that builds R2_15 from half its units (`tests/faults/r2_15_half.patch`,
 applied to a copy and run once at tt), ratio_15 moved from 0.0019947 to 0.0023955, the model's
