@@ -137,14 +137,26 @@ proc bench::last_att_periods {vectors {from 0.01}} {
     return [last_of_each [coded_periods [tone_periods $vectors] [list bench::att_code $vectors] $from]]
 }
 
-# Every "name = value" line of a log, as a dict; each value must be a number
-proc bench::log_figures {path} {
-    if {![file readable $path]} { error "$path: not readable" }
+# Whole text of a file
+proc bench::read_text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Writes text to a file, replacing what it held
+proc bench::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Every "name = value" line of a log, as a dict; each value must be a number
+proc bench::log_figures {path} {
+    if {![file readable $path]} { error "$path: not readable" }
     set figures [dict create]
-    foreach line [split $text "\n"] {
+    foreach line [split [read_text $path] "\n"] {
         if {![regexp {^([a-z][a-z0-9_]*) = (\S*)\s*$} $line -> name value]} { continue }
         if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
             error "$path: $name has an unreadable value '$value'"

@@ -2,12 +2,7 @@
 # usage: tclsh crossings.tcl RUN_LOG ...
 # Each RUN_LOG is build/crossings/BENCH.CORNER.log and its run folder is build/crossings/BENCH.CORNER.
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] bench.tcl]
 
 # Figures a bench printed, from the sim log's "BENCH CORNER: name=value, ..." line
 proc printed_figures {log bench corner} {
@@ -22,7 +17,7 @@ proc printed_figures {log bench corner} {
 # Rows of signoff's table, without its header
 proc table_rows {path} {
     if {![file exists $path]} { return {} }
-    return [lrange [split [string trim [read_file $path]] \n] 2 end]
+    return [lrange [split [string trim [bench::read_text $path]] \n] 2 end]
 }
 
 proc exit_status {log} {
@@ -61,7 +56,7 @@ foreach path $argv {
         incr failures
         continue
     }
-    set log [read_file $path]
+    set log [bench::read_text $path]
     set status [exit_status $log]
     set figures [printed_figures $log $bench $corner]
     set rows [table_rows [file join $run_folder spec table.md]]
@@ -79,7 +74,7 @@ foreach path $argv {
     lappend out "Printed: $figures"
     if {[file exists $post]} {
         lappend out ""
-        lappend out "Post script: [join [split [string trim [read_file $post]] \n] {, }]"
+        lappend out "Post script: [join [split [string trim [bench::read_text $post]] \n] {, }]"
     }
     if {[llength $rows] > 0} {
         lappend out ""

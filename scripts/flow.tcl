@@ -2,13 +2,6 @@
 package require json
 source [file join [file dirname [info script]] bench.tcl]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc metric {metrics name path} {
     if {![dict exists $metrics $name]} { error "$path: no $name" }
     set value [dict get $metrics $name]
@@ -21,13 +14,13 @@ bench::main {
     if {$slack_path eq ""} { error "usage: flow.tcl ROUTE_JSON SLACK_LOG" }
 
     # ROUTING
-    if {[catch {json::json2dict [read_text $route_path]} metrics]} { error "$route_path: $metrics" }
+    if {[catch {json::json2dict [bench::read_text $route_path]} metrics]} { error "$route_path: $metrics" }
     set violations [expr {[metric $metrics detailedroute__route__drc_errors $route_path]
                           + [metric $metrics detailedroute__antenna__violating__nets $route_path]}]
 
     # SLACK: the worst over both corners
     set slack [dict create]
-    foreach line [split [read_text $slack_path] "\n"] {
+    foreach line [split [bench::read_text $slack_path] "\n"] {
         if {[regexp {^slack (\w+) (setup|hold) (\S+)$} $line -> corner check value]} {
             if {![string is double -strict $value]} { error "$slack_path: $corner $check slack is $value" }
             dict set slack $check $corner $value

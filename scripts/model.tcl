@@ -150,9 +150,7 @@ proc model::compare {model_path transistor_path} {
 # cell netlist; its includes point at the run folder's files where they exist, else at benches/
 proc model::compose {template folder extra} {
     variable root
-    set channel [open [file join $root benches $template] r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [bench::read_text [file join $root benches $template]] "\n"]
     set output [list [lindex $lines 0]]
     foreach path $extra { lappend output ".include $path" }
     foreach line [lrange $lines 1 end] {
@@ -163,18 +161,14 @@ proc model::compose {template folder extra} {
         lappend output $line
     }
     set deck [file join $folder $template]
-    set channel [open $deck w]
-    puts $channel [join $output "\n"]
-    close $channel
+    bench::write_text $deck "[join $output "\n"]\n"
     return $deck
 }
 
 # Runs ngspice in the folder and fails on its exit status or any error in its log
 proc model::simulate {folder deck log} {
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [bench::read_text $log]
     if {$status} { error "[file tail $deck]: ngspice failed ($message), see $log" }
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\s*error|timestep too small|simulation interrupted|measure.*failed} $line]} {
@@ -193,9 +187,7 @@ proc model::record_end {path stop} {
 # The bench fixture with the model in place of the gause subcircuit
 proc model::write_fixture {path} {
     variable root
-    set channel [open [file join $root benches fixture.spice] r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [bench::read_text [file join $root benches fixture.spice]] "\n"]
     set output {}
     set replaced 0
     foreach line $lines {
@@ -207,9 +199,7 @@ proc model::write_fixture {path} {
         lappend output $line
     }
     if {$replaced != 1} { error "fixture.spice: no single Xdut line to replace" }
-    set channel [open $path w]
-    puts $channel [join $output "\n"]
-    close $channel
+    bench::write_text $path "[join $output "\n"]\n"
 }
 
 proc model::write_spiceinit {folder} {

@@ -23,13 +23,8 @@ proc model_long::record {folder load frequency code} {
         lappend mapping @ATT$bit@ [expr {(($code >> $bit) & 1) ? "{vdd}" : 0}]
     }
     set template [model::compose model_long.sp $folder [list [file join $folder header.spice]]]
-    set channel [open $template r]
-    set text [string map $mapping [read $channel]]
-    close $channel
     set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
+    bench::write_text $deck [string map $mapping [bench::read_text $template]]
     model::simulate $folder $deck $name.log
     set vectors [rawfile::read [file join $folder $name.raw]]
     set amplitudes [model::electrode_pp $vectors]
@@ -129,9 +124,7 @@ bench::main {
         }
     }
     if {$markdown ne ""} {
-        set channel [open $markdown w]
-        puts $channel [model_long::table $folder $label $results $failures $slow]
-        close $channel
+        bench::write_text $markdown "[model_long::table $folder $label $results $failures $slow]\n"
     }
     if {[dict size $failures] > 0} { error "[dict size $failures] records failed" }
 }
