@@ -197,7 +197,9 @@ The runs of the chip sum to 19,696 core-seconds, of which the model, logic and f
 beside the shared folder, with an empty HOME) took 3305 s (55 minutes) on 8 cores, of which
 3108 s in the chip's spec group and 168 s in its faults. Even perfectly packed, 19,696
 core-seconds are 41 minutes on 8 cores, so the 30-minute aim stays listed after three attempts
-(design notes). Without the model, logic and flow benches and the faults, the same decks and
+(design notes). The CI run of commit f4751a5, which changes only how the Tcl scripts read and
+write files, took 2997 s (50 minutes), and every item printed the same figures. Without the
+model, logic and flow benches and the faults, the same decks and
 schedules took 2302 s (38 minutes) in a CI run of an earlier tree that is not a commit of the
 history. signoff starts the supply runs at slow_cold and fast_hot last, because only the
 project's clock row asks for them, and the one at fast_hot ran 1147 s, the last 356 s of it
@@ -208,7 +210,7 @@ alone.
 `signoff/pending` lists every row and part not met or not built yet, with its reason, and CI
 prints it. Every row, part and fault of the specification is built. The tt-only
 switch-fraction row is over 0.4 % at three crossings, the switch-term spread of the design
-review is not separated from open-switch leakage at codes 1 to 3, CI took 55 minutes in its last
+review is not separated from open-switch leakage at codes 1 to 3, CI took 50 minutes in its last
 run (38 minutes before the model, logic and flow benches and the faults were added) against its
 30-minute aim, and both stretch goals
 that are missed (supply current, and amplitude error at fast_hot) stay listed too.
