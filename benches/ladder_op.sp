@@ -29,9 +29,19 @@ Vstep13 step13 0 0
 Vstep14 step14 0 0
 Vstep15 step15 0 0
 
+* ONE RHIGH UNIT, for the branch currents
+Vunit unit_top vcm 1m
+Xunit unit_top vcm 0 rhigh w=1e-6 l=40e-6 m=1 b=0
+
+* CHOPPER, LADDER AND FOLLOWER
+* The follower's input loads OUT and its output holds the T-switches' middle nodes
+Ibias 0 ibias {ibias}
+Ribias ibias 0 100Meg
+Xbias ibias en_i ibp pd en_bias vddl_bias rdy vdd 0 gause_bias
 Xchopper tone en_i vrefp vrefn top vdd 0 vcm gause_chopper
 Xladder top out vcm
-+ step15 step14 step13 step12 step11 step10 step9 step8 step7 step6 step5 step4 step3 step2 step1 vddl 0 gause_ladder
++ step15 step14 step13 step12 step11 step10 step9 step8 step7 step6 step5 step4 step3 step2 step1 vddl 0 drv gause_ladder
+Xfollower out drv drv ibp pd vdd 0 gause_follower
 
 .control
 set num_threads=1
@@ -65,6 +75,30 @@ foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     echo "ratio_0$n = $&ratio"
   else
     echo "ratio_$n = $&ratio"
+  end
+  if $n = 0
+    * OPEN BRANCHES ON THE LOW PLATEAU
+    * Current from VCM up each R2 into its open switch, from the drop across R2 and its
+    * conductance in units (parallel strings over their lengths, as drawn)
+    let unit = 1e-3 / (-i(vunit))
+    compose branch_units values 0.025 0.037037 0.055556 0.083333 0.129167 0.2 0.285714 0.45 0.666667 1.05 1.5 2.333333 3.5 5.5 8
+    let index = 0
+    let total = 0
+    foreach branch 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let current = 1e12 * (v(vcm) - v(xladder.b$branch)) * branch_units[index] / unit
+      let total = total + current
+      let index = index + 1
+      if $branch < 10
+        echo "open_pa_0$branch = $&current"
+      else
+        echo "open_pa_$branch = $&current"
+      end
+    end
+    echo "open_pa_total = $&total"
+    let inside_low = 1e6 * (v(out) - v(top))
+    let inside_high = 1e6 * ({$highplot}.v(top) - {$highplot}.v(vcm) - {$highplot}.above)
+    echo "out_inside_low_uv = $&inside_low"
+    echo "out_inside_high_uv = $&inside_high"
   end
   if $n > 0
     let fraction = ({$highplot}.across - (v(out) - v($node))) / ({$highplot}.below - (v($node) - v(vcm)))

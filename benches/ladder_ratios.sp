@@ -36,7 +36,8 @@ Vstep14 step14 0 0
 Vstep15 step15 0 0
 
 Xladder top out vcm
-+ step15 step14 step13 step12 step11 step10 step9 step8 step7 step6 step5 step4 step3 step2 step1 vddl 0 gause_ladder
++ step15 step14 step13 step12 step11 step10 step9 step8 step7 step6 step5 step4 step3 step2 step1 vddl 0 drv gause_ladder
+Bdrv drv 0 v = v(out)     $ the follower's output, which holds the T-switches' middle nodes
 
 * FOLLOWER INPUT
 * The channel nodes follow OUT as they do in the follower at tt. Held at a fixed potential, the

@@ -34,7 +34,8 @@ Vstep15 step15 0 0
 Xbias ibias en ibp pd en_i vddl rdy vdd 0 gause_bias
 Xchopper tone en_i vrefp vrefn top vdd 0 vcm gause_chopper
 Xladder top out vcm
-+ step15 step14 step13 step12 step11 step10 step9 step8 step7 step6 step5 step4 step3 step2 step1 vddl 0 gause_ladder
++ step15 step14 step13 step12 step11 step10 step9 step8 step7 step6 step5 step4 step3 step2 step1 vddl 0 drv gause_ladder
+Bdrv drv 0 v = v(out)     $ the follower's output, which holds the T-switches' middle nodes
 
 * REFMUX, BOTH TEST_EN LEVELS
 Vdrv_mux drv_mux 0 {vrefp}

@@ -55,7 +55,7 @@ Xbias ibias en ibp pd en_i vddl rdy vdd 0 gause_bias
 Xchopper tone en_i vrefp vrefn top vdd 0 vcm gause_chopper
 Xladder top out vcm
 + step15 step14 step13 step12 step11 step10 step9 step8
-+ step7 step6 step5 step4 step3 step2 step1 vddl 0 gause_ladder
++ step7 step6 step5 step4 step3 step2 step1 vddl 0 drv gause_ladder
 Xfollower out inm drv ibp pd vdd 0 gause_follower
 Xrefmux drv elec atest vcm test_en vdd 0 gause_refmux
 Xwires elec atest vddl 0 gause_wires

@@ -16,7 +16,7 @@ Xctrl CLK RST_N RDY TEST_EN TEST_STEP ATT[3] ATT[2] ATT[1] ATT[0]
 Xchopper TONE EN_I VREFP VREFN TOP VDD VSS VCM gause_chopper
 Xladder TOP OUT VCM
 + STEP[15] STEP[14] STEP[13] STEP[12] STEP[11] STEP[10] STEP[9] STEP[8]
-+ STEP[7] STEP[6] STEP[5] STEP[4] STEP[3] STEP[2] STEP[1] VDDL VSS gause_ladder
++ STEP[7] STEP[6] STEP[5] STEP[4] STEP[3] STEP[2] STEP[1] VDDL VSS DRV gause_ladder
 Xfollower OUT DRV DRV IBP PD VDD VSS gause_follower
 Xrefmux DRV ELEC ATEST VCM TEST_EN VDD VSS gause_refmux
 

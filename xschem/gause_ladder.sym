@@ -29,5 +29,8 @@ T {VDDL} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
 L 7 80 20 100 20 {}
 T {VSS} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=DRV dir=in}
+L 7 80 40 100 40 {}
+T {DRV} 75 34 0 1 0.2 0.2 {}
 T {@symname} -40 90 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}
