@@ -8,9 +8,13 @@ CHAIN_RUN := build/signoff/gause.sim.chain/spec/chain/tt
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all netlist synth layout layout_png stimulus test signoff check demo codes mismatch crossings logic flow plots clean model-long
+.PHONY: all packages netlist synth layout layout_png stimulus test signoff check demo codes mismatch crossings logic flow plots clean model-long
 
-all: netlist synth
+all: netlist synth layout
+
+# DEBIAN PACKAGES that the machine image lacks (gnuplot, tcllib), as .ci/run installs them
+packages:
+	scripts/packages.sh
 
 # NETLISTS
 netlist: $(LEAVES:%=build/netlist/%.spice)
@@ -66,7 +70,7 @@ stimulus:
 	tclsh benches/stimulus.tcl
 
 # TESTS
-test:
+test: packages
 	tclsh tests/run.tcl
 
 # Every configuration runs even after one fails, so a failure shows every verdict
@@ -76,13 +80,13 @@ signoff: netlist synth layout
 check: test signoff
 
 # CODE TABLE: operating point of ladder and chopper at tt
-codes: netlist
+codes: netlist synth layout
 	signoff sim signoff/gause.toml ladder --corner tt
 	tclsh scripts/code_table.tcl build/signoff/gause.sim.ladder/spec/ladder/tt/run.log
 
 # MISMATCH: the ladder bench over 30 fixed-seed samples at tt, and each code's 3-sigma ratio error
 LADDER_MC := build/runs/ladder_mc
-mismatch: netlist
+mismatch: netlist synth layout
 	signoff sim signoff/gause.toml ladder --corner tt --samples 30 --out $(LADDER_MC)
 	tclsh scripts/ratio_sigma.tcl $(LADDER_MC)/spec/ladder/tt_sample_*/run.log
 
@@ -101,16 +105,16 @@ model-long: netlist synth layout
 
 # PLOTS for the datasheet, from the records of a sign-off run
 PLOT_RUN ?= build/signoff/gause/spec
-plots:
+plots: packages
 	tclsh scripts/plots.tcl $(PLOT_RUN) doc
 
 # DEMO: chain bench at tt, results table and plot
-demo: netlist synth
+demo: packages netlist synth layout
 	signoff sim signoff/gause.toml chain --corner tt --samples 0
 	tclsh scripts/demo.tcl $(CHAIN_RUN)/chain_normal.raw $(CHAIN_RUN)/chain_loopback.raw build/chain_tt.png
 
 # CROSSINGS: each block's shortest bench once at every crossing, outside CI (make -j4 crossings)
-CROSS_CORNERS := ss_hot ff_cold ss_res_bcs ff_res_wcs
+CROSS_CORNERS := ss_hot ff_cold ff_hot_low_vdd ss_res_bcs ff_res_wcs
 CROSS_BENCHES := ladder stability amplitude startup loopback
 CROSS_LOGS    := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).log))
 

@@ -5,6 +5,7 @@ Stability of the follower on the real chopper, ladder and loads, normal and loop
 * Skipping it for a single gmin step converges every case at every corner, and gives the same
 * margins as KLU within 0.001 deg at tt and fast_hot.
 .option method=gear reltol=1e-4 noopiter gminsteps=1
+.param rvcm=500      $ the VCM pin's source; a review run sets it near 0
 .include ../spice/gause_wires.spice
 
 * SHARED SOURCES
@@ -44,7 +45,7 @@ Vstep15 step15 0 0
 + step7 step6 step5 step4 step3 step2 step1
 Rrefp vrefp_source vrefp 500
 Rrefn vrefn_source vrefn 500
-Rcm vcm_source vcm 500
+Rcm vcm_source vcm {rvcm}
 Ibias 0 ibias {ibias}
 Rbias ibias 0 100meg
 Cbias ibias 0 1p
@@ -136,6 +137,7 @@ foreach level 0 1
       meas ac ugf when magnitude=0 fall=1
       meas ac crossing find phase at=ugf
       meas ac dc_gain find magnitude at=1
+      meas ac dc_phase find phase at=1
       * cph can unwrap a whole turn off at low frequency, so the margin is folded into -180 to 180
       let pm = 180 + crossing
       let pm = pm - 360*floor((pm + 180)/360)
@@ -144,6 +146,7 @@ foreach level 0 1
       echo "pm_{$load}_tone{$level}_code{$label}_deg = $&pm"
       echo "ugf_{$load}_tone{$level}_code{$label}_khz = $&ugf_khz"
       echo "gain_{$load}_tone{$level}_code{$label}_db = $&dc_gain"
+      echo "phase_dc_{$load}_tone{$level}_code{$label}_deg = $&dc_phase"
       if pm < $worst_pm
         set worst_pm = "$&pm"
         set worst_case = "{$load} with TONE at {$level} and code {$label}"
