@@ -224,33 +224,51 @@ foreach track $tracks {
     }
 }
 
-# SWITCH ROW above the array, each switch's drain on OUT and its source on its branch
+# SWITCH ROW above the array. Each strip of a switch goes to OUT (o), to its branch (b), to the
+# middle node of a T-switch (m), or is an inner node of a stacked switch (-). A T-switch is one
+# device whose fingers alternate between its two halves, with the branch on the end strips so
+# that OUT gets the fewest strips. Widths are per finger, on Magic's 5 nm grid.
 set switches {
-    MREP 2 0.49   {0}       {2}       rtap VDDL
-    MS1  4 0.52   {0}       {4}       b1   STEP[1]
-    MS2  3 0.57   {0}       {3}       b2   STEP[2]
-    MS3  2 0.57   {0}       {2}       b3   STEP[3]
-    MS4  1 0.43   {0}       {1}       b4   STEP[4]
-    MS5  1 0.65   {0}       {1}       b5   STEP[5]
-    MS6  1 0.96   {0}       {1}       b6   STEP[6]
-    MS7  1 1.32   {0}       {1}       b7   STEP[7]
-    MS8  2 1.065  {0 2}     {1}       b8   STEP[8]
-    MS9  2 1.515  {0 2}     {1}       b9   STEP[9]
-    MS10 2 2.29   {0 2}     {1}       b10  STEP[10]
-    MS11 2 3.17   {0 2}     {1}       b11  STEP[11]
-    MS12 2 4.75   {0 2}     {1}       b12  STEP[12]
-    MS13 4 3.6475 {0 2 4}   {1 3}     b13  STEP[13]
-    MS14 6 3.805  {0 2 4 6} {1 3 5}   b14  STEP[14]
-    MS15 8 4.1225 {0 2 4 6 8} {1 3 5 7} b15 STEP[15]
+    MREP 0.49  {o - b}      rtap VDDL
+    MS1  0.52  {o - - - b}  b1   STEP[1]
+    MS2  0.57  {o - - b}    b2   STEP[2]
+    MS3  0.57  {o - b}      b3   STEP[3]
+    MS4  0.43  {o b}        b4   STEP[4]
+    MS5  0.65  {o b}        b5   STEP[5]
+    MS6  0.96  {o b}        b6   STEP[6]
+    MS7  1.32  {o b}        b7   STEP[7]
+    MS8  3.71  {b m o}      b8   STEP[8]
+    MS9  5.27  {b m o}      b9   STEP[9]
+    MS10 7.97  {b m o}      b10  STEP[10]
+    MS11 5.705 {b m o m b}  b11  STEP[11]
+    MS12 8.74  {b m o m b}  b12  STEP[12]
+    MS13 6.71  {b m o m b m o m b}  b13  STEP[13]
+    MS14 7.0   {b m o m b m o m b m o m b}  b14  STEP[14]
+    MS15 7.585 {b m o m b m o m b m o m b m o m b}  b15  STEP[15]
 }
 set finger 0.51
-set device_bottom [expr {$ring_top + 1.0}]
+
+# HOLD ROW between the switches and the ring: under each T-switch its hold device and the
+# inverter that drives its gate, on Metal2 buses for the middle node, DRV and VDDL
+set mid_bar 0.2            ;# bus centres below the switches' bottom edge
+set drv_bus 0.75
+set vddl_bus 1.3
+set step_line 1.85         ;# the inverter's input on Metal1, at the PMOS gate contact
+set hold_depth 4.05        ;# switches' bottom edge above the ring
+set inverter_offset 0.75   ;# inverter column right of the switch's gate line
+set hold_offset 1.15       ;# hold device right of the inverter column
+set hold_pitch 2.03        ;# inverter column to the next switch's row cursor
+set hold_nmos [generate sg13_lv_nmos w 0.3 l 0.13 nf 1 guard 0 topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+set inverter_nmos [generate sg13_lv_nmos w 0.15 l 0.13 nf 1 guard 0 topc 0 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+set inverter_pmos [generate sg13_lv_pmos w 0.3 l 0.13 nf 1 guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+
+set device_bottom [expr {$ring_top + $hold_depth}]
 set tallest 0
 set cursor [expr {$left - 6.0}]
 set layouts {}
 set source_x [dict create]
-foreach {name fingers width drains sources net gate} $switches {
-    # stacks are one multi-finger device whose inner strips stay unconnected
+foreach {name width strips net gate} $switches {
+    set fingers [expr {[llength $strips] - 1}]
     set cell [generate sg13_lv_nmos w $width l 0.13 nf $fingers guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
     lassign [local_bbox $cell] x1 y1 x2 y2
     set x [expr {$cursor - $x1 + 0.9}]
@@ -259,9 +277,13 @@ foreach {name fingers width drains sources net gate} $switches {
     set cursor [expr {$x + $x2 + 0.5}]
     set tallest [expr {max($tallest, $y2 - $y1)}]
     set xs {}
-    foreach strip $sources { lappend xs [expr {$x + ($strip - $fingers / 2.0) * $finger}] }
+    foreach strip [lsearch -all -exact $strips b] { lappend xs [expr {$x + ($strip - $fingers / 2.0) * $finger}] }
     dict set source_x $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    lappend layouts [list $name $fingers $width $drains $sources $net $gate $x $y $x1 $y1 $y2]
+    if {[lsearch -exact $strips m] >= 0} {
+        set inverter_x [expr {$x + $x1 - 0.45 + $inverter_offset}]
+        set cursor [expr {max($cursor, $inverter_x + $hold_pitch)}]
+    }
+    lappend layouts [list $name $fingers $width $strips $net $gate $x $y $x1 $y1 $y2]
 }
 set out_y [expr {$device_bottom + $tallest + 1.5}]
 set pin_y [expr {$out_y + 2.5}]
@@ -375,24 +397,41 @@ foreach track $tracks {
 }
 
 # SWITCH WIRING
+set mid_y [expr {$device_bottom - $mid_bar}]
+set drv_y [expr {$device_bottom - $drv_bus}]
+set vddl_y [expr {$device_bottom - $vddl_bus}]
+set step_y [expr {$device_bottom - $step_line}]
+set pmos_y [expr {$step_y - 0.275}]
+set drv_left Inf
+set vddl_left Inf
+set vddl_right -Inf
 foreach item $layouts {
-    lassign $item name fingers width drains sources net gate x y x1 y1 y2
+    lassign $item name fingers width strips net gate x y x1 y1 y2
     set strip_y [expr {$y + $y1 + 0.18 + $width / 2.0}]
+    set mid_xs {}
 
     # every strip gets Metal1 down to the minimum area; a connected one gets vias and a Metal2 pad
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set strip_x [expr {$x + ($strip - $fingers / 2.0) * $finger}]
         rect m1 [expr {$strip_x - 0.13}] [expr {$strip_y - 0.5}] [expr {$strip_x + 0.13}] $strip_y
-        set drain [expr {[lsearch -exact $drains $strip] >= 0}]
-        set source [expr {[lsearch -exact $sources $strip] >= 0}]
-        if {!$drain && !$source} { continue }
+        set role [lindex $strips $strip]
+        if {$role eq "-"} { continue }
+        # A middle strip lies between a finger of each half, so the switch current crosses it in the
+        # diffusion. One via at its foot is enough, and OUT's strips get no Metal2 beside them.
+        if {$role eq "m"} {
+            set foot [expr {$strip_y - $width / 2.0 + 0.175}]
+            via 1 $strip_x $foot
+            rect m2 [expr {$strip_x - 0.1}] $mid_y [expr {$strip_x + 0.1}] $foot
+            lappend mid_xs $strip_x
+            continue
+        }
         # vias along the whole strip: a single cut is 9 Ohm, several times the switch's own share
         set length [expr {max(0.2, $width - 0.3)}]
+        set pad [expr {max(0.375, $length / 2.0 + 0.045)}]
         via 1 $strip_x $strip_y 0.2 $length
-        rect m2 [expr {$strip_x - 0.1}] [expr {$strip_y - max(0.375, $length / 2.0 + 0.045)}] \
-            [expr {$strip_x + 0.1}] [expr {$strip_y + max(0.375, $length / 2.0 + 0.045)}]
+        rect m2 [expr {$strip_x - 0.1}] [expr {$strip_y - $pad}] [expr {$strip_x + 0.1}] [expr {$strip_y + $pad}]
         via 2 $strip_x $strip_y 0.2 $length
-        if {$drain} {
+        if {$role eq "o"} {
             rect m3 [expr {$strip_x - 0.1}] $strip_y [expr {$strip_x + 0.1}] [expr {$out_y + 0.85}]
             via 3 $strip_x $out_y 0.2 1.6
         } else {
@@ -423,8 +462,57 @@ foreach item $layouts {
     via 1 $gate_x $gate_y
     rect m2 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.375}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.375}]
     via 2 $gate_x $gate_y
-    rect m3 [expr {$gate_x - 0.1}] $gate_y [expr {$gate_x + 0.1}] $pin_y
+    set gate_low $gate_y
+    if {$gate eq "VDDL"} {
+        set gate_low $vddl_y
+        via 2 $gate_x $vddl_y
+        set vddl_left [expr {$gate_x - 0.15}]
+    }
+    rect m3 [expr {$gate_x - 0.1}] $gate_low [expr {$gate_x + 0.1}] $pin_y
     label_on $gate m3 $gate_x [expr {$pin_y - 0.3}] 1
+    if {$mid_xs eq {}} { continue }
+
+    # hold device and inverter of a T-switch, the gate line on down to the inverter's input
+    set step [string range $net 1 end]
+    set inverter_x [expr {$gate_x + $inverter_offset}]
+    set hold_x [expr {$inverter_x + $hold_offset}]
+    set nmos_y [expr {$pmos_y - 1.05}]
+    set hold_y [expr {$pmos_y - 1.2}]
+    place $inverter_pmos MI${step}P $inverter_x $pmos_y
+    place $inverter_nmos MI${step}N $inverter_x $nmos_y
+    place $hold_nmos MH$step $hold_x $hold_y
+    rect m3 [expr {$gate_x - 0.1}] $step_y [expr {$gate_x + 0.1}] $gate_y
+    via 2 $gate_x $step_y
+    via 1 $gate_x $step_y
+    rect m2 [expr {$gate_x - 0.1}] [expr {$step_y - 0.6}] [expr {$gate_x + 0.1}] $step_y
+    rect m1 [expr {$gate_x - 0.15}] [expr {$step_y - 0.08}] [expr {$inverter_x + 0.255}] [expr {$step_y + 0.08}]
+    rect poly [expr {$inverter_x - 0.065}] [expr {$nmos_y + 0.255}] [expr {$inverter_x + 0.065}] [expr {$pmos_y - 0.425}]
+
+    # middle bar, and the hold device's strips up to it and to DRV
+    set mid_low [expr {min([tcl::mathfunc::min {*}$mid_xs], $hold_x - 0.255) - 0.1}]
+    set mid_high [expr {max([tcl::mathfunc::max {*}$mid_xs], $hold_x - 0.255) + 0.1}]
+    rect m2 $mid_low [expr {$mid_y - 0.15}] $mid_high [expr {$mid_y + 0.15}]
+    label_on m$step m2 [expr {$mid_low + 0.1}] $mid_y
+    rect m1 [expr {$hold_x - 0.385}] [expr {$hold_y + 0.015}] [expr {$hold_x - 0.125}] $mid_y
+    via 1 [expr {$hold_x - 0.255}] $mid_y
+    rect m1 [expr {$hold_x + 0.125}] [expr {$hold_y + 0.015}] [expr {$hold_x + 0.385}] $drv_y
+    via 1 [expr {$hold_x + 0.255}] $drv_y
+    set drv_left [expr {min($drv_left, $hold_x + 0.105)}]
+
+    # inverter output: both drains, then across to the hold device's gate contact
+    rect m1 [expr {$inverter_x + 0.125}] [expr {$hold_y - 0.355}] [expr {$inverter_x + 0.415}] [expr {$pmos_y - 0.015}]
+    rect m1 [expr {$inverter_x + 0.125}] [expr {$hold_y - 0.355}] [expr {$hold_x + 0.255}] [expr {$hold_y - 0.195}]
+
+    # NMOS source down to the ring; PMOS source and its n-well tap up to VDDL
+    rect m1 [expr {$inverter_x - 0.415}] $ring_top [expr {$inverter_x - 0.155}] [expr {$nmos_y + 0.08}]
+    set tap_x [expr {$inverter_x - 0.855}]
+    rect nwell [expr {$tap_x - 0.51}] [expr {$pmos_y - 0.555}] [expr {$inverter_x - 0.6}] [expr {$pmos_y + 0.365}]
+    rect nsd [expr {$tap_x - 0.27}] [expr {$pmos_y - 0.245}] [expr {$tap_x + 0.15}] [expr {$pmos_y + 0.055}]
+    rect nsc [expr {$tap_x - 0.08}] [expr {$pmos_y - 0.175}] [expr {$tap_x + 0.08}] [expr {$pmos_y - 0.015}]
+    rect m1 [expr {$tap_x - 0.15}] [expr {$pmos_y - 0.175}] [expr {$inverter_x - 0.125}] [expr {$pmos_y - 0.015}]
+    via 1 [expr {$inverter_x - 0.255}] [expr {$pmos_y - 0.095}]
+    rect m2 [expr {$inverter_x - 0.355}] [expr {$pmos_y - 0.095}] [expr {$inverter_x - 0.155}] $vddl_y
+    set vddl_right [expr {max($vddl_right, $inverter_x - 0.155)}]
 }
 
 # OUT is sensed at the finest switch, so the branch currents of the fine codes cross no bus
@@ -432,6 +520,16 @@ set out_left [expr {$left - 6.0}]
 set out_right $cursor
 rect m4 $out_left [expr {$out_y - 1.0}] $out_right [expr {$out_y + 1.0}]
 label_on OUT m4 [expr {$out_right - 1.0}] $out_y 1
+
+# DRV and VDDL buses under the switches; VDDL comes down the replica's gate line
+rect m2 $drv_left [expr {$drv_y - 0.15}] $out_right [expr {$drv_y + 0.15}]
+label_on DRV m2 [expr {$out_right - 0.3}] $drv_y 1
+rect m2 $vddl_left [expr {$vddl_y - 0.15}] $vddl_right [expr {$vddl_y + 0.15}]
+
+# the ring's top side runs on under the hold devices that lie right of the array
+if {$out_right > $ring_right} {
+    tap [expr {$ring_right - 0.44}] [expr {$ring_top - 0.44}] $out_right $ring_top
+}
 
 # TRUNKS
 dict for {net x} $trunk_x {
@@ -470,7 +568,7 @@ rect m6 [expr {$foot_x - $foot_width / 2.0}] $foot_bottom [expr {$foot_x + $foot
 label_on VCM m6 $foot_x [expr {$foot_bottom + 1.0}] 1
 
 # PORT ORDER as in the schematic
-set order {TOP OUT VCM STEP[15] STEP[14] STEP[13] STEP[12] STEP[11] STEP[10] STEP[9] STEP[8] STEP[7] STEP[6] STEP[5] STEP[4] STEP[3] STEP[2] STEP[1] VDDL VSS}
+set order {TOP OUT VCM STEP[15] STEP[14] STEP[13] STEP[12] STEP[11] STEP[10] STEP[9] STEP[8] STEP[7] STEP[6] STEP[5] STEP[4] STEP[3] STEP[2] STEP[1] VDDL VSS DRV}
 set index 1
 foreach name $order {
     port $name index $index

@@ -101,6 +101,9 @@ whole-chip figures from the signoff runs named in the README.
 - **The MOS generator's default vias put Metal2 over every contact.** That blocks buses across
   a row and leaves Metal2 pieces under the minimum area on narrow devices (M2.b, M2.d, M1.d).
   Both scripts draw with `viasrc 0 viadrn 0 viagate 0` and place their own via stacks.
+- **Magic's `ntap` type is the kit's ntap1 well resistor.** Painted as the n-well tie of the
+  T-switch inverters, it put nBuLay over each n-well (NBL.a, NBL.b and NBL.e in DRC) and LVS
+  read a pnpMPA in place of the PMOS. The ties are drawn as `nsd` and `nsc`, as in the follower.
 
 ## Refmux and logic
 
