@@ -1,7 +1,9 @@
 GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK, two tone periods at code 15, then code 0
 .include fixture.spice
 .include electrode.spice
-.options klu method=gear reltol=1e-4
+* trtol=20: over the first 100 us at tt, 135 s against 175 s at the default, with the VDD
+* current 0.02 % and the VDDL current 0.5 % apart
+.options klu method=gear reltol=1e-4 trtol=20
 
 .include pins/supply.spice
 
