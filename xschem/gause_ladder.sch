@@ -25,10 +25,21 @@ C {lab_pin.sym} -300 -350 2 1 {name=l5 sig_type=std_logic lab=rm[0:0],rtap}
 C {lab_pin.sym} -300 -380 2 1 {name=l6 sig_type=std_logic lab=VSS}
 T {replica, always on: 2 x 0.49u/0.13u in series
 Ron 4.6 kOhm, 0.37 % of R0, the step switches' fraction} -250 -400 0 0 0.2 0.2 {}
+T {HOLD FILTER} 1700 -760 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1800 -660 0 0 {name=RHOLD[16:0] w=1e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -690 0 0 {name=l300 sig_type=std_logic lab=DRV,rh[15:0]}
+C {lab_pin.sym} 1800 -630 0 0 {name=l301 sig_type=std_logic lab=rh[15:0],hold}
+C {sg13g2_pr/cap_cmim.sym} 2000 -660 0 0 {name=CHOLD model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -690 0 0 {name=l302 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2000 -630 0 0 {name=l303 sig_type=std_logic lab=VSS}
+T {17 units in series (1.0 MOhm) and 0.5 pF: DRV reaches the held middle nodes only below
+about 300 kHz. Held straight at DRV, the 30 fF from those nodes to OUT fed DRV back to the
+follower's input and cost 4.7 deg of margin at fast_hot. The outer devices' leakage (2.5 nA
+at ff, 70 C) drops under 2 mV across the string.} 2100 -700 0 0 0.2 0.2 {}
 T {STEP CELLS} -380 -260 0 0 0.4 0.4 {}
 T {Fine codes get more parallel strings of the same unit. Switches 1 to 3 are series stacks of about 0.5u devices,
 because Ron of narrower devices does not scale with W in this kit. Steps 8 to 15 are T-switches: while open,
-MH holds the middle node at DRV, so the device on OUT sees only the follower's offset and the subthreshold
+MH holds the middle node at DRV through the hold filter, so the device on OUT sees only the follower's offset and the subthreshold
 leakage of the wide switches goes to DRV instead of pulling OUT toward VCM at ff and 70 C.} -380 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -60 0 0 {name=MS1[3:0] l=0.13u w=0.52u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -90 2 1 {name=l7 sig_type=std_logic lab=OUT,s1[2:0]}
@@ -133,16 +144,16 @@ T {MH: 0.3u/0.13u, carries only the outer device's leakage (nA at ff, 70 C)
 MI: inverter on VDDL, so every hold opens in power-down} 2060 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -250 0 0 {name=MH8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -280 2 1 0 {name=l209 sig_type=std_logic lab=m8}
-C {lab_pin.sym} 2060 -250 0 0 0 {name=l210 sig_type=std_logic lab=hold8}
-C {lab_pin.sym} 2100 -220 2 1 0 {name=l211 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 2060 -250 0 0 0 {name=l210 sig_type=std_logic lab=open8}
+C {lab_pin.sym} 2100 -220 2 1 0 {name=l211 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2100 -250 2 1 0 {name=l212 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -420 0 0 {name=MI8P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -450 2 1 0 {name=l213 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 2220 -420 0 0 0 {name=l214 sig_type=std_logic lab=STEP[8]}
-C {lab_pin.sym} 2260 -390 2 1 0 {name=l215 sig_type=std_logic lab=hold8}
+C {lab_pin.sym} 2260 -390 2 1 0 {name=l215 sig_type=std_logic lab=open8}
 C {lab_pin.sym} 2260 -420 2 1 0 {name=l216 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -330 0 0 {name=MI8N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 -360 2 1 0 {name=l217 sig_type=std_logic lab=hold8}
+C {lab_pin.sym} 2260 -360 2 1 0 {name=l217 sig_type=std_logic lab=open8}
 C {lab_pin.sym} 2220 -330 0 0 0 {name=l218 sig_type=std_logic lab=STEP[8]}
 C {lab_pin.sym} 2260 -300 2 1 0 {name=l219 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2260 -330 2 1 0 {name=l220 sig_type=std_logic lab=VSS}
@@ -168,16 +179,16 @@ T {T-switch, 2 x 5.27u/0.13u ng=1 in series
 Ron 328 Ohm, 0.37 % of R2_9 as before} 2400 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -250 0 0 {name=MH9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2440 -280 2 1 0 {name=l229 sig_type=std_logic lab=m9}
-C {lab_pin.sym} 2400 -250 0 0 0 {name=l230 sig_type=std_logic lab=hold9}
-C {lab_pin.sym} 2440 -220 2 1 0 {name=l231 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 2400 -250 0 0 0 {name=l230 sig_type=std_logic lab=open9}
+C {lab_pin.sym} 2440 -220 2 1 0 {name=l231 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2440 -250 2 1 0 {name=l232 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -420 0 0 {name=MI9P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2600 -450 2 1 0 {name=l233 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 2560 -420 0 0 0 {name=l234 sig_type=std_logic lab=STEP[9]}
-C {lab_pin.sym} 2600 -390 2 1 0 {name=l235 sig_type=std_logic lab=hold9}
+C {lab_pin.sym} 2600 -390 2 1 0 {name=l235 sig_type=std_logic lab=open9}
 C {lab_pin.sym} 2600 -420 2 1 0 {name=l236 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -330 0 0 {name=MI9N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2600 -360 2 1 0 {name=l237 sig_type=std_logic lab=hold9}
+C {lab_pin.sym} 2600 -360 2 1 0 {name=l237 sig_type=std_logic lab=open9}
 C {lab_pin.sym} 2560 -330 0 0 0 {name=l238 sig_type=std_logic lab=STEP[9]}
 C {lab_pin.sym} 2600 -300 2 1 0 {name=l239 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2600 -330 2 1 0 {name=l240 sig_type=std_logic lab=VSS}
@@ -200,16 +211,16 @@ T {T-switch, 2 x 7.97u/0.13u ng=1 in series
 Ron 208 Ohm, 0.37 % of R2_10 as before} 2740 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2760 -250 0 0 {name=MH10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2780 -280 2 1 0 {name=l249 sig_type=std_logic lab=m10}
-C {lab_pin.sym} 2740 -250 0 0 0 {name=l250 sig_type=std_logic lab=hold10}
-C {lab_pin.sym} 2780 -220 2 1 0 {name=l251 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 2740 -250 0 0 0 {name=l250 sig_type=std_logic lab=open10}
+C {lab_pin.sym} 2780 -220 2 1 0 {name=l251 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2780 -250 2 1 0 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2920 -420 0 0 {name=MI10P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 -450 2 1 0 {name=l253 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 2900 -420 0 0 0 {name=l254 sig_type=std_logic lab=STEP[10]}
-C {lab_pin.sym} 2940 -390 2 1 0 {name=l255 sig_type=std_logic lab=hold10}
+C {lab_pin.sym} 2940 -390 2 1 0 {name=l255 sig_type=std_logic lab=open10}
 C {lab_pin.sym} 2940 -420 2 1 0 {name=l256 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -330 0 0 {name=MI10N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2940 -360 2 1 0 {name=l257 sig_type=std_logic lab=hold10}
+C {lab_pin.sym} 2940 -360 2 1 0 {name=l257 sig_type=std_logic lab=open10}
 C {lab_pin.sym} 2900 -330 0 0 0 {name=l258 sig_type=std_logic lab=STEP[10]}
 C {lab_pin.sym} 2940 -300 2 1 0 {name=l259 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2940 -330 2 1 0 {name=l260 sig_type=std_logic lab=VSS}
@@ -235,16 +246,16 @@ T {T-switch, 2 x 11.41u/0.13u ng=2 in series
 Ron 146 Ohm, 0.37 % of R2_11 as before} 3080 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -250 0 0 {name=MH11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -280 2 1 0 {name=l269 sig_type=std_logic lab=m11}
-C {lab_pin.sym} 3080 -250 0 0 0 {name=l270 sig_type=std_logic lab=hold11}
-C {lab_pin.sym} 3120 -220 2 1 0 {name=l271 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 3080 -250 0 0 0 {name=l270 sig_type=std_logic lab=open11}
+C {lab_pin.sym} 3120 -220 2 1 0 {name=l271 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3120 -250 2 1 0 {name=l272 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3260 -420 0 0 {name=MI11P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3280 -450 2 1 0 {name=l273 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 3240 -420 0 0 0 {name=l274 sig_type=std_logic lab=STEP[11]}
-C {lab_pin.sym} 3280 -390 2 1 0 {name=l275 sig_type=std_logic lab=hold11}
+C {lab_pin.sym} 3280 -390 2 1 0 {name=l275 sig_type=std_logic lab=open11}
 C {lab_pin.sym} 3280 -420 2 1 0 {name=l276 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3260 -330 0 0 {name=MI11N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 -360 2 1 0 {name=l277 sig_type=std_logic lab=hold11}
+C {lab_pin.sym} 3280 -360 2 1 0 {name=l277 sig_type=std_logic lab=open11}
 C {lab_pin.sym} 3240 -330 0 0 0 {name=l278 sig_type=std_logic lab=STEP[11]}
 C {lab_pin.sym} 3280 -300 2 1 0 {name=l279 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3280 -330 2 1 0 {name=l280 sig_type=std_logic lab=VSS}
@@ -267,16 +278,16 @@ T {T-switch, 2 x 17.48u/0.13u ng=2 in series
 Ron 94 Ohm, 0.37 % of R2_12 as before} 3420 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3440 -250 0 0 {name=MH12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3460 -280 2 1 0 {name=l289 sig_type=std_logic lab=m12}
-C {lab_pin.sym} 3420 -250 0 0 0 {name=l290 sig_type=std_logic lab=hold12}
-C {lab_pin.sym} 3460 -220 2 1 0 {name=l291 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 3420 -250 0 0 0 {name=l290 sig_type=std_logic lab=open12}
+C {lab_pin.sym} 3460 -220 2 1 0 {name=l291 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3460 -250 2 1 0 {name=l292 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -420 0 0 {name=MI12P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -450 2 1 0 {name=l293 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 3580 -420 0 0 0 {name=l294 sig_type=std_logic lab=STEP[12]}
-C {lab_pin.sym} 3620 -390 2 1 0 {name=l295 sig_type=std_logic lab=hold12}
+C {lab_pin.sym} 3620 -390 2 1 0 {name=l295 sig_type=std_logic lab=open12}
 C {lab_pin.sym} 3620 -420 2 1 0 {name=l296 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -330 0 0 {name=MI12N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -360 2 1 0 {name=l297 sig_type=std_logic lab=hold12}
+C {lab_pin.sym} 3620 -360 2 1 0 {name=l297 sig_type=std_logic lab=open12}
 C {lab_pin.sym} 3580 -330 0 0 0 {name=l298 sig_type=std_logic lab=STEP[12]}
 C {lab_pin.sym} 3620 -300 2 1 0 {name=l299 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 -330 2 1 0 {name=l300 sig_type=std_logic lab=VSS}
@@ -302,16 +313,16 @@ T {T-switch, 2 x 26.85u/0.13u ng=4 in series
 Ron 62 Ohm, 0.37 % of R2_13 as before} 3760 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3780 -250 0 0 {name=MH13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3800 -280 2 1 0 {name=l309 sig_type=std_logic lab=m13}
-C {lab_pin.sym} 3760 -250 0 0 0 {name=l310 sig_type=std_logic lab=hold13}
-C {lab_pin.sym} 3800 -220 2 1 0 {name=l311 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 3760 -250 0 0 0 {name=l310 sig_type=std_logic lab=open13}
+C {lab_pin.sym} 3800 -220 2 1 0 {name=l311 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3800 -250 2 1 0 {name=l312 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -420 0 0 {name=MI13P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3960 -450 2 1 0 {name=l313 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 3920 -420 0 0 0 {name=l314 sig_type=std_logic lab=STEP[13]}
-C {lab_pin.sym} 3960 -390 2 1 0 {name=l315 sig_type=std_logic lab=hold13}
+C {lab_pin.sym} 3960 -390 2 1 0 {name=l315 sig_type=std_logic lab=open13}
 C {lab_pin.sym} 3960 -420 2 1 0 {name=l316 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3940 -330 0 0 {name=MI13N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3960 -360 2 1 0 {name=l317 sig_type=std_logic lab=hold13}
+C {lab_pin.sym} 3960 -360 2 1 0 {name=l317 sig_type=std_logic lab=open13}
 C {lab_pin.sym} 3920 -330 0 0 0 {name=l318 sig_type=std_logic lab=STEP[13]}
 C {lab_pin.sym} 3960 -300 2 1 0 {name=l319 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3960 -330 2 1 0 {name=l320 sig_type=std_logic lab=VSS}
@@ -337,16 +348,16 @@ T {T-switch, 2 x 42.01u/0.13u ng=6 in series
 Ron 40 Ohm, 0.37 % of R2_14 as before} 4100 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4120 -250 0 0 {name=MH14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4140 -280 2 1 0 {name=l329 sig_type=std_logic lab=m14}
-C {lab_pin.sym} 4100 -250 0 0 0 {name=l330 sig_type=std_logic lab=hold14}
-C {lab_pin.sym} 4140 -220 2 1 0 {name=l331 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 4100 -250 0 0 0 {name=l330 sig_type=std_logic lab=open14}
+C {lab_pin.sym} 4140 -220 2 1 0 {name=l331 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 4140 -250 2 1 0 {name=l332 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4280 -420 0 0 {name=MI14P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 -450 2 1 0 {name=l333 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 4260 -420 0 0 0 {name=l334 sig_type=std_logic lab=STEP[14]}
-C {lab_pin.sym} 4300 -390 2 1 0 {name=l335 sig_type=std_logic lab=hold14}
+C {lab_pin.sym} 4300 -390 2 1 0 {name=l335 sig_type=std_logic lab=open14}
 C {lab_pin.sym} 4300 -420 2 1 0 {name=l336 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4280 -330 0 0 {name=MI14N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4300 -360 2 1 0 {name=l337 sig_type=std_logic lab=hold14}
+C {lab_pin.sym} 4300 -360 2 1 0 {name=l337 sig_type=std_logic lab=open14}
 C {lab_pin.sym} 4260 -330 0 0 0 {name=l338 sig_type=std_logic lab=STEP[14]}
 C {lab_pin.sym} 4300 -300 2 1 0 {name=l339 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4300 -330 2 1 0 {name=l340 sig_type=std_logic lab=VSS}
@@ -372,16 +383,16 @@ T {T-switch, 2 x 60.68u/0.13u ng=8 in series
 Ron 27 Ohm, 0.37 % of R2_15 as before} 4440 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 -250 0 0 {name=MH15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4480 -280 2 1 0 {name=l349 sig_type=std_logic lab=m15}
-C {lab_pin.sym} 4440 -250 0 0 0 {name=l350 sig_type=std_logic lab=hold15}
-C {lab_pin.sym} 4480 -220 2 1 0 {name=l351 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 4440 -250 0 0 0 {name=l350 sig_type=std_logic lab=open15}
+C {lab_pin.sym} 4480 -220 2 1 0 {name=l351 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 4480 -250 2 1 0 {name=l352 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4620 -420 0 0 {name=MI15P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4640 -450 2 1 0 {name=l353 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 4600 -420 0 0 0 {name=l354 sig_type=std_logic lab=STEP[15]}
-C {lab_pin.sym} 4640 -390 2 1 0 {name=l355 sig_type=std_logic lab=hold15}
+C {lab_pin.sym} 4640 -390 2 1 0 {name=l355 sig_type=std_logic lab=open15}
 C {lab_pin.sym} 4640 -420 2 1 0 {name=l356 sig_type=std_logic lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4620 -330 0 0 {name=MI15N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4640 -360 2 1 0 {name=l357 sig_type=std_logic lab=hold15}
+C {lab_pin.sym} 4640 -360 2 1 0 {name=l357 sig_type=std_logic lab=open15}
 C {lab_pin.sym} 4600 -330 0 0 0 {name=l358 sig_type=std_logic lab=STEP[15]}
 C {lab_pin.sym} 4640 -300 2 1 0 {name=l359 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4640 -330 2 1 0 {name=l360 sig_type=std_logic lab=VSS}

@@ -47,10 +47,30 @@ whole-chip figures from the signoff runs named in the README.
   stacks were removed.
 - **Chopper power-down current of 6.3 nA at fast_hot.** The logic PMOS went to L = 0.5 um and
   the TG drivers were made smaller, giving 2.2 nA.
-- **Open-switch leakage at fast_hot.** With OUT at 0.125 V the open step switches leak enough
-  to pull code 0 down by 0.67 % against tt (codes 1 to 3 by 0.36 to 0.16 %). Shorter L leaks
-  least in this kit, so L stays at 0.13 um, and a smaller R0 does not help because the switch
-  widths scale with it. This stays in the amplitude budget and is watched at fast_hot.
+- **Open-switch leakage pulled code 0 down by 0.67 % at fast_hot.** An open step switch sits
+  between OUT and its branch node, which R2 holds at VCM, with its gate at 0 V, so it conducts
+  in subthreshold on both plateaus and most on the low one (Vgs of -0.125 V against -0.2 V).
+  A conductance toward VCM cannot be cancelled by a constant current. The ladder bench at
+  fast_hot (code 0, extracted ladder, follower input on OUT) read 1.08 nA coming up the open
+  branches on the low plateau, 849 pA of it through R2_12 to R2_15, with OUT 945 uV inside TOP
+  there against 90 uV on the high plateau. Shorter L leaks least in this kit, and a smaller R0
+  does not help because the switch widths scale with it. Steps 8 to 15 are now T-switches: two
+  series devices, and a hold device that ties the middle node to DRV while the step is open.
+  DRV follows OUT within the follower's offset, so the device on OUT has almost no
+  drain-source voltage, and the outer device's leakage goes to DRV. Each half is about twice
+  the old width, trimmed by 8 to 13 % so that the on-state fraction matches the replica again
+  (every code within 0.007 % of the declared table at tt). The same bench now reads OUT 193 uV
+  inside TOP on the low plateau and 73 uV outside it on the high one, and code 0 at -0.058 %
+  against -0.668 %. Steps 1 to 7 carry 76 pA and stay single switches or stacks.
+- **The T-switch hold closes a small positive path.** The open device on OUT still has a
+  subthreshold conductance at zero drain-source voltage, so DRV reaches OUT through the hold
+  device with a gain k of R0 times that conductance, about 0.005 at tt and 0.06 at fast_hot on
+  the low plateau. The closed loop has a gain of A(1 - k) and moves OUT by k times the offset,
+  which is harmless. With INM broken, though, the stability bench reads the return ratio
+  -A/(1 - Ak), so at code 0 on the low plateau the loop gain at 1 Hz reads 57 dB at -180 deg
+  at tt and 25 dB at fast_hot (68 dB at 0 deg before). At the crossover Ak is far below one
+  and the margin reads true. The printed `loop_gain_db` of the stability bench therefore no
+  longer gives the follower's own gain.
 - **Unit count against simulation time.** A 374-unit ladder held the target law within
   0.5 %. The 244-unit ladder runs faster and departs from the law by up to 1.04 % (codes 6
   and 10). Only the declared ratios are binding, and they come from the simulated ladder.
