@@ -22,8 +22,8 @@ proc table_rows {path} {
 
 # signoff's note of the blocks that ran as schematics
 proc schematic_note {log} {
-    if {[regexp {Not a sign-off\. (Schematic of [^;]*);} $log -> note]} { return $note }
-    return "every block extracted"
+    if {[regexp {Not a sign-off\. Schematic of ([^;]*);} $log -> note]} { return $note }
+    return "none"
 }
 
 proc exit_status {log} {
@@ -36,6 +36,7 @@ if {[llength $argv] == 0} { error "usage: crossings.tcl RUN_LOG ..." }
 set failures 0
 set out {}
 set summary {}
+set notes {}
 set details {}
 lappend out "# Crossings"
 lappend out ""
@@ -92,7 +93,9 @@ foreach path $argv {
         set out $out_main
         continue
     }
-    lappend out "[schematic_note $log]."
+    set note [schematic_note $log]
+    if {$note ni $notes} { lappend notes $note }
+    lappend out "Blocks simulated as schematics: $note."
     lappend out ""
     set post [file join $run_folder spec $bench $corner post.log]
     lappend out "Printed: $figures"
@@ -107,7 +110,9 @@ foreach path $argv {
         foreach row $rows {
             lappend out $row
             lassign [lrange [split $row |] 1 end-1] about limit worst unit - - - status
-            lappend summary "| $bench | $corner | [string trim $about] | [string trim $limit] [string trim $unit] | [string trim $worst] [string trim $unit] | [string trim $status] |"
+            # signoff sim words every row "on the schematic"; the note above says which blocks were
+            set verdict [string map {" on the schematic" ""} [string trim $status]]
+            lappend summary "| $bench | $corner | [string trim $about] | [string trim $limit] [string trim $unit] | [string trim $worst] [string trim $unit] | $verdict |"
         }
     }
     lappend details {*}$out
@@ -120,6 +125,10 @@ lappend out ""
 lappend out "| bench | crossing | row | limit | figure | status |"
 lappend out "|---|---|---|---|---|---|"
 lappend out {*}$summary
+if {[llength $notes] > 0} {
+    lappend out ""
+    lappend out "Blocks simulated as schematics, the others extracted: [join $notes {; }]."
+}
 lappend out {*}$details
 
 puts [join $out \n]
