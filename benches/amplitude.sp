@@ -1,7 +1,8 @@
 GAUSE amplitude: 16 codes stepped by ATT, 10 kHz, E_low, CLK held low
 .include fixture.spice
 .include electrode.spice
-.options klu method=gear reltol=1e-4
+* trtol=20: 60 s against 64 s at tt, with every code's error within 0.0001 points of the default
+.options klu method=gear reltol=1e-4 trtol=20
 
 .include pins/amplitude.spice
 
