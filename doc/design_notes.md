@@ -295,3 +295,46 @@ whole-chip figures from the signoff runs named in the README.
   group again in a clean copy on 2 cores; it was stopped after five minutes. The faults are
   checked inside the whole run, which CI makes, and each patched copy then runs only its
   row (the amplitude row at three corners, the phase-margin row, the logic bench).
+
+## Supply breakdown
+
+The 3.34 uA of the supply row splits as below at tt. Each branch is the DC terminal current of
+its PMOS on VDD, or on VDDL behind the header, averaged over the supply bench's 200 us window
+(code 0, E_low, 10 kHz tone, CLK at 1 MHz in normal mode). The figures come from the
+`supply_branches` bench, which runs the supply bench's stimulus and fixture, at tt on the
+schematic (`--schematic`, because the extracted follower's devices carry no names). The sequencer
+is what the header delivers to VDDL less the RDY sense leg and the ladder's hold inverters.
+
+| branch | devices | uA | share |
+|---|---|---|---|
+| Follower output stage | MSOURCE, the class-A source that MDRIVER sinks | 2.07744 | 62.2 % |
+| Follower first stage | MTAIL | 0.61698 | 18.5 % |
+| IBP leg, the follower's bias | MDIODE in gause_bias, fed by MLEG | 0.40915 | 12.3 % |
+| RDY comparator sense leg, through the header | MSENSE | 0.10398 | 3.1 % |
+| RDY comparator reference leg | MSENSE_REF | 0.10249 | 3.1 % |
+| Sequencer on VDDL | gause_ctrl | 0.02824 | 0.85 % |
+| Chopper level shifters and drivers | MP1 to MP12 | 0.00087 | 0.03 % |
+| Ladder hold inverters on VDDL | MI8P to MI15P | 0.00021 | 0.01 % |
+| RDY gates, EN inverters, pull-up and the header's own leakage | | 0.00027 | 0.01 % |
+| Refmux TEST_EN inverter | MP_INV | 0.00002 | < 0.01 % |
+| Wells of the follower input pair, chopper switches and refmux gates | | < 0.00001 | < 0.01 % |
+| Left over | | -0.00020 | -0.01 % |
+| Total, the current of Vdd | | 3.33945 | 100 % |
+
+The follower has no bias leg of its own, and the chopper's balance branch draws nothing from
+VDD, since its rhigh units run from VREFP and VREFN to VCM over VSS. The -0.2 nA left over comes
+from the switching edges, over which the PSP operating-point currents do not integrate exactly to
+the terminal charge. The VDDL decoupling takes under 1 pA, with VDDL 17 uV higher at the end of
+the window than at its start.
+
+The follower and its IBP leg draw 93 % of the supply, and the output stage alone 62 %, because
+MSOURCE mirrors IBP five times (20u/4u against the 4u/4u diode) and MTAIL 1.5 times. The RDY
+comparator takes 6 %. Its sense leg is 79 % of the 0.132 uA that the header delivers, so the
+sequencer itself draws only 28 nA at 1 MHz.
+
+The same bench without `--schematic`, with the follower and the ladder extracted (the ladder as
+drawn before its T-switches), reads 3.33927 uA against 3.33945 uA. Its bias, chopper and refmux
+branches agree with the schematic run within 0.02 nA and the sequencer within 0.02 nA, and the
+follower, which is left over there, reads 2.69422 uA against 2.69443 uA. The schematic run took
+760 s and the extracted one 952 s for 441.25 us of record, the two side by side on a shared
+machine.
