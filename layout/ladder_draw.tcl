@@ -249,9 +249,9 @@ set switches {
 set finger 0.51
 
 # HOLD ROW between the switches and the ring: under each T-switch its hold device and the
-# inverter that drives its gate, on Metal2 buses for the middle node, DRV and VDDL
+# inverter that drives its gate, on Metal2 buses for the middle node, hold and VDDL
 set mid_bar 0.2            ;# bus centres below the switches' bottom edge
-set drv_bus 0.75
+set hold_bus 0.75
 set vddl_bus 1.3
 set step_line 1.85         ;# the inverter's input on Metal1, at the PMOS gate contact
 set hold_depth 4.05        ;# switches' bottom edge above the ring
@@ -398,11 +398,11 @@ foreach track $tracks {
 
 # SWITCH WIRING
 set mid_y [expr {$device_bottom - $mid_bar}]
-set drv_y [expr {$device_bottom - $drv_bus}]
+set hold_bus_y [expr {$device_bottom - $hold_bus}]
 set vddl_y [expr {$device_bottom - $vddl_bus}]
 set step_y [expr {$device_bottom - $step_line}]
 set pmos_y [expr {$step_y - 0.275}]
-set drv_left Inf
+set hold_bus_left Inf
 set vddl_left Inf
 set vddl_right -Inf
 foreach item $layouts {
@@ -488,16 +488,16 @@ foreach item $layouts {
     rect m1 [expr {$gate_x - 0.15}] [expr {$step_y - 0.08}] [expr {$inverter_x + 0.255}] [expr {$step_y + 0.08}]
     rect poly [expr {$inverter_x - 0.065}] [expr {$nmos_y + 0.255}] [expr {$inverter_x + 0.065}] [expr {$pmos_y - 0.425}]
 
-    # middle bar, and the hold device's strips up to it and to DRV
+    # middle bar, and the hold device's strips up to it and to the hold bus
     set mid_low [expr {min([tcl::mathfunc::min {*}$mid_xs], $hold_x - 0.255) - 0.1}]
     set mid_high [expr {max([tcl::mathfunc::max {*}$mid_xs], $hold_x - 0.255) + 0.1}]
     rect m2 $mid_low [expr {$mid_y - 0.15}] $mid_high [expr {$mid_y + 0.15}]
     label_on m$step m2 [expr {$mid_low + 0.1}] $mid_y
     rect m1 [expr {$hold_x - 0.385}] [expr {$hold_y + 0.015}] [expr {$hold_x - 0.125}] $mid_y
     via 1 [expr {$hold_x - 0.255}] $mid_y
-    rect m1 [expr {$hold_x + 0.125}] [expr {$hold_y + 0.015}] [expr {$hold_x + 0.385}] $drv_y
-    via 1 [expr {$hold_x + 0.255}] $drv_y
-    set drv_left [expr {min($drv_left, $hold_x + 0.105)}]
+    rect m1 [expr {$hold_x + 0.125}] [expr {$hold_y + 0.015}] [expr {$hold_x + 0.385}] $hold_bus_y
+    via 1 [expr {$hold_x + 0.255}] $hold_bus_y
+    set hold_bus_left [expr {min($hold_bus_left, $hold_x + 0.105)}]
 
     # inverter output: both drains, then across to the hold device's gate contact
     rect m1 [expr {$inverter_x + 0.125}] [expr {$hold_y - 0.355}] [expr {$inverter_x + 0.415}] [expr {$pmos_y - 0.015}]
@@ -521,15 +521,67 @@ set out_right $cursor
 rect m4 $out_left [expr {$out_y - 1.0}] $out_right [expr {$out_y + 1.0}]
 label_on OUT m4 [expr {$out_right - 1.0}] $out_y 1
 
-# DRV and VDDL buses under the switches; VDDL comes down the replica's gate line
-rect m2 $drv_left [expr {$drv_y - 0.15}] $out_right [expr {$drv_y + 0.15}]
-label_on DRV m2 [expr {$out_right - 0.3}] $drv_y 1
+# HOLD FILTER right of the ring, level with the top dummy row: RHOLD[0] to RHOLD[16] run from
+# hold on the left to DRV on the right, so the units under the b15 down line sit at the hold end
+set filter_units 17
+set filter_row $rows
+set filter_left [expr {$ring_right + $ring_gap}]
+set filter_right [expr {$filter_left + ($filter_units - 1) * $pitch_x}]
+set filter_top [head_y $filter_row top]
+set filter_bottom [head_y $filter_row bottom]
+for {set index 0} {$index < $filter_units} {incr index} {
+    place $unit RHOLD\[$index\] [expr {$filter_left + $index * $pitch_x}] [y_of $filter_row]
+}
+for {set index 0} {$index < $filter_units - 1} {incr index} {
+    set x [expr {$filter_left + $index * $pitch_x}]
+    set y [expr {$index % 2 ? $filter_bottom : $filter_top}]
+    rect m1 [expr {$x - 0.48}] [expr {$y - 0.145}] [expr {$x + $pitch_x + 0.48}] [expr {$y + 0.145}]
+    label_on rh\[$index\] m1 [expr {$x + $pitch_x / 2.0}] $y
+}
+
+# DRV at the last unit's top head, on the block's right edge
+set edge [expr {$filter_right + 0.68}]
+rect m2 $filter_right [expr {$filter_top - 0.15}] $edge [expr {$filter_top + 0.15}]
+label_on DRV m2 [expr {$edge - 0.2}] $filter_top 1
+
+# CHOLD over the string, its Metal5 plate on VSS through the ring's right side
+set cap [generate cap_cmim w 18.3 l 18.3]
+set cap_x [expr {($filter_left + $filter_right) / 2.0}]
+set cap_y [expr {$filter_bottom + 0.45 + 9.75}]    ;# top plate 2.6 um above the VCM trunk's end
+place $cap CHOLD $cap_x $cap_y
+set tie_x [expr {$ring_right - 0.22}]
+rect m5 [expr {$tie_x - 0.3}] [expr {$cap_y - 0.3}] $cap_x [expr {$cap_y + 0.3}]
+foreach level {4 3 2 1} {
+    via $level $tie_x $cap_y
+}
+foreach layer {m2 m3 m4} {
+    rect $layer [expr {$tie_x - 0.15}] [expr {$cap_y - 0.3}] [expr {$tie_x + 0.15}] [expr {$cap_y + 0.3}]
+}
+
+# hold leaves RHOLD[0] at its foot on Metal3, runs under the plate to where the top plate comes
+# out right of the switch row, and rises across the head line to the hold bus. The top head lies
+# beside the b14 and b15 down lines, and b15 is OUT while code 15 is on.
+set riser_x [expr {$out_right + 2.0}]                  ;# clear of the b15 down line and track
+set stack_y [expr {$cap_y + 9.75 + 0.6 + 0.31}]        ;# Metal5 pad 0.6 um above the plate
+set cross_y [expr {$filter_top + 0.65}]
+via 2 $filter_left $filter_bottom
+rect m3 [expr {$filter_left - 0.15}] [expr {$filter_bottom - 0.15}] [expr {$filter_left + 0.15}] [expr {$stack_y + 0.15}]
+rect m3 [expr {$filter_left - 0.15}] [expr {$stack_y - 0.15}] [expr {$riser_x + 0.15}] [expr {$stack_y + 0.15}]
+rect m3 [expr {$riser_x - 0.15}] [expr {$stack_y - 0.3}] [expr {$riser_x + 0.15}] [expr {$cross_y + 0.15}]
+via 3 $riser_x $stack_y
+rect m4 [expr {$riser_x - 0.2}] [expr {$stack_y - 0.3}] [expr {$riser_x + 0.2}] [expr {$stack_y + 0.3}]
+stack $riser_x $stack_y 0.2
+rect m6 [expr {$riser_x - 0.82}] [expr {$cap_y + 8.95}] [expr {$riser_x + 0.82}] [expr {$stack_y + 0.82}]
+via 2 $riser_x $cross_y
+rect m2 [expr {$riser_x - 0.15}] [expr {$cross_y - 0.15}] [expr {$riser_x + 0.15}] [expr {$hold_bus_y + 0.15}]
+
+# hold and VDDL buses under the switches; VDDL comes down the replica's gate line
+rect m2 $hold_bus_left [expr {$hold_bus_y - 0.15}] [expr {$riser_x + 0.15}] [expr {$hold_bus_y + 0.15}]
+label_on hold m2 [expr {$out_right - 0.3}] $hold_bus_y
 rect m2 $vddl_left [expr {$vddl_y - 0.15}] $vddl_right [expr {$vddl_y + 0.15}]
 
-# the ring's top side runs on under the hold devices that lie right of the array
-if {$out_right > $ring_right} {
-    tap [expr {$ring_right - 0.44}] [expr {$ring_top - 0.44}] $out_right $ring_top
-}
+# the ring's top side runs on over the hold devices and the filter right of the array
+tap [expr {$ring_right - 0.44}] [expr {$ring_top - 0.44}] [expr {max($out_right, $filter_right + 0.5)}] $ring_top
 
 # TRUNKS
 dict for {net x} $trunk_x {
@@ -590,12 +642,13 @@ set squares [expr {$foot_length / $foot_width}]
 puts [format "foot_wire: TopMetal1 %.1f um wide, %.1f um long, %.3f squares x %.3f Ohm/sq = %.3f Ohm" \
     $foot_width $foot_length $squares $sheet [expr {$squares * $sheet}]]
 
-set units_drawn [expr {($rows + 2) * ($columns + 2)}]
+set array_units [expr {($rows + 2) * ($columns + 2)}]
 set ladder_units [expr {[llength [dict get $plan units]] - 1}]
+set units_drawn [expr {$array_units + $filter_units}]
 set array_width [expr {$right - $left + 1.0}]
 set array_height [expr {[head_y $rows top] - [head_y -1 bottom] + 0.37}]
-puts [format "rhigh_units: %d (%d ladder, %d dummy), %.0f um2 of drawn rhigh, array %.1f x %.1f um = %.0f um2" \
-    $units_drawn $ladder_units [expr {$units_drawn - $ladder_units}] \
+puts [format "rhigh_units: %d (%d ladder, %d dummy, %d hold filter), %.0f um2 of drawn rhigh, array %.1f x %.1f um = %.0f um2" \
+    $units_drawn $ladder_units [expr {$array_units - $ladder_units}] $filter_units \
     [expr {$units_drawn * 40.0}] $array_width $array_height [expr {$array_width * $array_height}]]
 set worst 0.0
 foreach {branch count dx dy} [plan::centroids $plan] {
