@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any schematic was drawn, by reviewers who saw only the
 specification and the plan and worked concrete cases through it by hand. A second
 reading of the plan later added two cases on the sequencer (C1 and C2), and a review of the
-first landing, which ran copies of the tree bench by bench, added F1 to F5. Each row keeps
-the failing case, how bad it was, what changed, and the run or test that covers it now.
+first landing, which ran copies of the tree bench by bench, added F1 to F5. A review of the
+first revision and of the revision B plan added G1 to G4 and B1 to B5. Each row keeps the
+failing case, how bad it was, what changed, and the run or test that covers it now.
 Status is as of the runs named in the README, with gause_ladder and gause_follower drawn and
 extracted (capacitance only) and every other block from its schematic.
 
@@ -187,3 +188,69 @@ extracted (capacitance only) and every other block from its schematic.
        copies of the locked files.
      - ``signoff run`` on each configuration: lock, DRC, LVS, extraction and the block's row
        pass at every corner.
+   * - G1
+     - ``make demo``, ``make codes`` and ``make mismatch`` stopped on a fresh clone, because
+       they did not build the layout that every chip bench simulates extracted, and the demo's
+       plot needed gnuplot, which only ``.ci/run`` installed.
+     - serious
+     - Every target that runs a bench depends on ``layout``. ``scripts/packages.sh`` installs
+       the Debian packages, and ``make demo``, ``make test`` and ``.ci/run`` all call it.
+     - ``make demo`` and then ``make check`` on a fresh clone with an empty HOME, recorded in
+       the README.
+   * - G2
+     - The crossings left out fast and hot at the low supply, and ran before the core was drawn.
+     - serious
+     - ``crossings/gause.toml`` gains ``ff_hot_low_vdd`` (ff, 1.08 V, 70 C, bcs), and ``make
+       crossings`` runs the chip's configuration, so the drawn blocks are extracted.
+     - ``doc/crossings.md``: every crossing's row beside its limit, with the commit and the
+       blocks that were schematics. The full table comes again when all five blocks are drawn.
+   * - G3
+     - At code 15 the stability bench reads -180 deg at DC, from a positive path through the
+       VCM pin's 500 Ohm.
+     - minor
+     - Explained in the design notes from a run with the VCM source near 0.
+     - ``stability`` bench at tt with ``--at rvcm=1m`` (design notes).
+   * - G4
+     - The drawn follower alone read 56.2 deg at fast_hot and the chip's stability bench
+       61.5 deg, with no run to say which source is closer to the chip.
+     - minor
+     - The ``follower_ladder`` bench runs the follower bench with the real chopper and ladder
+       as its source. Revision B aims at 60 deg on both benches.
+     - ``follower_ladder`` against ``follower_stability`` at fast_hot (design notes); both at
+       every corner and crossing after the class-AB step.
+   * - B1
+     - A class-AB pull-down hung on today's first stage pulls the mirror out of saturation at
+       70 C and collapses the first stage's gain.
+     - serious
+     - The output gates get a class-AB control with its own current branch.
+     - The class-AB step: the follower's operating points at fast_hot and at ff, 1.08 V,
+       70 C, idle and at 2 uA source and sink. Not built yet.
+   * - B2
+     - The open step switches conduct in subthreshold toward VCM and pull code 0 down by
+       0.67 % at fast_hot. A compensating junction cannot cancel a conductance.
+     - serious
+     - Steps 8 to 15 are T-switches whose middle node is held at DRV, through a 1 MOhm and
+       0.5 pF filter, while the step is open.
+     - The ``ladder`` bench prints each open branch's current at code 0; the amplitude bench
+       at every corner and crossing, at most 0.8 % (figures in the README and
+       ``doc/crossings.md``).
+   * - B3
+     - A power-down clamp from DRV to VSS would drive 1.0 uA from VCM through E_low for the
+       whole power-down.
+     - serious
+     - DRV stays high-impedance in power-down, as today.
+     - The class-AB step: the powerdown bench prints the VCM pin's current with E_low as a row
+       of the project's own. Not built yet.
+   * - B4
+     - The class-AB budget left out the load current that the pull-up draws from VDD.
+     - moderate
+     - The output stage's line is 0.85 uA as the supply bench loads it.
+     - The supply breakdown by branch at tt, before the class-AB step (``supply_branches``
+       bench, design notes) and again after it.
+   * - B5
+     - The chopper's locked row accepted a balance branch in phase with TOP.
+     - low
+     - The locked row judges TOP against the reference that TONE selects and TOPB against the
+       other one.
+     - The chopper_levels script's tests, with a record whose TOPB is in phase with TOP. Comes
+       with the drawn chopper. Not built yet.
