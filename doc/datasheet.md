@@ -13,6 +13,11 @@ antiphase to the ladder top. It returns the ladder's code-15 current to VCM with
 sign, so the VCM pin carries almost no current at the tone rate and the references see a
 steady load of about 62 nA each.
 
+The wide step switches of the fine codes (steps 8 to 15) are T-switches. While a step is open,
+its middle node is held at DRV through a 1 MOhm and 0.5 pF filter, so the device on OUT sees
+only the follower's offset and its subthreshold leakage no longer pulls the low plateau toward
+VCM at the fast corner and 70 C.
+
 All amplitudes are taken against the VCM pin, which is the electrode return.
 
 ## Pins
@@ -137,10 +142,12 @@ ATEST over DRV at each code in loopback, loopback bench, at the three corners.
 ![follower loop gain and phase](gause_loop_gain.png)
 
 The follower's return ratio at INM (loop broken there), stability bench at tt, TONE low,
-codes 0 and 15, with E_low, E_high and the loopback load. At code 15 the low-frequency phase
-reads -180 deg and the gain about 53 dB, where code 0 reads 68 to 80 dB. The cause is taken
-to be the electrode or Rref current moving VCM through the pin's 500 Ohm, which the ladder's
-small lower arm passes to INP; no run has separated it from the follower's own gain.
+codes 0 and 15, with E_low, E_high and the loopback load. Below about 1 kHz both codes read
+-180 deg, from positive paths that stay closed while INM is broken: at code 15 the load current
+through the VCM pin's 500 Ohm, which the ladder's small lower arm passes to INP, and at code 0
+the open T-switches' hold, which reaches OUT through the subthreshold conductance of the open
+devices. Both are far below one at the 0.7 to 1 MHz crossover, where the margin is read, and the
+closed loop is stable (design notes, Ladder and chopper and Benches).
 
 ## Model
 
@@ -181,13 +188,15 @@ The ladder is a common-centroid array of the one rhigh unit (1 x 40 um), 7 by 35
 inside a full ring of dummies tied to VSS, 333 units and 13,320 um2 of drawn rhigh. Every
 branch's units are point-symmetric pairs about the array centre, and the worst branch centroid
 sits 0.34 um from it against a 1.18 um column pitch. The step switches sit in a row at the OUT
-end, and the foot leaves on its own TopMetal1 wire (0.018 Ohm). The follower's input pair and
-mirror loads are interdigitated (ABBA and ABBA-BAAB) with dummies at both ends, the 4u/10u
-mirror stacks form a cross-coupled quad, and RNULL is 15 rppd strips of 20 um in series.
+end, with the T-switches' hold devices and inverters in a row under them, and the hold filter
+(17 more units of the same rhigh and a 18.3 x 18.3 um MIM capacitor) beside the array. The foot
+leaves on its own TopMetal1 wire (0.018 Ohm). The follower's input pair and mirror loads are
+interdigitated (ABBA and ABBA-BAAB) with dummies at both ends, the 4u/10u mirror stacks form a
+cross-coupled quad, and RNULL is 15 rppd strips of 20 um in series.
 
 | block | size | area |
 |---|---|---|
-| gause_ladder | 55.5 x 400.6 um | 22,223 um2 |
+| gause_ladder | 71.5 x 407.6 um | 29,143 um2 |
 | gause_follower | 64.2 x 108.7 um | 6,984 um2 |
 
 ![gause_ladder](gause_ladder.png) ![gause_follower](gause_follower.png)

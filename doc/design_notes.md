@@ -59,18 +59,29 @@ whole-chip figures from the signoff runs named in the README.
   DRV follows OUT within the follower's offset, so the device on OUT has almost no
   drain-source voltage, and the outer device's leakage goes to DRV. Each half is about twice
   the old width, trimmed by 8 to 13 % so that the on-state fraction matches the replica again
-  (every code within 0.007 % of the declared table at tt). The same bench now reads OUT 193 uV
-  inside TOP on the low plateau and 73 uV outside it on the high one, and code 0 at -0.058 %
-  against -0.668 %. Steps 1 to 7 carry 76 pA and stay single switches or stacks.
-- **The T-switch hold closes a small positive path.** The open device on OUT still has a
-  subthreshold conductance at zero drain-source voltage, so DRV reaches OUT through the hold
-  device with a gain k of R0 times that conductance, about 0.005 at tt and 0.06 at fast_hot on
-  the low plateau. The closed loop has a gain of A(1 - k) and moves OUT by k times the offset,
-  which is harmless. With INM broken, though, the stability bench reads the return ratio
-  -A/(1 - Ak), so at code 0 on the low plateau the loop gain at 1 Hz reads 57 dB at -180 deg
-  at tt and 25 dB at fast_hot (68 dB at 0 deg before). At the crossover Ak is far below one
-  and the margin reads true. The printed `loop_gain_db` of the stability bench therefore no
-  longer gives the follower's own gain.
+  (every code within 0.007 % of the declared table at tt). Steps 1 to 7 carry 77 pA and stay
+  single switches or stacks.
+- **Holding the middle nodes straight at DRV cost 4.7 deg of margin at fast_hot.** The drawn
+  T-switches put 29.6 fF of wiring between OUT and the middle nodes, and with those nodes on DRV
+  it fed the follower's output back to its non-inverting input. The stability bench at fast_hot
+  fell from 61.5 to 56.8 deg (extracted), while the schematic moved by only 0.3 deg. A bench
+  copy with 30 fF more from OUT to DRV lost a further 2.5 deg, and 30 fF from OUT to ground
+  gained only 0.4 deg. The middle nodes now reach DRV through a filter of 17 rhigh units
+  (1.0 MOhm) and 0.5 pF of MIM to VSS, so DRV reaches them only below about 300 kHz, and the
+  same bench reads 61.3 deg. Bench copies with ideal parts gave 60.8 deg for 1 MOhm alone and
+  61.9 deg for 1 MOhm with 0.5 pF. The outer devices' leakage (2.3 nA at fast_hot) crosses the
+  string, so the hold sits about 2 mV off DRV and code 0 reads -0.121 % at fast_hot in the
+  ladder bench, against -0.058 % with the direct hold and -0.668 % before the T-switches
+  (OUT 288 uV inside TOP on the low plateau, 73 uV outside it on the high one).
+- **The T-switch hold closes a small positive path at low frequency.** The open device on OUT
+  keeps a subthreshold conductance at zero drain-source voltage, so DRV reaches OUT through the
+  hold with a gain k of R0 times that conductance, about 0.005 at tt and 0.06 at fast_hot on
+  the low plateau. In the closed loop this only scales the loop gain by 1 - k and moves OUT by
+  k times the offset. With INM broken, though, the stability bench reads the return ratio
+  -A/(1 - Ak). At code 0 the loop gain at 1 Hz reads 57 dB at -180 deg on the low plateau at
+  tt (68 dB at 0 deg before), and at fast_hot 26 dB on the low plateau and 62 to 75 dB on the
+  high one, all at -180 deg. At the crossover Ak is far below one and the margin reads true. The `loop_gain_db` that the stability bench prints is therefore no
+  longer the follower's own gain.
 - **Unit count against simulation time.** A 374-unit ladder held the target law within
   0.5 %. The 244-unit ladder runs faster and departs from the law by up to 1.04 % (codes 6
   and 10). Only the declared ratios are binding, and they come from the simulated ladder.
@@ -276,11 +287,25 @@ whole-chip figures from the signoff runs named in the README.
   gmin and source stepping failed at every code, and one transient operating point ended in
   NaN. With KLU every code converges directly, and the extracted ladder reads within 0.03 % of
   the schematic.
-- **The follower's return ratio at INM falls from 68 to 80 dB at code 0 to about 53 dB at code
-  15** in the stability bench. The electrode or Rref current through the VCM pin's 500 Ohm
-  moves VCM, and the ladder's small lower arm passes that to INP, which we take to be the
-  cause. No run has separated it from the follower's own gain yet, so it stays noted here. The
-  amplitude bench reads code 15 directly (0.07 % at tt).
+- **The follower's return ratio at INM reads -180 deg at DC at code 15.** With INM broken, the
+  electrode or Rref current returns through the VCM pin's 500 Ohm, and the ladder's small lower
+  arm passes the VCM movement to INP, so a positive path of about 500 Ohm over 200 kOhm stays
+  closed through the amplifier and the return ratio at 1 Hz reads about 53 dB at -180 deg.
+  The closed loop subtracts the two paths and is stable. The stability bench at tt with the
+  VCM source at 1 mOhm (`--at rvcm=1m`, ladder and follower extracted) reads code 15 at -0.17,
+  -0.30 and -0.15 deg at 1 Hz (E_low, E_high, loopback) and 72.6 to 78.7 dB, against -180 deg
+  and 53 to 63 dB at 500 Ohm, and the margin at crossover moves by 0.19, 0.03 and 0.02 deg.
+  Code 0 on the low plateau still reads -180 deg there, from the T-switch hold's own positive
+  path (Ladder and chopper).
+- **The follower alone read 5 deg less margin than the chip.** At fast_hot the follower_stability
+  bench (gause_follower configuration, extracted) reads 56.16 deg and the chip's stability bench
+  61.29 deg. The follower_ladder bench, which is the follower bench with the real chopper and
+  ladder at code 0 (extracted) in place of its 22-unit string, reads 61.25 deg, so the source
+  accounts for 5.09 of the 5.13 deg. The real OUT node carries the switch junctions, the held
+  middle nodes and 80 fF of drawn wiring, where the string has only its own distributed
+  capacitance, and capacitance from INP to a quiet node steadies INP behind R0. We take this
+  to be the cause, though the run does not separate the parts. The block bench is therefore
+  the pessimistic one of the two.
 - **The model bench first stopped on a missing subcircuit.** Its block deck instantiates the
   bias block beside the chopper and ladder, and its transistor record the whole chip, but its
   `cell` list named only the four analog blocks of the signal path, so ngspice stopped on
