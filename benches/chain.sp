@@ -1,7 +1,10 @@
 GAUSE whole chain: loopback with no electrode through a power-down, then normal mode with E_low over 16 codes
 .include fixture.spice
 .include electrode.spice
-.options klu method=gear reltol=1e-4
+* cshunt: with the T-switch ladder the wake-up at slow_cold stalled 264 ns after EN rose, inside the
+* 1 ns breakpoints. 1 fF on every node and breakpoints every 0.5 ns each carried it through; the
+* first, as in the loopback deck, took fewer time points.
+.options klu method=gear reltol=1e-4 cshunt=1e-15
 
 * Each record holds the other's pin waves at their first value by delaying them 1 s
 .param loop_delay=0 normal_delay=1

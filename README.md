@@ -18,7 +18,10 @@ The attenuation rests on the ladder's step cell. Each step is a switch in series
 resistor R2 hung in parallel with the lower arm, with every switch scaled to the same
 fraction of its R2 and a replica of that fraction in series with the upper resistor R0, so
 the switch resistance cancels in the ratio. All ladder resistors are strings of one rhigh
-unit. The datasheet is in `doc/datasheet.md`.
+unit. The wide switches of steps 8 to 15 are T-switches: while a step is open, its middle
+node is held at DRV through a 1 MOhm and 0.5 pF filter, so the device on OUT sees only the
+follower's offset and its subthreshold leakage no longer pulls the low plateau toward VCM at
+the fast corner and 70 C. The datasheet is in `doc/datasheet.md`.
 
 ## Results
 
@@ -120,13 +123,16 @@ with tcltest, and `signoff`. `signoff` is the project's sign-off
 command and a required tool: only a run whose last line is SIGNOFF PASS is signed off.
 The logic and model benches need Icarus Verilog (iverilog, vvp) and OpenVAF, the flow needs
 OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and tcllib's json package, and
-gnuplot (Debian's gnuplot-nox) draws the plots. `.ci/run` installs the Debian packages and
-checks the rest.
+gnuplot (Debian's gnuplot-nox) draws the plots. `scripts/packages.sh` installs the Debian
+packages (tcl, make, gnuplot-nox, tcllib) where they are missing, and `make demo`, `make test`
+and `.ci/run` all call it. `.ci/run` then checks that the other tools are there.
 
 | command | what it does |
 |---|---|
-| `make demo` | netlists the leaf cells, synthesises the logic, runs the chain bench at tt (about 8 minutes), prints the code table it measured and writes `build/chain_tt.png` |
-| `make check` | everything CI runs: the Tcl tests, then `signoff run` on each configuration in `signoff/` |
+| `make demo` | installs the Debian packages the machine lacks (`scripts/packages.sh`), netlists the leaf cells, synthesises the logic, draws the layout, runs the chain bench at tt (about 10 minutes), prints the code table it measured and writes `build/chain_tt.png` |
+| `make check` | everything CI runs: the Debian packages, the Tcl tests, then `signoff run` on each configuration in `signoff/` |
+
+`scripts/packages.sh` needs root (or sudo without a password) only when a package is missing.
 
 Other targets: `make netlist` (xschem leaf netlists into `build/netlist`), `make layout`
 (the Magic scripts in `layout/` write the drawn blocks into `build/gds` and print the foot
