@@ -89,30 +89,50 @@ check named, which must go from pass to fail.
 All four were caught in the CI run of 7ea1dd6; the chip's three took 168 s of it and the
 ladder's 3 s.
 
-Review runs (by `signoff sim`, at tt unless named). The `vcm_source` and `vcm_loopback`
-benches carry no row, so `signoff run` and CI do not run them; `make mismatch` and `make
-crossings` are outside CI too.
+Review runs (by `signoff sim`, at tt unless named, on this machine with several runs sharing
+the cores). The `vcm_source`, `vcm_loopback`, `follower_ladder` and `supply_branches` benches
+carry no row, so `signoff run` and CI do not run them; `make mismatch` and `make crossings` are
+outside CI too.
 
 - R1, code 15 with the VCM source at 500 Ohm and at 0 Ohm, with the balance branch (schematic
-  ladder and follower). DRV against VCM reads 299.00 uV with both, 0.0004 % apart (`vcm_source`
-  bench). ATEST over DRV reads 0.49762 with both, 0.0014 % apart (`vcm_loopback` bench). Both
-  meet the design review's 0.1 %. The drawn foot wire is 0.018 Ohm (`make layout`).
-- R2, the `ladder` bench at tt, slow_cold, fast_hot and the four crossings: worst ratio error
-  0.67 % (code 0 at fast_hot, open-switch leakage), each code's spread over the seven runs at
-  most 0.15 points at codes 4 to 15 and 0.39 points at code 1 (listed, see the design review).
-- R3, the `ladder_ratio_mismatch` row: worst sample 0.85 % against its 1 % (30 samples, drawn
-  ladder).
+  ladder and follower of the first revision, before the T-switches; not rerun since). DRV
+  against VCM reads 299.00 uV with both, 0.0004 % apart (`vcm_source` bench). ATEST over DRV
+  reads 0.49762 with both, 0.0014 % apart (`vcm_loopback` bench). Both meet the design review's
+  0.1 %. The drawn foot wire is 0.018 Ohm (`make layout`).
+- R2, the `ladder` bench (ladder and follower extracted) at tt, slow_cold, fast_hot and the five
+  crossings: worst ratio error 0.121 % (code 0 at fast_hot), and each code's error spreads by
+  at most 0.14 points over the eight runs (0.10, 0.08 and 0.06 at codes 1 to 3, which read 0.39,
+  0.26 and 0.19 before the T-switches). The design review's 0.2 % holds.
+- B2, open-switch leakage, `ladder` bench at fast_hot, code 0, low plateau, extracted: before
+  the T-switches (commit 8b46d29) 1.08 nA came up the open branches, 849 pA of it through R2_12
+  to R2_15, and OUT sat 945 uV inside TOP against 90 uV on the high plateau (code 0 at
+  -0.668 %). With the T-switches and the hold filter the outer devices send 2.3 nA to the hold
+  instead, OUT sits 288 uV inside TOP on the low plateau and 73 uV outside it on the high one,
+  and code 0 reads -0.121 %. The amplitude bench at fast_hot went from 1.150 % to 0.54 %.
+- G3, the `stability` bench with `--at rvcm=1m`: at code 15 the phase at 1 Hz returns from
+  -180 deg to -0.17, -0.30 and -0.15 deg (E_low, E_high, loopback), and the margin at crossover
+  moves by 0.19 deg at most (design notes).
+- G4, at fast_hot: the drawn follower alone reads 56.16 deg (`follower_stability`), the same
+  bench with the real chopper and ladder as its source 61.25 deg (`follower_ladder`), and the
+  chip's `stability` bench 61.29 deg, so the source accounts for the difference (design notes).
+- B4, the supply breakdown by branch (`supply_branches` bench, schematic): the follower's output
+  stage 2.08 uA, its first stage 0.62 uA, the IBP leg 0.41 uA, the RDY comparator 0.21 uA and
+  the sequencer 28 nA of 3.34 uA (design notes).
 - R6, E_low attached in loopback: ATEST over DRV at code 15 reads 0.170 at 10 kHz (third
-  record of the `vcm_loopback` bench); 0.33 is its DC value.
-- R8, VDDL current: 0.132 uA in normal mode with CLK at 1 MHz (`supply` bench, CI run) and 0.137 uA
-  in loopback with CLK at 100 kHz (`loopback` bench, CI run).
-- Tolerance: at code 15, reltol 1e-5 moves the amplitude error from 0.072376 % to 0.072394 %
-  (`vcm_source` bench, third record), far under a tenth of its 1.93-point margin. The settling
-  bench runs at reltol 1e-5, since at 1e-4 codes 10 to 15 read up to 1.1 us slower (design
-  notes).
+  record of the `vcm_loopback` bench, first revision); 0.33 is its DC value.
+- R8, VDDL current: CI_VDDL. Of the 0.132 uA that the header delivers in normal mode, 0.104 uA
+  is the RDY comparator's sense leg and 28 nA the sequencer (`supply_branches` bench).
+- Tolerances, each from a measured comparison at tt (the deck says which): the amplitude,
+  charge and supply benches run at trtol 20, and the loopback and chain benches with 1 fF on
+  every node (cshunt), which carried them through stalls at ff and 0 C and at the slow_cold
+  wake-up that came with the T-switch ladder. At code 15, reltol 1e-5 moves the amplitude
+  error from 0.072376 % to 0.072394 % (`vcm_source` bench, first revision), far under a tenth
+  of its margin. The settling bench runs at reltol 1e-5, since at 1e-4 codes 10 to 15 read up
+  to 1.1 us slower (design notes).
 - Crossings, `make -j6 crossings`: the ladder, stability, amplitude, start-up and loopback
-  benches at ss 70 C 1.08 V, ff 0 C 1.08 V, ss with resistors bcs and ff with resistors wcs.
-  Every specification row holds there (`doc/crossings.md`). The tt-only `ladder_switch_fraction`
+  benches at the five crossings, ladder and follower extracted (`doc/crossings.md`). Every
+  specification row holds there: amplitude error at most 0.591 % (ff_hot_low_vdd), phase margin
+  at least 61.3 deg, loopback ratio error at most 0.533 %. The tt-only `ladder_switch_fraction`
   row reads up to 0.96 % there while the ratios stay within 0.12 %, which is listed.
 
 ## Getting started
