@@ -1,11 +1,10 @@
 GAUSE amplitude: 16 codes stepped by ATT, 10 kHz, E_low, CLK held low
 .include fixture.spice
 .include electrode.spice
-* trtol=20: 60 s against 64 s at tt, with every code's error within 0.0001 points of the default.
-* cshunt: mismatch sample 18 stalled at the ATT edge at 1.22 ms without it; with 1 fF on every node
-* it runs through in 2,653 time points, against 3,387 at the default trtol without cshunt, and reads
-* 0.4015 % against 0.4018 %.
-.options klu method=gear reltol=1e-4 trtol=20 cshunt=1e-15
+* trtol=20: with stimulus corners every 0.5 ns, the 33 runs of the amplitude rows took 2,840
+* core-seconds against 3,486 at the default trtol with 1 ns corners, every code's error within
+* 0.0001 points at the three corners
+.options klu method=gear reltol=1e-4 trtol=20
 
 .include pins/amplitude.spice
 

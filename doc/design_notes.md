@@ -287,6 +287,22 @@ whole-chip figures from the signoff runs named in the README.
   gmin and source stepping failed at every code, and one transient operating point ended in
   NaN. With KLU every code converges directly, and the extracted ladder reads within 0.03 % of
   the schematic.
+- **The T-switch ladder brought back transient stalls.** Four runs stopped with "Timestep too
+  small" a few nanoseconds after a stimulus corner: the loopback bench at ff, 1.08 V and 0 C
+  (447.003 us, after a TEST_STEP fall) and at ff, 1.32 V, 0 C with resistors wcs (340.003 us),
+  the chain's wake-up at slow_cold (264 ns after EN rose, inside the 1 ns breakpoints), and
+  amplitude mismatch sample 18 at trtol 20 (the ATT edge at 1.22 ms, CI run of 1db5ef2). Before
+  each stall rhigh units of the fine-code branches beside VCM reported internal voltages beyond
+  their vmax, so a Newton iterate ran away as in the kit notes. 1 fF on every node
+  (`cshunt=1e-15`) carried every case through, in as many time points per microsecond as
+  before in the loopback run and fewer in the amplitude sample. Corners every 0.5 ns also
+  carried the loopback and chain cases, at 28 % more points in the loopback, and trtol 20 or
+  trapezoidal integration moved the loopback stall earlier. The loopback and chain decks set
+  cshunt, and with it the loopback ratios at the three corners equal those without it within
+  0.00003 points. cshunt was not the cure everywhere: in the amplitude bench it carried the
+  30 samples through but stalled fast_hot at 820 us. The amplitude stimulus now has a corner
+  every 0.5 ns, with which all 33 runs passed at trtol 20, each code within 0.0001 points of
+  the default setting with 1 ns corners, which also passed all 33.
 - **The follower's return ratio at INM reads -180 deg at DC at code 15.** With INM broken, the
   electrode or Rref current returns through the VCM pin's 500 Ohm, and the ladder's small lower
   arm passes the VCM movement to INP, so a positive path of about 500 Ohm over 200 kOhm stays
