@@ -28,29 +28,29 @@ the fast corner and 70 C. The datasheet is in `doc/datasheet.md`.
 gause_ladder and gause_follower are drawn in Magic and every whole-chip bench simulates them
 extracted (capacitance only). The other blocks are schematics (transistors with estimated wire
 loads, the logic as sg13g2_stdcell transistors). The figures come from the CI run of commit
-7ea1dd6 named under Run times, in which signoff printed SIGNOFF PASS for the chip (every
+8692064 named under Run times, in which signoff printed SIGNOFF PASS for the chip (every
 binding row, the lock and the three planted faults of the chip) and for both drawn blocks.
-Two earlier CI runs of the same decks, on another machine of this kind, printed the same
-figures.
+The 1 % amplitude stretch row, missed at fast_hot (1.150 %) before the ladder's T-switches, is
+now met at every corner.
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
 | supply_current | at most 6 uA, tt | 3.34 uA | | | supply | met |
 | supply_current_stretch | at most 2 uA, tt | 3.34 uA | | | supply | stretch, missed |
 | powerdown_current | at most 20 nA, fast_hot | | | 6.17 nA | powerdown | met |
-| amplitude_error | at most 2 % | 0.414 % | 0.384 % | 1.150 % | amplitude | met; 1 % stretch missed at fast_hot |
-| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.41 to 0.68 % | | | amplitude | met |
-| electrode_current | at most 40 nA | 0.44 nA | 0.61 nA | 3.03 nA | charge | met |
-| electrode_current_mismatch | at most 40 nA, 30 samples | 0.08 to 8.16 nA | | | charge | met |
-| settling | at most 10 us | 3.05 us | 4.08 us | 2.09 us | settling | met |
-| phase_margin | at least 55 deg | 69.2 deg | 75.8 deg | 61.5 deg | stability | met, real chopper and ladder |
-| startup | at most 100 us | 2.32 us | 3.81 us | 2.32 us | startup | met |
+| amplitude_error (and _stretch) | at most 2 % (1 %) | 0.399 % | 0.384 % | 0.602 % | amplitude | met |
+| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.40 to 0.74 % | | | amplitude | met |
+| electrode_current | at most 40 nA | 0.44 nA | 0.61 nA | 1.41 nA | charge | met |
+| electrode_current_mismatch | at most 40 nA, 30 samples | 0.18 to 5.05 nA | | | charge | met |
+| settling | at most 10 us | 2.84 us | 3.80 us | 2.12 us | settling | met |
+| phase_margin | at least 55 deg | 69.2 deg | 75.9 deg | 61.3 deg | stability | met, real chopper and ladder |
+| startup | at most 100 us | 1.92 us | 3.86 us | 2.44 us | startup | met |
 | loopback_ratio | at most 3 % | 0.48 % | 0.53 % | 0.43 % | loopback | met |
 | function_typical, function_corners | 0 codes missed | 0 | 0 | 0 | chain | met |
-| clock_amplitude_code15 (own row, F4) | at most 2 % | 0.071 % | 0.127 % | 0.110 % | supply | met |
-| ladder_switch_fraction (own row) | at most 0.4 %, tt | 0.372 % | | | ladder | met |
-| ladder_ratio_mismatch (own row) | at most 1 %, 30 samples | 0.16 to 0.85 % | | | ladder | met |
-| model_agreement | at most 2 % | 0.52 % | 0.76 % | 0.49 % | model | met |
+| clock_amplitude_code15 (own row, F4) | at most 2 % | 0.065 % | 0.128 % | 0.116 % | supply | met |
+| ladder_switch_fraction (own row) | at most 0.4 %, tt | 0.388 % | | | ladder | met |
+| ladder_ratio_mismatch (own row) | at most 1 %, 30 samples | 0.10 to 0.56 % | | | ladder | met |
+| model_agreement | at most 2 % | 0.89 % | 0.91 % | 0.68 % | model | met |
 | logic_bench | 0 failures | 0 | | | logic | met (no corners) |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met (no corners) |
 | flow_violations | 0 | 0 | | | flow | met (no corners) |
@@ -63,15 +63,16 @@ block's row) in the same CI run.
 
 | block | row | limit | tt | slow_cold | fast_hot | area |
 |---|---|---|---|---|---|---|
-| gause_ladder | ladder_ratio_error, at most 2 % | 0.005 % | 0.058 % | 0.656 % | 22,223 um2 |
+| gause_ladder | ladder_ratio_error, at most 2 % | 0.014 % | 0.059 % | 0.097 % | 29,152 um2 |
 | gause_follower | follower_phase_margin, at least 55 deg | 64.4 deg | 72.1 deg | 56.2 deg | 6,984 um2 |
 
-The model row compares the Verilog-A model with
-the transistors (ladder and follower extracted); `doc/model.md` describes the model and its
-bench, and `doc/model_long.md` holds the long 1 Hz to 10 kHz records on it. The logic bench
-runs the sequencer's RTL in Icarus against a reference model of the code sequence (2,117
-checks in 39 cases) and the reset test runs the synthesised netlist on the kit's cell models.
-The flow runs the kit's stock OpenROAD flow on gause_ctrl at 1 MHz.
+The model row compares the Verilog-A model with the transistors (ladder and follower
+extracted); `doc/model.md` describes the model and its bench, and `doc/model_long.md` holds the
+long 1 Hz to 10 kHz records on it. Its worst case moved from 0.76 % (slow_cold) before the
+T-switches to 0.91 % (code 10 at slow_cold), which has not been traced. The logic bench runs the
+sequencer's RTL in Icarus against a reference model of the code sequence (2,117 checks in 39
+cases) and the reset test runs the synthesised netlist on the kit's cell models. The flow runs
+the kit's stock OpenROAD flow on gause_ctrl at 1 MHz.
 
 `signoff/pending` lists each row and part not met or not built, with its reason.
 
@@ -81,12 +82,12 @@ check named, which must go from pass to fail.
 
 | fault | patch | caught by |
 |---|---|---|
-| R2_15 built from 4 of its 8 rhigh units, in schematic and layout | `r2_15_half.patch` | `spec:amplitude_error`: 19.93 to 20.01 % over the three corners; the model's ratio_15 moves from 0.00199 to 0.00240 (single model run at tt, `doc/model.md`) |
-| the follower's nulling resistor shorted | `rnull_shorted.patch` | `spec:phase_margin`: 41.11 to 42.72 deg over the three corners |
-| one ladder unit moved off its common-centroid place and left unconnected | `ladder_unit_stray.patch` | `lvs` of gause_ladder: 24 rhigh in the layout against 22 in the schematic, 47 nets against 43 |
+| R2_15 built from 4 of its 8 rhigh units, in schematic and layout | `r2_15_half.patch` | `spec:amplitude_error`: 19.93 to 20.01 % over the three corners; the model's ratio_15 moves from 0.00199 to 0.00240 (single model run at tt on the first revision, `doc/model.md`) |
+| the follower's nulling resistor shorted | `rnull_shorted.patch` | `spec:phase_margin`: 41.91 to 42.85 deg over the three corners |
+| one ladder unit moved off its common-centroid place and left unconnected | `ladder_unit_stray.patch` | `lvs` of gause_ladder: 25 rhigh in the layout against 23 in the schematic (parallel ones as one), 65 nets against 61 |
 | the edge detector reads the first synchroniser stage | `edge_first_stage.patch` | `spec:logic_bench`: 37 failures |
 
-All four were caught in the CI run of 7ea1dd6; the chip's three took 168 s of it and the
+All four were caught in the CI run of 8692064; the chip's three took 143 s of it and the
 ladder's 3 s.
 
 Review runs (by `signoff sim`, at tt unless named, on this machine with several runs sharing
@@ -108,7 +109,8 @@ outside CI too.
   to R2_15, and OUT sat 945 uV inside TOP against 90 uV on the high plateau (code 0 at
   -0.668 %). With the T-switches and the hold filter the outer devices send 2.3 nA to the hold
   instead, OUT sits 288 uV inside TOP on the low plateau and 73 uV outside it on the high one,
-  and code 0 reads -0.121 %. The amplitude bench at fast_hot went from 1.150 % to 0.54 %.
+  and code 0 reads -0.121 %. The amplitude row at fast_hot went from 1.150 % to 0.602 % (CI
+  runs of 7ea1dd6 and 8692064).
 - G3, the `stability` bench with `--at rvcm=1m`: at code 15 the phase at 1 Hz returns from
   -180 deg to -0.17, -0.30 and -0.15 deg (E_low, E_high, loopback), and the margin at crossover
   moves by 0.19 deg at most (design notes).
@@ -120,7 +122,8 @@ outside CI too.
   the sequencer 28 nA of 3.34 uA (design notes).
 - R6, E_low attached in loopback: ATEST over DRV at code 15 reads 0.170 at 10 kHz (third
   record of the `vcm_loopback` bench, first revision); 0.33 is its DC value.
-- R8, VDDL current: CI_VDDL. Of the 0.132 uA that the header delivers in normal mode, 0.104 uA
+- R8, VDDL current: 0.132 uA in normal mode with CLK at 1 MHz (`supply` bench) and 0.141 uA
+  in loopback with CLK at 100 kHz (`loopback` bench), CI run of 8692064. Of the 0.132 uA that the header delivers in normal mode, 0.104 uA
   is the RDY comparator's sense leg and 28 nA the sequencer (`supply_branches` bench).
 - Tolerances, each from a measured comparison at tt (the deck says which): the amplitude,
   charge and supply benches run at trtol 20, and the loopback and chain benches with 1 fF on
@@ -129,7 +132,7 @@ outside CI too.
   error from 0.072376 % to 0.072394 % (`vcm_source` bench, first revision), far under a tenth
   of its margin. The settling bench runs at reltol 1e-5, since at 1e-4 codes 10 to 15 read up
   to 1.1 us slower (design notes).
-- Crossings, `make -j6 crossings`: the ladder, stability, amplitude, start-up and loopback
+- Crossings, `make -j5 crossings` on commit 76f92f3: the ladder, stability, amplitude, start-up and loopback
   benches at the five crossings, ladder and follower extracted (`doc/crossings.md`). Every
   specification row holds there: amplitude error at most 0.591 % (ff_hot_low_vdd), phase margin
   at least 61.3 deg, loopback ratio error at most 0.533 %. The tt-only `ladder_switch_fraction`
@@ -190,53 +193,50 @@ one bench at one corner.
 
 ## Run times
 
-Wall time of each run inside the CI run of commit 7ea1dd6, one ngspice thread each with eight
+Wall time of each run inside the CI run of commit 8692064, one ngspice thread each with eight
 runs sharing the 8 cores (from the run folders' file times). Each run is one bench at one
 corner; a 30-sample row adds 30 such runs at tt. Machines of this kind differ: start-up at tt
-took 104 s alone on one and 160 s alone on another, and 126 s here beside seven other runs.
+took 104 s alone on one and 160 s alone on another of the earlier machines, and 125 s here
+beside seven other runs.
 
 | bench | record | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| amplitude, 16 codes, one period each, CLK low | 1.63 ms | 129 s (30 samples: 84 to 136 s) | 123 s | 131 s |
-| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each | 2.99 ms | 185 s (30 samples: 164 to 218 s) | 183 s | 206 s |
-| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 515 s | 505 s | 511 s |
-| startup, wake-up breakpoints | 0.23 ms | 126 s | 128 s | 141 s |
-| supply, CLK at 1 MHz, two tone periods at code 15, then code 0 | 0.442 ms | 1145 s | 791 s | 1147 s |
-| powerdown, CLK at 1 MHz | 0.15 ms | | | 282 s |
-| loopback, 16 codes, CLK at 100 kHz | 1.625 ms | 645 s | 620 s | 669 s |
-| chain, loopback half at 100 kHz, then 16 codes with CLK low | 0.925 ms + 2.99 ms | 639 s | 630 s | 667 s |
-| stability (.ac, codes 0 and 15, both levels, three loads) | | 30 s | 34 s | 27 s |
-| model, block benches, then model and transistors, 4 codes | 0.741 ms | 56 s | 53 s | 51 s |
+| amplitude, 16 codes, one period each, CLK low, trtol 20, 0.5 ns edge corners | 1.63 ms | 98 s (30 samples: 69 to 100 s) | 87 s | 96 s |
+| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each, trtol 20 | 2.99 ms | 155 s (30 samples: 136 to 184 s) | 140 s | 168 s |
+| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 447 s | 432 s | 454 s |
+| startup, wake-up breakpoints | 0.23 ms | 125 s | 124 s | 125 s |
+| supply, CLK at 1 MHz, two tone periods at code 15, then code 0, trtol 20 | 0.442 ms | 830 s | 707 s | 804 s |
+| powerdown, CLK at 1 MHz | 0.15 ms | | | 239 s |
+| loopback, 16 codes, CLK at 100 kHz, cshunt | 1.625 ms | 624 s | 579 s | 672 s |
+| chain, loopback half at 100 kHz, then 16 codes with CLK low, cshunt | 0.925 ms + 2.99 ms | 685 s | 674 s | 726 s |
+| stability (.ac, codes 0 and 15, both levels, three loads) | | 37 s | 42 s | 26 s |
+| model, block benches, then model and transistors, 4 codes | 0.741 ms | 59 s | 59 s | 58 s |
 | logic, Icarus bench and reset test (no corners) | | about 1 s | | |
 | flow, OpenROAD on gause_ctrl (no corners) | | 50 s | | |
-| ladder (operating points) | | 7 s (30 samples: 5 to 11 s) | | |
-| faults of the chip (three patched copies, each running its row) | | 168 s | | |
-| vcm_source, code 15, three records (schematic, single run, earlier machine) | 3 x 0.33 ms | 55 s | | |
-| vcm_loopback, code 15, three records, CLK at 100 kHz (schematic, single run, earlier machine) | 3 x 0.825 ms | about 15 min | | |
+| ladder (operating points, with the bias and follower) | | 32 s (30 samples: 23 to 36 s) | | |
+| faults of the chip (three patched copies, each running its row) | | 143 s | | |
+| supply_branches, the supply record with the branch currents (schematic, single run beside others) | 0.441 ms | 760 s | | |
+| vcm_source, code 15, three records (schematic, first revision, single run, earlier machine) | 3 x 0.33 ms | 55 s | | |
+| vcm_loopback, code 15, three records, CLK at 100 kHz (schematic, first revision, single run, earlier machine) | 3 x 0.825 ms | about 15 min | | |
 | `make layout` (both blocks) | | a few seconds | | |
-| `signoff run` of gause_follower and gause_ladder (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | 12 s and 21 s | | |
-| `make model-long` (model bench at tt, then 36 records on the model; single run, earlier machine) | | 62 s | | |
-| `make -j6 crossings` (20 runs, commit e957842, earlier machine) | | 13 min | | |
+| `signoff run` of gause_follower and gause_ladder (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | about 10 s and 20 s | | |
+| `make -j5 crossings` (25 runs, commit 76f92f3, with three other runs beside it) | | 30 minutes | | |
 
-The runs of the chip sum to 19,696 core-seconds, of which the model, logic and flow benches are
-211, and its faults' runs to 355. The CI run (`.ci/run` on a clean clone of commit 7ea1dd6
-beside the shared folder, with an empty HOME) took 3305 s (55 minutes) on 8 cores, of which
-3108 s in the chip's spec group and 168 s in its faults. Even perfectly packed, 19,696
-core-seconds are 41 minutes on 8 cores, so the 30-minute aim stays listed after three attempts
-(design notes). The CI run of commit f4751a5, which changes only how the Tcl scripts read and
-write files, took 2997 s (50 minutes), and every item printed the same figures. Without the
-model, logic and flow benches and the faults, the same decks and
-schedules took 2302 s (38 minutes) in a CI run of an earlier tree that is not a commit of the
-history. signoff starts the supply runs at slow_cold and fast_hot last, because only the
-project's clock row asks for them, and the one at fast_hot ran 1147 s, the last 356 s of it
-alone.
+The runs of the chip sum to 17,477 core-seconds, of which the model, logic, flow and ladder
+benches are 1,165, and its faults took 143 s. The CI run (`.ci/run` on a clean clone of commit
+8692064 beside the shared folder, with an empty HOME) took 2619 s (44 minutes) on 8 cores, of
+which 2451 s in the chip's spec group. Against the 19,696 core-seconds of the first revision
+(CI run of 7ea1dd6, 3305 s), the ladder's T-switches, hold devices and filter cost about 12 %
+in every transient (the charge bench at tt, 189 s against 168 s, both trees side by side), and
+trtol 20 in the amplitude, charge and supply benches and 0.5 ns edge corners in the amplitude
+stimulus won that back (decks and design notes). Even perfectly packed, 17,477 core-seconds are
+36 minutes on 8 cores, so the 30-minute aim stays listed.
 
 ## Open items
 
 `signoff/pending` lists every row and part not met or not built yet, with its reason, and CI
-prints it. Every row, part and fault of the specification is built. The tt-only
-switch-fraction row is over 0.4 % at three crossings, the switch-term spread of the design
-review is not separated from open-switch leakage at codes 1 to 3, CI took 50 minutes in its last
-run (38 minutes before the model, logic and flow benches and the faults were added) against its
-30-minute aim, and both stretch goals
-that are missed (supply current, and amplitude error at fast_hot) stay listed too.
+prints it. The chopper, bias and reference mux are not drawn yet, so their three locked rows
+are listed, and so is the tone divider that the specification announces for a later revision.
+The tt-only switch-fraction row is over 0.4 % at four crossings and at slow_cold and fast_hot,
+CI took 44 minutes against its 30-minute aim, and the 2 uA supply stretch goal is missed
+(3.34 uA). These stay listed too.
