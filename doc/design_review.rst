@@ -7,8 +7,9 @@ reading of the plan later added two cases on the sequencer (C1 and C2), and a re
 first landing, which ran copies of the tree bench by bench, added F1 to F5. A review of the
 first revision and of the revision B plan added G1 to G4 and B1 to B5. Each row keeps the
 failing case, how bad it was, what changed, and the run or test that covers it now.
-Status is as of the runs named in the README, with gause_ladder and gause_follower drawn and
-extracted (capacitance only) and every other block from its schematic.
+Status is as of the runs named in the README (CI run of 8692064 unless a row names another),
+with gause_ladder and gause_follower drawn and extracted (capacitance only) and every other
+block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -42,15 +43,13 @@ extracted (capacitance only) and every other block from its schematic.
        switch of that fraction sits in series with R0, so the term cancels in the ratio.
        The declared ratios include switches and chopper.
      - ``ladder`` bench: an operating point per code prints each ratio against its declared
-       value and the largest Ron/R2. At tt every code is within 0.0067 % of its declared ratio
-       and the largest Ron/R2 is 0.372 % (``ladder_switch_fraction`` row, met). Over tt,
-       slow_cold, fast_hot and the four crossings the worst ratio error is 0.67 % (code 0 at
-       fast_hot, open-switch leakage with no switch closed), and each code's error spreads by
-       at most 0.15 points at codes 4 to 15. At codes 1 to 3 it spreads by 0.39, 0.26 and
-       0.19 points, driven by the same leakage at fast_hot, which the bench does not separate
-       from the switch term, so the 0.2 % test stays open (listed). The drawn ladder alone
-       (``ladder_ratios``, gause_ladder configuration) reads 0.005, 0.058 and 0.656 % at the
-       three corners.
+       value and the largest Ron/R2. At tt every code is within 0.0066 % of its declared ratio
+       and the largest Ron/R2 is 0.388 % (``ladder_switch_fraction`` row, met). With the
+       T-switches of B2, the worst ratio error over tt, slow_cold, fast_hot and the five
+       crossings is 0.121 % (code 0 at fast_hot), and each code's error spreads by at most
+       0.14 points over the eight runs, so the 0.2 % test is met (it was 0.39 points at code 1
+       before, from open-switch leakage). The drawn ladder alone (``ladder_ratios``,
+       gause_ladder configuration) reads 0.014, 0.059 and 0.097 % at the three corners.
    * - R3
      - One rhigh width cannot give both 0.3 % ratio sigma and a short code-0 time constant,
        and mixed unit geometries shift the ratios in mismatch runs.
@@ -60,19 +59,20 @@ extracted (capacitance only) and every other block from its schematic.
      - 30-sample rows amplitude_error_mismatch and electrode_current_mismatch; a
        30-sample run of the ``ladder`` bench. The one-geometry ladder is built (244 units of
        1 x 40 um). ``make mismatch`` runs the ladder bench over 30 fixed-seed samples and
-       prints each code's 3-sigma ratio error: at most 0.72 % (code 11), and the worst
-       sample's worst code is 0.73 % (``ladder_ratio_mismatch`` row, met against 1 %). The
-       30-sample rows met at tt: amplitude error 0.44 to 0.71 % and mean electrode
-       current 0.42 to 5.71 nA over the 30 samples (``amplitude`` and ``charge`` benches).
+       prints each code's 3-sigma ratio error (first revision: at most 0.72 %, code 11; not
+       rerun). The worst sample's worst code is 0.56 % (``ladder_ratio_mismatch`` row, met
+       against 1 %). The 30-sample rows met at tt: amplitude error 0.40 to 0.74 % and mean
+       electrode current 0.18 to 5.05 nA over the 30 samples (``amplitude`` and ``charge``
+       benches).
    * - R4
      - The follower had no inverting input port, so a bench could not open its loop.
      - serious
      - gause_follower has INM. The top level ties DRV to INM, and the stability bench
        wires the leaves itself and breaks that tie with an LC break.
      - ``stability`` bench, both modes. Met with the real chopper and ladder at codes 0 and
-       15, both electrodes, loopback and both output levels: 69.2 deg at tt, 75.8 deg at
-       slow_cold and 61.5 deg at fast_hot. The drawn follower alone (``follower_stability``,
-       gause_follower configuration, 1 pF at DRV) gives 64.4, 72.1 and 56.2 deg.
+       15, both electrodes, loopback and both output levels: 69.2 deg at tt, 75.9 deg at
+       slow_cold and 61.3 deg at fast_hot. The drawn follower alone (``follower_stability``,
+       gause_follower configuration, 1 pF at DRV) gives 64.4, 72.1 and 56.2 deg (G4).
    * - R5
      - After a power-down in loopback the counter wakes with a random code and TEST_EN is
        already synchronised high, so it is never cleared.
@@ -165,14 +165,15 @@ extracted (capacitance only) and every other block from its schematic.
      - Run times in the README and the CI wall time there. After the last recut a
        clean-clone CI run took 38 minutes against the 30-minute aim (56 before it), so the
        aim stays listed after three attempts (design notes). The CI run of 7ea1dd6, with
-       the model, logic, flow and faults added, took 55 minutes.
+       the model, logic, flow and faults added, took 55 minutes, and that of 8692064, with the
+       T-switch ladder and trtol 20 in three benches, 44 minutes.
    * - F3
      - The stability bench stood an ideal resistor in for the ladder and loaded only E_low.
      - serious
      - The bench wires the real chopper and ladder at codes 0 and 15, the refmux, the pad and
        both electrode models, and loopback with the tester load.
      - ``stability`` bench, worst of both modes, both electrodes and both output levels:
-       69.2, 75.8 and 61.5 deg at tt, slow_cold and fast_hot. Met.
+       69.2, 75.9 and 61.3 deg at tt, slow_cold and fast_hot. Met.
    * - F4
      - Once the chain's normal half held CLK low, nothing showed a running clock's effect on
        the plateau in normal mode.
@@ -195,29 +196,34 @@ extracted (capacitance only) and every other block from its schematic.
      - serious
      - Every target that runs a bench depends on ``layout``. ``scripts/packages.sh`` installs
        the Debian packages, and ``make demo``, ``make test`` and ``.ci/run`` all call it.
-     - ``make demo`` and then ``make check`` on a fresh clone with an empty HOME, recorded in
-       the README.
+     - ``make demo`` on a fresh clone with an empty HOME, and ``.ci/run`` (which runs ``make
+       check``) on another, both recorded in the README.
    * - G2
      - The crossings left out fast and hot at the low supply, and ran before the core was drawn.
      - serious
      - ``crossings/gause.toml`` gains ``ff_hot_low_vdd`` (ff, 1.08 V, 70 C, bcs), and ``make
        crossings`` runs the chip's configuration, so the drawn blocks are extracted.
-     - ``doc/crossings.md``: every crossing's row beside its limit, with the commit and the
-       blocks that were schematics. The full table comes again when all five blocks are drawn.
+     - ``doc/crossings.md`` (commit 76f92f3): every row holds at every crossing, the amplitude
+       error at most 0.591 % (ff_hot_low_vdd). The full table comes again when all five blocks
+       are drawn.
    * - G3
      - At code 15 the stability bench reads -180 deg at DC, from a positive path through the
        VCM pin's 500 Ohm.
      - minor
      - Explained in the design notes from a run with the VCM source near 0.
-     - ``stability`` bench at tt with ``--at rvcm=1m`` (design notes).
+     - ``stability`` bench at tt with ``--at rvcm=1m``: at code 15 the phase at 1 Hz returns
+       to -0.15 to -0.30 deg and the margin at crossover moves by 0.19 deg at most (design
+       notes). Code 0 on the low plateau still reads -180 deg, from the T-switch hold (B2).
    * - G4
      - The drawn follower alone read 56.2 deg at fast_hot and the chip's stability bench
        61.5 deg, with no run to say which source is closer to the chip.
      - minor
      - The ``follower_ladder`` bench runs the follower bench with the real chopper and ladder
        as its source. Revision B aims at 60 deg on both benches.
-     - ``follower_ladder`` against ``follower_stability`` at fast_hot (design notes); both at
-       every corner and crossing after the class-AB step.
+     - ``follower_ladder`` against ``follower_stability`` at fast_hot: 61.25 deg with the real
+       source, 56.16 deg with the string, 61.29 deg in the chip, so the source accounts for the
+       difference (design notes). Both benches at every corner and crossing after the
+       class-AB step.
    * - B1
      - A class-AB pull-down hung on today's first stage pulls the mirror out of saturation at
        70 C and collapses the first stage's gain.
@@ -231,9 +237,11 @@ extracted (capacitance only) and every other block from its schematic.
      - serious
      - Steps 8 to 15 are T-switches whose middle node is held at DRV, through a 1 MOhm and
        0.5 pF filter, while the step is open.
-     - The ``ladder`` bench prints each open branch's current at code 0; the amplitude bench
-       at every corner and crossing, at most 0.8 % (figures in the README and
-       ``doc/crossings.md``).
+     - The ``ladder`` bench prints each open branch's current at code 0 (at fast_hot 1.08 nA
+       into OUT before, code 0 at -0.668 %; -0.121 % after). The amplitude row reads 0.399,
+       0.384 and 0.602 % at the three corners and at most 0.591 % at the crossings, against the
+       0.8 % target. Met. Holding the middle nodes straight at DRV cost 4.7 deg of margin at
+       fast_hot, which the filter recovered (61.3 deg, design notes).
    * - B3
      - A power-down clamp from DRV to VSS would drive 1.0 uA from VCM through E_low for the
        whole power-down.
@@ -246,7 +254,7 @@ extracted (capacitance only) and every other block from its schematic.
      - moderate
      - The output stage's line is 0.85 uA as the supply bench loads it.
      - The supply breakdown by branch at tt, before the class-AB step (``supply_branches``
-       bench, design notes) and again after it.
+       bench, design notes: output stage 2.08 uA of 3.34 uA) and again after it.
    * - B5
      - The chopper's locked row accepted a balance branch in phase with TOP.
      - low

@@ -95,7 +95,7 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 E_low electrode and 10 kHz tone unless stated. The ladder and follower are drawn and
 simulated extracted (capacitance only), and the other blocks are schematics with estimated
 wire loads and the logic as sg13g2_stdcell transistors. The figures are from the CI run of
-commit 7ea1dd6 (`signoff run signoff/gause.toml`), except where a row names another run.
+commit 8692064 (`signoff run signoff/gause.toml`), except where a row names another run.
 Nothing in this table comes from the model.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
@@ -103,26 +103,30 @@ Nothing in this table comes from the model.
 | VDD current, enabled | normal mode, code 0, 1 MHz CLK | 3.34 uA | | | 6 uA at tt |
 | VDDL (logic) current | normal mode, 1 MHz CLK | 0.132 uA | | | |
 | VDD current, power-down | EN low, tone and CLK running | | | 6.17 nA | 20 nA |
-| DRV amplitude error | worst of 16 codes | 0.414 % | 0.384 % | 1.150 % | 2 % |
-| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.41 to 0.68 % | | | 2 % |
-| DRV amplitude error, clock running | code 15, CLK at 1 MHz | 0.071 % | 0.127 % | 0.110 % | 2 % |
-| mean electrode current | worst of 16 codes | 0.44 nA | 0.61 nA | 3.03 nA | 40 nA |
-| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.08 to 8.16 nA | | | 40 nA |
-| phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 69.2 deg | 75.8 deg | 61.5 deg | 55 deg |
-| start-up | EN rising to DRV within 1 % | 2.32 us | 3.81 us | 2.32 us | 100 us |
-| settling to 1 % | worst code and edge, E_low and E_high | 3.05 us | 4.08 us | 2.09 us | 10 us |
+| DRV amplitude error | worst of 16 codes | 0.399 % | 0.384 % | 0.602 % | 2 % |
+| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.40 to 0.74 % | | | 2 % |
+| DRV amplitude error, clock running | code 15, CLK at 1 MHz | 0.065 % | 0.128 % | 0.116 % | 2 % |
+| mean electrode current | worst of 16 codes | 0.44 nA | 0.61 nA | 1.41 nA | 40 nA |
+| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.18 to 5.05 nA | | | 40 nA |
+| phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 69.2 deg | 75.9 deg | 61.3 deg | 55 deg |
+| start-up | EN rising to DRV within 1 % | 1.92 us | 3.86 us | 2.44 us | 100 us |
+| settling to 1 % | worst code and edge, E_low and E_high | 2.84 us | 3.80 us | 2.12 us | 10 us |
 | loopback ratio error | ATEST over DRV against 0.5, worst of 16 codes | 0.48 % | 0.53 % | 0.43 % | 3 % |
-| loopback ratio, E_low on ELEC | code 15, 10 kHz (vcm_loopback bench, schematic) | 0.170 | | | loopback needs ELEC open |
+| loopback ratio, E_low on ELEC | code 15, 10 kHz (vcm_loopback bench, schematic, first revision) | 0.170 | | | loopback needs ELEC open |
+
+Of the 0.132 uA on VDDL, 0.104 uA is the RDY comparator's sense leg and 28 nA the sequencer
+(`supply_branches` bench at tt, schematic).
 
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). The crossings (ss at 70 C and 1.08 V, ff at 0 C and
-1.08 V, ss with bcs resistors, ff with wcs resistors) are kept in `doc/crossings.md`, and every
-specification row holds there.
+1.08 V, ff at 70 C and 1.08 V with bcs, ss with bcs resistors, ff with wcs resistors) are kept
+in `doc/crossings.md`, and every specification row holds there, the amplitude error within
+0.591 % and the phase margin at least 61.3 deg.
 
 ## Plots
 
 Written by `make plots PLOT_RUN=build/signoff/gause/spec` (`scripts/plots.tcl`) from the records
-of the CI run of commit 7ea1dd6, with the ladder and follower extracted and the other blocks
+of the CI run of commit 8692064, with the ladder and follower extracted and the other blocks
 from their schematics.
 
 ![DRV and ELEC over the 16 codes](gause_levels.png)
@@ -156,7 +160,7 @@ the 16 measured ratios, the follower as offset, DC gain, one pole and output res
 Rdivider, Rref and the ladder current into VCM), compiled by OpenVAF. Its parameters are
 measured at each corner by the `model` bench from the block netlists, and the model then
 matches the transistors on ELEC peak-to-peak at codes 0, 5, 10 and 15 (10 kHz, E_low) within
-0.52 % at tt, 0.76 % at slow_cold and 0.49 % at fast_hot (CI run of commit 7ea1dd6, ladder
+0.89 % at tt, 0.91 % at slow_cold and 0.68 % at fast_hot (CI run of commit 8692064, ladder
 and follower extracted, the other blocks from their schematics; limit 2 %). `doc/model.md` gives its equations and parameters, and
 `doc/model_long.md` its records from 1 Hz to 10 kHz with E_low and E_high. The model leaves
 out the supply current, the sequencer and the chopper's charge injection.
@@ -171,7 +175,7 @@ gause_ctrl is synthesised from `rtl/gause_ctrl.sv` onto sg13g2_stdcell and runs 
   loopback left at code 6 and entered again without a reset, TEST_STEP held high through
   the release of RST_N, RDY and TEST_EN, both limits of the pin rule at both CLK phases, the
   wrap from 15 to 0, RDY falling in loopback and the synchroniser latency (the code changes
-  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit 7ea1dd6).
+  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit 8692064).
   A TEST_STEP rise up to 2.5 CLK periods after TEST_EN rises is lost and one from 2.75
   periods on is counted, inside the pin rule's 5 periods.
 - Reset test (`tb/gause_ctrl_reset_tb.sv`): the synthesised netlist on the kit's cell models,

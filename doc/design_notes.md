@@ -250,6 +250,14 @@ whole-chip figures from the signoff runs named in the README.
   run of 7ea1dd6 took 3,305 s, its chip runs summing to 19,696 core-seconds (211 of them the
   model, logic and flow benches) and its faults to 168 s; every figure came out the same in
   all three.
+- **The T-switch ladder cost about 12 % in every transient.** It adds 46 MOS devices, 17 rhigh
+  units and a MIM capacitor to the extracted ladder (440 devices against 376). The charge bench
+  at tt took 189 s against 168 s for the first revision, the two trees side by side. The
+  amplitude, charge and supply benches now run at trtol 20, each after a measured comparison
+  (the decks give it), and the CI run of 8692064 summed to 17,477 core-seconds in 2,619 s,
+  against 19,696 and 3,305 s for 7ea1dd6. The ladder bench grew from about 7 s to 32 s a run,
+  because its operating points now include the bias block and the follower, whose input loads
+  OUT and whose output holds the T-switches. The 30-minute aim stays listed.
 - **Corners every 1 ns cut the clocked records by a fifth.** Over 60 us of the supply bench
   at tt, corners every 0.5, 1 and 2.5 ns took 8,666, 5,815 and 4,272 points and 129, 105 and
   84 s, with the supply current at 3.3319, 3.3326 and 3.3342 uA and the VDDL current at

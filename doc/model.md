@@ -60,6 +60,13 @@ a0 12,553, fp 363 Hz (4.6 MHz gain-bandwidth), rout 618 kOhm, vos 0.18 mV, rdiv 
 rref 100.05 kOhm and rtest 1.13 kOhm. The CI run of commit 7ea1dd6 gave the same figure
 at every code and corner in 56, 53 and 51 s, with eight runs sharing the cores.
 
+With the ladder's T-switches and hold filter (CI run of commit 8692064, 59, 59 and 58 s) the
+model reads +0.50, +0.22, -0.89 and -0.18 % at codes 0, 5, 10 and 15 at tt, +0.74, +0.32,
+-0.91 and -0.19 % at slow_cold and +0.32, +0.07, -0.68 and -0.21 % at fast_hot, so
+`electrode_pp_error_pct` is 0.89, 0.91 and 0.68 %. Code 10 moved from about -0.45 % to
+-0.9 %, with the transistors' swing the larger, while the ladder bench's ratio_10 still equals
+the declared one. The cause has not been traced; the row's limit is 2 %.
+
 With the planted fault that builds R2_15 from half its units (`tests/faults/r2_15_half.patch`,
 applied to a copy and run once at tt), ratio_15 moved from 0.0019947 to 0.0023955, the model's
 code-15 swing from 0.0575 mV to 0.0690 mV and the transistors' from 0.0576 mV to 0.0692 mV,
@@ -70,8 +77,9 @@ fault is caught by the amplitude row, not by this one.
 
 `make model-long` runs the model bench at tt, then `scripts/model_long.tcl` on its run folder:
 the model alone with a square tone at 1 Hz to 10 kHz, codes 0 and 15, E_low and E_high, 6.25
-periods each. It writes `doc/model_long.md`, failures included. In the run recorded there all 36
-records ran; the whole `make model-long` took 62 s, 8 s of it the records. At 1 Hz and up to 300 Hz ELEC is the DC divider of Rdivider and the
+periods each. It writes `doc/model_long.md`, failures included. In the run recorded there (the
+tree of commit 8692064, with the T-switch ladder) all 36 records ran. On the first revision the
+whole `make model-long` took 62 s, 8 s of it the records. At 1 Hz and up to 300 Hz ELEC is the DC divider of Rdivider and the
 electrode (74.8 mV and 124.9 mV peak-to-peak at code 0 with E_low and E_high), steady from the
 first whole period on. Above 1 kHz the electrode's capacitance takes over (29.9 mV at 10 kHz
 with E_low, as the transistors' 29.8 mV).
