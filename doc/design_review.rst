@@ -196,8 +196,9 @@ block from its schematic.
      - serious
      - Every target that runs a bench depends on ``layout``. ``scripts/packages.sh`` installs
        the Debian packages, and ``make demo``, ``make test`` and ``.ci/run`` all call it.
-     - ``make demo`` on a fresh clone with an empty HOME, and ``.ci/run`` (which runs ``make
-       check``) on another, both recorded in the README.
+     - ``make demo`` on a fresh clone with an empty HOME (commit cf2963b, exit 0), and
+       ``.ci/run``, which runs ``make check``, on another (commit 8692064, exit 0), both
+       recorded in the README. Met.
    * - G2
      - The crossings left out fast and hot at the low supply, and ran before the core was drawn.
      - serious

@@ -125,18 +125,20 @@ outside CI too.
 - R8, VDDL current: 0.132 uA in normal mode with CLK at 1 MHz (`supply` bench) and 0.141 uA
   in loopback with CLK at 100 kHz (`loopback` bench), CI run of 8692064. Of the 0.132 uA that the header delivers in normal mode, 0.104 uA
   is the RDY comparator's sense leg and 28 nA the sequencer (`supply_branches` bench).
-- Tolerances, each from a measured comparison at tt (the deck says which): the amplitude,
-  charge and supply benches run at trtol 20, and the loopback and chain benches with 1 fF on
-  every node (cshunt), which carried them through stalls at ff and 0 C and at the slow_cold
-  wake-up that came with the T-switch ladder. At code 15, reltol 1e-5 moves the amplitude
-  error from 0.072376 % to 0.072394 % (`vcm_source` bench, first revision), far under a tenth
-  of its margin. The settling bench runs at reltol 1e-5, since at 1e-4 codes 10 to 15 read up
-  to 1.1 us slower (design notes).
-- Crossings, `make -j5 crossings` on commit 76f92f3: the ladder, stability, amplitude, start-up and loopback
-  benches at the five crossings, ladder and follower extracted (`doc/crossings.md`). Every
-  specification row holds there: amplitude error at most 0.591 % (ff_hot_low_vdd), phase margin
-  at least 61.3 deg, loopback ratio error at most 0.533 %. The tt-only `ladder_switch_fraction`
-  row reads up to 0.96 % there while the ratios stay within 0.12 %, which is listed.
+- Tolerances, each from a measured comparison (the deck says which): the amplitude, charge
+  and supply benches run at trtol 20, the amplitude stimulus has a corner every 0.5 ns on each
+  edge, and the loopback and chain benches put 1 fF on every node (cshunt). The last two
+  carried the benches through stalls that came with the T-switch ladder (loopback at ff and
+  0 C, the chain's wake-up at slow_cold, one amplitude mismatch sample; design notes). At
+  code 15, reltol 1e-5 moves the amplitude error from 0.072376 % to 0.072394 % (`vcm_source`
+  bench, first revision), far under a tenth of its margin. The settling bench runs at reltol
+  1e-5, since at 1e-4 codes 10 to 15 read up to 1.1 us slower (design notes).
+- Crossings, `make -j5 crossings` on commit 76f92f3: the ladder, stability, amplitude, start-up
+  and loopback benches at the five crossings, ladder and follower extracted
+  (`doc/crossings.md`). Every specification row holds there: amplitude error at most 0.591 %
+  (ff_hot_low_vdd), phase margin at least 61.3 deg, loopback ratio error at most 0.533 %. The
+  tt-only `ladder_switch_fraction` row reads up to 0.96 % there while the ratios stay within
+  0.12 %, which is listed.
 
 ## Getting started
 
@@ -156,6 +158,10 @@ and `.ci/run` all call it. `.ci/run` then checks that the other tools are there.
 | `make check` | everything CI runs: the Debian packages, the Tcl tests, then `signoff run` on each configuration in `signoff/` |
 
 `scripts/packages.sh` needs root (or sudo without a password) only when a package is missing.
+Both commands were run as a new user would, each on a fresh clone with an empty HOME: `make
+demo` on commit cf2963b (exit 0 in 636 s, every code of the table within 0.4 % of its declared
+ratio), and `make check` through `.ci/run` on commit 8692064 (exit 0 in 2619 s, SIGNOFF PASS for
+all three configurations).
 
 Other targets: `make netlist` (xschem leaf netlists into `build/netlist`), `make layout`
 (the Magic scripts in `layout/` write the drawn blocks into `build/gds` and print the foot
