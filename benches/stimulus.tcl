@@ -1,10 +1,9 @@
 #!/usr/bin/env tclsh
 # Writes the logic-pin sources of every bench, one include each in benches/pins/.
 # Every 5 ns edge is a straight ramp with a corner every 1 ns (0.5 ns in the amplitude bench,
-# below). The kit's PSP103 and r3_cmc
-# models have no limiting, so a time step that jumps across a logic edge can send a Newton
-# iterate to NaN, from which ngspice never recovers ("Timestep too small"); the corners cut
-# the step along the ramp without changing the waveform.
+# below). The kit's PSP103 and r3_cmc models have no limiting, so a time step that jumps across
+# a logic edge can send a Newton iterate to NaN, from which ngspice never recovers ("Timestep
+# too small"); the corners cut the step along the ramp without changing the waveform.
 
 # usage: tclsh stimulus.tcl [OUTPUT_FOLDER]
 set here [file dirname [file normalize [info script]]]
@@ -177,12 +176,13 @@ proc write_pins {name title body} {
 # BENCHES
 proc tone {stop} { return [pin tone [square 20.0 100.0 $stop]] }
 
-# Code 0 reads 0.012 points lower in its first period than in a second one (tt), from the
-# electrode charging away from the operating point
 # With corners every 1 ns, one of the 30 mismatch samples stalled at an ATT edge once the ladder
 # had its T-switches. Every 0.5 ns carried all 33 runs through, in less time at trtol 20 than
 # 1 ns took at the default.
 set corners_per_edge 10
+
+# Code 0 reads 0.012 points lower in its first period than in a second one (tt), from the
+# electrode charging away from the operating point
 write_pins amplitude "ATT steps on the TONE rising edges, one period per code" \
     [join [list [tone 1630.0] [pin clk {}] [att_pins [code_steps 120.0 100.0]] [normal_mode]] "\n"]
 set corners_per_edge 5
