@@ -115,7 +115,7 @@ demo: packages netlist synth layout
 
 # CROSSINGS: each block's shortest bench once at every crossing, outside CI (make -j4 crossings)
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low_vdd ss_res_bcs ff_res_wcs
-CROSS_BENCHES := ladder stability amplitude startup loopback
+CROSS_BENCHES := ladder follower_stability stability amplitude startup loopback
 CROSS_LOGS    := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).log))
 
 crossings: netlist synth layout

@@ -1,5 +1,5 @@
 * BIAS
-* The chip's bias path in kit devices: IBIAS into the NMOS reference stack, the 0.8x NMOS leg,
+* The chip's bias path in kit devices: IBIAS into the NMOS reference stack, the 0.4x NMOS leg,
 * and the PMOS diode that sets IBP. The power-down switches are left out.
 .subckt follower_bias ibp vdd vss
 Ibias vss ibias {ibias}
@@ -7,9 +7,9 @@ Rbias ibias vss 100meg
 Cbias ibias vss 1p
 Xref_top ibias ibias ref_mid vss sg13_lv_nmos w=20u l=1u ng=5 m=1
 Xref_bot ref_mid ibias vss vss sg13_lv_nmos w=5u l=10u ng=5 m=1
-Xleg_top ibp ibias leg_mid vss sg13_lv_nmos w=16u l=1u ng=4 m=1
-Xleg_bot leg_mid ibias vss vss sg13_lv_nmos w=4u l=10u ng=4 m=1
-Xdiode ibp ibp vdd vdd sg13_lv_pmos w=4u l=4u ng=2 m=1
+Xleg_top ibp ibias leg_mid vss sg13_lv_nmos w=8u l=1u ng=2 m=1
+Xleg_bot leg_mid ibias vss vss sg13_lv_nmos w=2u l=10u ng=2 m=1
+Xdiode ibp ibp vdd vdd sg13_lv_pmos w=8u l=8u ng=4 m=1
 .ends
 
 * LADDER-LIKE SOURCE

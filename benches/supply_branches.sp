@@ -11,8 +11,13 @@ GAUSE supply current by branch: the supply bench's record, averaged over code 0 
 * --schematic.
 
 * FOLLOWER
-.save @n.xdut.xfollower.xmtail.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmtail.nsg13_lv_pmos[ibe]
-.save @n.xdut.xfollower.xmsource.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmsource.nsg13_lv_pmos[ibe]
+.save @n.xdut.xfollower.xmtail_src.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmtail_src.nsg13_lv_pmos[ibe]
+.save @n.xdut.xfollower.xmtop_src.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmtop_src.nsg13_lv_pmos[ibe]
+.save @n.xdut.xfollower.xmnb_psrc.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmnb_psrc.nsg13_lv_pmos[ibe]
+.save @n.xdut.xfollower.xmc_psrc.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmc_psrc.nsg13_lv_pmos[ibe]
+.save @n.xdut.xfollower.xmn_psrc.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmn_psrc.nsg13_lv_pmos[ibe]
+.save @n.xdut.xfollower.xmpref_pu.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmpref_pu.nsg13_lv_pmos[ibe]
+.save @n.xdut.xfollower.xmpu.nsg13_lv_pmos[ise] @n.xdut.xfollower.xmpu.nsg13_lv_pmos[ibe]
 .save @n.xdut.xfollower.xminm_src.nsg13_lv_pmos[ibe] @n.xdut.xfollower.xminp_src.nsg13_lv_pmos[ibe]
 .save @n.xdut.xfollower.xminm_drn.nsg13_lv_pmos[ibe] @n.xdut.xfollower.xminp_drn.nsg13_lv_pmos[ibe]
 

@@ -24,16 +24,24 @@ proc place {type x y args} {
 }
 
 # TRUNKS
-# Every shared net runs on a vertical Metal3 trunk in the channel at the left edge. The order
-# keeps INP beside VDD and away from INM, and DRV away from TAIL. GATE gets empty tracks (-)
-# on both sides, because every femtofarad on it lowers the output pole.
-set nets {INP VDD TAIL IBP INM VSS DRV PD - GATE - INM_MID MIRROR INP_MID DIODE_MID OUT_MID DIODE_LOW OUT_LOW}
+# Every shared net runs on a vertical Metal3 trunk in the channel at the left edge. Nets in
+# braces share a track, one above the other, and the script stops if their spans meet.
+# Ports come first, INP beside VDD and away from INM, and DRV far from the output stage's
+# high-impedance nodes. FOLD, MIRROR, NG, PG and PGS take the tracks nearest the devices,
+# with empty tracks (-) between them, because every femtofarad on them costs phase margin.
+set nets {
+    INP VDD TAIL IBP INM VSS DRV PD PDB VBC
+    {INM_MID NBD_MID} {INP_MID PREF_MID} {TAIL_MID MREF} {TOP_MID VP1} {NB_MID VN1}
+    {C_MID BOT_MID} N_MID VBP VBN VNB - PGS - {MIRROR PG} - {FOLD NG}
+}
 set trunk_pitch 0.9
 set index 0
-foreach net $nets {
-    if {$net ne "-"} {
-        set trunk($net) [expr {0.6 + $index * $trunk_pitch}]
-        set span($net) {}
+foreach track $nets {
+    foreach net $track {
+        if {$net ne "-"} {
+            set trunk($net) [expr {0.6 + $index * $trunk_pitch}]
+            set span($net) {}
+        }
     }
     incr index
 }
@@ -55,7 +63,8 @@ proc bus {net y x_end} {
 # ROWS
 # A unit is {type w l left gate right}. Every device has its own diffusion and its gate
 # contact on top, and both diffusion strips run down to the Metal2 buses below the row.
-# Buses are stacked in the order given, and a - leaves a track empty.
+# Buses are stacked in the order given, the first nearest the devices, and a - leaves a
+# track empty. Returns the row's bottom, its right end and the height of each strip bus.
 proc row {top units gate_nets strip_nets} {
     global x_start
     set gap 0.62
@@ -72,7 +81,7 @@ proc row {top units gate_nets strip_nets} {
     set y0 [expr {$top - $pad_top_max - 0.45 - ([llength $gate_nets] - 1) * 0.6 - 0.18}]
     set strip_low [expr {$y0 - $w_max / 2.0 - 0.025}]
 
-    set x $x_start
+    set x [expr {$x_start + [lindex $units 0 2] / 2.0}]
     set previous ""
     set ends {}
     foreach unit $units {
@@ -116,14 +125,17 @@ proc row {top units gate_nets strip_nets} {
         incr k
     }
     set k 0
+    set lanes {}
     foreach net $strip_nets {
         if {$net ne "-"} {
-            bus $net [expr {$strip_low - 0.5 - $k * 0.6}] [tcl::mathfunc::max {*}[dict get $ends strip:$net]]
+            set y_bus [expr {$strip_low - 0.5 - $k * 0.6}]
+            bus $net $y_bus [tcl::mathfunc::max {*}[dict get $ends strip:$net]]
+            dict set lanes $net $y_bus
         }
         incr k
     }
     set bottom [expr {$strip_low - 0.5 - ([llength $strip_nets] - 1) * 0.6 - 0.18}]
-    return [list $bottom $x_end]
+    return [list $bottom $x_end $lanes]
 }
 
 # Substrate or well tie along a row, strapped on Metal2 to its supply trunk
@@ -142,147 +154,264 @@ proc tap {top x_end diffusion contact net} {
     return [expr {$top - 0.3}]
 }
 
+# Rows stacked downwards from y, a tie above each row and one below the last. Each tie is
+# as long as the longer of its two neighbours. A fourth element in a row's spec is the
+# highest its tie may sit, and a second tie is added there when the first is higher.
+# Returns the next free height, the right end of every row and the strip buses of every row.
+proc stack {y rows diffusion contact net} {
+    set x_ends {}
+    set lanes {}
+    set ties {}
+    set x_previous 0
+    foreach spec $rows {
+        lassign $spec units gate_nets strip_nets limit
+        if {$limit ne "" && $y > $limit} {
+            lappend ties [list $y $x_previous]
+            set y $limit
+            set x_previous 0
+        }
+        set tie_y $y
+        lassign [row [expr {$y - 0.65}] $units $gate_nets $strip_nets] y x_end row_lanes
+        lappend ties [list $tie_y [expr {max($x_previous, $x_end)}]]
+        lappend x_ends $x_end
+        lappend lanes $row_lanes
+        set x_previous $x_end
+        set y [expr {$y - 0.35}]
+    }
+    lappend ties [list $y $x_previous]
+    foreach tie $ties {
+        tap {*}$tie $diffusion $contact $net
+    }
+    return [list [expr {$y - 0.3}] $x_ends $lanes]
+}
+
 # TOP CELL
 cellname create gause_follower
 load gause_follower
 
 # UNITS
 # The dummies at both ends of every matched row have gate and diffusions on their supply.
-set p_tail  {sg13_lv_pmos 2 4}
-set p_src   {sg13_lv_pmos 8 4}
-set p_drn   {sg13_lv_pmos 8 1}
-set n_top   {sg13_lv_nmos 10 1}
-set n_bot   {sg13_lv_nmos 4 10}
+set p_unit     {sg13_lv_pmos 2 8}
+set p_top      {sg13_lv_pmos 8 1}
+set p_in_src   {sg13_lv_pmos 8 4}
+set p_in_drn   {sg13_lv_pmos 8 1}
+set p_pull     {sg13_lv_pmos 2 1}
+set p_float    {sg13_lv_pmos 1 2}
+set n_pull     {sg13_lv_nmos 1 2}
+set n_float    {sg13_lv_nmos 0.5 2}
+set n_top      {sg13_lv_nmos 8 1}
+set n_unit     {sg13_lv_nmos 2 16}
+set n_mirror   {sg13_lv_nmos 4 20}
+set n_replica  {sg13_lv_nmos 2 20}
+set p_clamp    {sg13_lv_pmos 0.3 0.5}
+set n_clamp    {sg13_lv_nmos 0.3 0.13}
 
-set source      [list {*}$p_tail VDD IBP DRV]
-set tail        [list {*}$p_tail VDD IBP TAIL]
-set tail_dummy  [list {*}$p_tail VDD VDD VDD]
-set inm_src     [list {*}$p_src TAIL INM INM_MID]
-set inp_src     [list {*}$p_src TAIL INP INP_MID]
-set inm_src_r   [list {*}$p_src INM_MID INM TAIL]
-set inp_src_r   [list {*}$p_src INP_MID INP TAIL]
-set src_dummy   [list {*}$p_src VDD VDD VDD]
-set inm_drn     [list {*}$p_drn INM_MID INM MIRROR]
-set inp_drn     [list {*}$p_drn INP_MID INP GATE]
-set inm_drn_r   [list {*}$p_drn MIRROR INM INM_MID]
-set inp_drn_r   [list {*}$p_drn GATE INP INP_MID]
-set drn_dummy   [list {*}$p_drn VDD VDD VDD]
-set diode_top   [list {*}$n_top DIODE_MID MIRROR MIRROR]
-set out_top     [list {*}$n_top OUT_MID MIRROR GATE]
-set diode_top_r [list {*}$n_top MIRROR MIRROR DIODE_MID]
-set out_top_r   [list {*}$n_top GATE MIRROR OUT_MID]
-set top_dummy   [list {*}$n_top VSS VSS VSS]
-set diode_bot1  [list {*}$n_bot DIODE_LOW MIRROR DIODE_MID]
-set out_bot1    [list {*}$n_bot OUT_MID MIRROR OUT_LOW]
-set out_bot2    [list {*}$n_bot VSS MIRROR OUT_LOW]
-set diode_bot2  [list {*}$n_bot DIODE_LOW MIRROR VSS]
-set bot_dummy   [list {*}$n_bot VSS VSS VSS]
+proc unit {size args} {
+    return [list {*}$size {*}$args]
+}
 
-# PMOS: mirrors from IBP, then the input pair, source level over drain level
-set y 0
-set x_right 0
+set p_dummy    [unit $p_unit VDD VDD VDD]
+set tail_src   [unit $p_unit VDD IBP TAIL_MID]
+set top_src    [unit $p_unit VDD IBP TOP_MID]
+set nb_src     [unit $p_unit VDD IBP NB_MID]
+set c_src      [unit $p_unit VDD IBP C_MID]
+set n_src      [unit $p_unit VDD IBP N_MID]
+
+set top_dummy  [unit $p_top VDD VDD VDD]
+set tail_cas   [unit $p_top TAIL_MID IBP TAIL]
+set top_cas    [unit $p_top TOP_MID IBP PG]
+set nb_cas     [unit $p_top NB_MID IBP VNB]
+set c_cas      [unit $p_top C_MID IBP VBC]
+set n_cas      [unit $p_top N_MID IBP VBN]
+
+set src_dummy  [unit $p_in_src VDD VDD VDD]
+set inm_src    [unit $p_in_src TAIL INM INM_MID]
+set inp_src    [unit $p_in_src TAIL INP INP_MID]
+set inm_src_r  [unit $p_in_src INM_MID INM TAIL]
+set inp_src_r  [unit $p_in_src INP_MID INP TAIL]
+set drn_dummy  [unit $p_in_drn VDD VDD VDD]
+set inm_drn    [unit $p_in_drn INM_MID INM MIRROR]
+set inp_drn    [unit $p_in_drn INP_MID INP FOLD]
+set inm_drn_r  [unit $p_in_drn MIRROR INM INM_MID]
+set inp_drn_r  [unit $p_in_drn FOLD INP INP_MID]
+
+set pu_dummy   [unit $p_pull VDD VDD VDD]
+set pu         [unit $p_pull VDD PG DRV]
+set pu_ref     [unit $p_pull VDD VP1 VP1]
+set fp_dummy   [unit $p_float VDD VDD VDD]
+set fp         [unit $p_float PG VBP NG]
+set fp_ref     [unit $p_float VP1 VBP VBP]
+
+set nd_dummy   [unit $n_pull VSS VSS VSS]
+set nd         [unit $n_pull VSS NG DRV]
+set nd_ref     [unit $n_pull VSS VN1 VN1]
+set fn_dummy   [unit $n_float VSS VSS VSS]
+set fn         [unit $n_float NG VBN PGS]
+set fn_ref     [unit $n_float VN1 VBN VBN]
+
+set ntop_dummy [unit $n_top VSS VSS VSS]
+set bot_cas    [unit $n_top NG VNB BOT_MID]
+set nbd_cas    [unit $n_top NBD_MID VNB VNB]
+set pref_cas   [unit $n_top PREF_MID VNB VBP]
+
+set n_dummy    [unit $n_unit VSS VSS VSS]
+set bot_src    [unit $n_unit VSS VNB BOT_MID]
+set nbd_src    [unit $n_unit VSS VNB NBD_MID]
+set pref_src   [unit $n_unit VSS VNB PREF_MID]
+
+set mir_dummy  [unit $n_mirror VSS VSS VSS]
+set ref_dummy  [unit $n_replica VSS VSS VSS]
+set diode      [unit $n_mirror VSS MIRROR MIRROR]
+set out        [unit $n_mirror FOLD MIRROR VSS]
+set replica    [unit $n_replica VSS MREF MREF]
+
+# MIRROR
+# The mirror and its folding cascode sit above the nwell, next to the input pair's drains,
+# to keep FOLD and MIRROR short. MOUT is cross-coupled with MDIODE and its replica
+# MMIR_REF, and turns its FOLD side towards the trunks.
+set rows_mirror [list \
+    [list [list $mir_dummy $out $diode $mir_dummy] \
+        {MIRROR} {FOLD VSS MIRROR}] \
+    [list [list $ref_dummy $replica $out $mir_dummy] \
+        {MREF MIRROR} {FOLD VSS MREF}] \
+    [list [list [unit {sg13_lv_nmos 7 1} FOLD VBC PGS] [unit {sg13_lv_nmos 3.5 1} VBC VBC MREF] \
+            [unit $n_clamp VSS PD MIRROR] [unit $n_clamp VSS PD VBC]] \
+        {VBC PD} {FOLD VSS PGS MREF VBC MIRROR}]]
+set y [lindex [stack 0 $rows_mirror psd psc VSS] 0]
+set nwell_top [expr {$y - 1.5}]
+
+# PMOS
+# Input pair on top, drains first. The ten 2u/8u sources share two rows and their
+# self-cascode tops one row in the same order. The pull-up row ends at the nwell edge,
+# with the replicas MPREF_PU and MPREF_FP among the devices they copy.
 set rows_p [list \
-    [list [list $tail_dummy $source $source $source $tail $source $source $source $tail_dummy] \
-        {IBP} {DRV VDD TAIL}] \
-    [list [list $tail_dummy $source $source $tail $tail $source $source $tail_dummy] \
-        {IBP} {DRV VDD TAIL}] \
+    [list [list $drn_dummy $inm_drn $inp_drn $inp_drn_r $inm_drn_r $inp_drn $inm_drn $inm_drn_r $inp_drn_r $drn_dummy] \
+        {INM VDD INP} {FOLD - INP_MID VDD INM_MID MIRROR}] \
     [list [list $src_dummy $inm_src $inp_src $inp_src_r $inm_src_r $src_dummy] \
         {INM VDD INP} {INM_MID TAIL INP_MID VDD}] \
-    [list [list $drn_dummy $inm_drn $inp_drn $inp_drn_r $inm_drn_r $inp_drn $inm_drn $inm_drn_r $inp_drn_r $drn_dummy] \
-        {INM VDD INP} {MIRROR INM_MID VDD INP_MID - GATE}]]
-set ntaps {}
-lappend ntaps $y
-set y [expr {$y - 0.65}]
-foreach spec $rows_p {
-    lassign [row $y {*}$spec] y x_end
-    if {$x_end > $x_right} {set x_right $x_end}
-    set y [expr {$y - 0.35}]
-    lappend ntaps $y
-    set y [expr {$y - 0.65}]
-}
-set nwell_bottom [expr {[lindex $ntaps end] - 0.3 - 0.6}]
+    [list [list $p_dummy $tail_src $top_src $nb_src $top_src $tail_src $p_dummy] \
+        {IBP} {VDD TAIL_MID TOP_MID NB_MID}] \
+    [list [list $p_dummy $tail_src $c_src $top_src $n_src $tail_src $p_dummy] \
+        {IBP} {VDD TAIL_MID TOP_MID C_MID N_MID}] \
+    [list [list $top_dummy $tail_cas $top_cas $nb_cas $top_cas $tail_cas \
+            $tail_cas $c_cas $top_cas $n_cas $tail_cas $top_dummy] \
+        {IBP} {TAIL_MID TOP_MID NB_MID C_MID N_MID TAIL VDD PG VNB VBC VBN}] \
+    [list [list $fp_dummy $fp $fp_ref $fp_dummy \
+            $pu_dummy $pu $pu $pu_ref $pu $pu $pu_dummy \
+            [unit {sg13_lv_pmos 4 1} PG PD PGS] \
+            [unit $p_clamp VDD PDB PG] [unit $p_clamp VDD PDB VBP] \
+            [unit {sg13_lv_pmos 0.6 0.5} VDD PD PDB]] \
+        {PG VP1 VBP PDB PD} {DRV VDD VP1 VBP NG PGS PDB PG}]]
+lassign [stack [expr {$nwell_top - 1.0}] $rows_p nsd nsc VDD] nwell_bottom x_ends_p lanes_p
+set nwell_bottom [expr {$nwell_bottom - 0.6}]
+rect nwell [expr {$x_start - 1.6}] $nwell_top [expr {[tcl::mathfunc::max {*}$x_ends_p] + 1.6}] $nwell_bottom
 
-# NMOS: mirror cascode level, the 4u/10u stack as a cross-coupled quad, then driver and clamps
-set rows_n [list \
-    [list [list $top_dummy $diode_top $out_top $out_top_r $diode_top_r $out_top $diode_top $diode_top_r $out_top_r $top_dummy] \
-        {MIRROR} {MIRROR DIODE_MID VSS OUT_MID - GATE}] \
-    [list [list $bot_dummy $diode_bot1 $out_bot1 $bot_dummy] \
-        {MIRROR} {DIODE_MID DIODE_LOW VSS OUT_LOW OUT_MID}] \
-    [list [list $bot_dummy $out_bot2 $diode_bot2 $bot_dummy] \
-        {MIRROR} {OUT_LOW VSS DIODE_LOW}] \
-    [list [list {sg13_lv_nmos 1.5 1 VSS GATE DRV} {sg13_lv_nmos 0.3 0.13 VSS PD GATE} {sg13_lv_nmos 0.3 0.13 VSS PD MIRROR}] \
-        {GATE - PD} {GATE - VSS DRV MIRROR}]]
-set y [expr {$nwell_bottom - 1.5}]
-set ptaps {}
-lappend ptaps $y
-set y [expr {$y - 0.65}]
-foreach spec $rows_n {
-    lassign [row $y {*}$spec] y x_end
-    if {$x_end > $x_right} {set x_right $x_end}
-    set y [expr {$y - 0.35}]
-    lappend ptaps $y
-    set y [expr {$y - 0.65}]
-}
-
-foreach top $ntaps {tap $top $x_right nsd nsc VDD}
-foreach top $ptaps {tap $top $x_right psd psc VSS}
-rect nwell [expr {$x_start - 1.6}] 1.0 [expr {$x_right + 1.6}] $nwell_bottom
+# NMOS
+# The pull-down, floating and cascode rows stand left of the nulling resistor, and the
+# long 2u/16u row goes below them.
+set rows_out [list \
+    [list [list $nd_dummy $nd $nd $nd_ref $nd $nd $nd_dummy] \
+        {NG VN1} {DRV VSS VN1}] \
+    [list [list $fn_dummy $fn $fn_ref $fn_dummy \
+            [unit $n_clamp VSS PD NG] [unit $n_clamp VSS PD VBN] [unit $n_clamp VSS PD PDB]] \
+        {VBN PD} {NG PGS VN1 VBN VSS PDB}] \
+    [list [list $ntop_dummy $bot_cas $nbd_cas $pref_cas $ntop_dummy] \
+        {VNB} {NG VSS BOT_MID NBD_MID PREF_MID VNB VBP}]]
+set rows_low [list \
+    [list [list $n_dummy $bot_src $nbd_src $pref_src $n_dummy] \
+        {VNB} {VSS BOT_MID NBD_MID PREF_MID}]]
 
 # NULLING RESISTOR
-# RNULL is 15 straight 20 um rppd segments in series, which LVS merges into one 300 um resistor.
-set segments 15
+# RNULL is 40 straight 20 um rppd segments in series, which LVS merges into one 800 um
+# resistor. Both of its ends are at the top: PG on the left drops straight from the
+# pull-up row, ZERO on the right rises to the capacitor.
+set segments 40
 set length 20.0
-set res_x [expr {$x_start + 0.98 * $segments / 2.0 + 1.0}]
-set res_y [expr {[lindex $ptaps end] - 0.3 - 1.5 - $length / 2.0 - 1.1}]
-place rppd $res_x $res_y w 0.5 l $length nx $segments bar 0 guard 1
+set band_top [expr {$nwell_bottom - 1.5 - 0.3}]
+set res_y [expr {$band_top - 0.6 - $length / 2.0 - 1.14}]
 set pad_top [expr {$res_y + $length / 2.0 + 0.24}]
 set pad_bottom [expr {$res_y - $length / 2.0 - 0.24}]
+
+# 2u/16u row below the resistor
+lset rows_low 0 3 [expr {$res_y - $length / 2.0 - 1.45 - 1.0}]
+set x_ends [lindex [stack [expr {$nwell_bottom - 1.5}] [concat $rows_out $rows_low] psd psc VSS] 1]
+set x_band [tcl::mathfunc::max {*}[lrange $x_ends 0 [llength $rows_out]-1]]
+
+set x_gate [expr {$x_band + 2.6}]
+set x_zero [expr {$x_gate + ($segments - 1) * 0.98}]
+set res_x [expr {($x_gate + $x_zero) / 2.0}]
+place rppd $res_x $res_y w 0.5 l $length nx $segments bar 0 guard 1
 for {set i 0} {$i < $segments - 1} {incr i} {
-    set xa [expr {$res_x + ($i - ($segments - 1) / 2.0) * 0.98}]
+    set xa [expr {$x_gate + $i * 0.98}]
     set yj [expr {$i % 2 ? $pad_top : $pad_bottom}]
     rect m2 [expr {$xa - 0.18}] [expr {$yj - 0.185}] [expr {$xa + 0.98 + 0.18}] [expr {$yj + 0.185}]
 }
-set x_gate [expr {$res_x - ($segments - 1) / 2.0 * 0.98}]
-set x_zero [expr {$res_x + ($segments - 1) / 2.0 * 0.98}]
-bus GATE $pad_top $x_gate
 
-# guard ring to the VSS tie above
+# guard ring to the VSS tie above, which is drawn again across the resistor
+tap [expr {$nwell_bottom - 1.5}] [expr {$x_zero + 1.0}] psd psc VSS
 set guard_top [expr {$res_y + $length / 2.0 + 0.91}]
-rect m1 [expr {$res_x - 1.0}] $guard_top [expr {$res_x + 1.0}] [lindex $ptaps end]
+rect m1 [expr {$res_x - 1.0}] $guard_top [expr {$res_x + 1.0}] $band_top
+
+# PG drop from the lowest bus of the pull-up row
+set pull_lanes [lindex $lanes_p end]
+set pg_lane [dict get $pull_lanes PG]
+bus PG $pg_lane $x_gate
+rect m2 [expr {$x_gate - 0.18}] [expr {$pad_top - 0.185}] [expr {$x_gate + 0.18}] [expr {$pad_top + 0.25}]
+rect m3 [expr {$x_gate - 0.2}] [expr {$pad_top - 0.2}] [expr {$x_gate + 0.2}] [expr {$pg_lane + 0.2}]
+via via2 $x_gate $pad_top
+via via2 $x_gate $pg_lane
 
 # MILLER CAPACITOR
-# The bottom plate (Metal5) is DRV and the top plate ZERO, which reaches the resistor
-# through a via stack left of the capacitor.
-set cap_x [expr {$x_zero + 4.0 + 10.6}]
-set cap_y $res_y
-place cap_cmim $cap_x $cap_y w 20 l 20
-set stack_x [expr {$x_zero + 2.0}]
-rect m2 [expr {$x_zero - 0.18}] [expr {$pad_bottom - 0.185}] [expr {$stack_x + 0.2}] [expr {$pad_bottom + 0.185}]
-via via2 $stack_x $pad_bottom
-rect m3 [expr {$stack_x - 0.3}] [expr {$pad_bottom - 0.3}] [expr {$stack_x + 0.3}] [expr {$cap_y + 0.3}]
+# The capacitor stands right of the pull-up and cascode rows, over the empty end of the
+# nwell and clear of every device. The bottom plate (Metal5) is DRV and the top plate ZERO.
+set cap_half 13.0
+set cap_left [expr {max([lindex $x_ends_p end], [lindex $x_ends_p end-1]) + 2.0}]
+set cap_x [expr {$cap_left + $cap_half + 0.6}]
+set cap_y [expr {$band_top + 0.3 + $cap_half + 0.6}]
+if {$cap_y + $cap_half + 0.6 > [tcl::mathfunc::min {*}[dict values [lindex $lanes_p end-2]]]} {
+    error "the Miller capacitor reaches the 2u/8u source rows"
+}
+place cap_cmim $cap_x $cap_y w [expr {2 * $cap_half}] l [expr {2 * $cap_half}]
+
+# ZERO rises from the resistor through a via stack right of the capacitor
+set stack_x [expr {$cap_x + $cap_half + 0.6 + 2.0}]
+rect m2 [expr {$x_zero - 0.18}] [expr {$pad_top - 0.185}] [expr {$stack_x + 0.2}] [expr {$pad_top + 0.185}]
+via via2 $stack_x $pad_top
+rect m3 [expr {$stack_x - 0.3}] [expr {$pad_top - 0.3}] [expr {$stack_x + 0.3}] [expr {$cap_y + 0.3}]
 rect m4 [expr {$stack_x - 0.3}] [expr {$cap_y - 0.3}] [expr {$stack_x + 0.3}] [expr {$cap_y + 0.3}]
 via via3 $stack_x $cap_y
 rect m5 [expr {$stack_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$stack_x + 0.6}] [expr {$cap_y + 0.6}]
 via via4 $stack_x $cap_y
-rect m6 [expr {$stack_x - 0.9}] [expr {$cap_y - 0.9}] [expr {$cap_x - 9.8}] [expr {$cap_y + 0.9}]
+rect m6 [expr {$cap_x + $cap_half - 0.2}] [expr {$cap_y - 0.9}] [expr {$stack_x + 0.9}] [expr {$cap_y + 0.9}]
 via via5 $stack_x $cap_y 0.31
 
-# DRV reaches the bottom plate on Metal4 under the resistor
-set drv_y [expr {$res_y - $length / 2.0 - 2.5}]
-rect m4 [expr {$trunk(DRV) - 0.3}] [expr {$drv_y - 0.3}] [expr {$cap_x + 1.0}] [expr {$drv_y + 0.3}]
-via via3 $trunk(DRV) $drv_y
-reach DRV $drv_y
-rect m5 [expr {$cap_x - 1.0}] [expr {$drv_y - 0.3}] [expr {$cap_x + 1.0}] [expr {$cap_y - 10.6}]
-for {set x [expr {$cap_x - 0.6}]} {$x < $cap_x + 0.7} {set x [expr {$x + 0.6}]} {
-    via via4 $x $drv_y
-}
+# DRV runs on from the pull-up drains and climbs to the bottom plate left of it
+set drv_lane [dict get $pull_lanes DRV]
+set drv_x [expr {$cap_left - 1.0}]
+bus DRV $drv_lane $drv_x
+via via2 $drv_x $drv_lane
+rect m3 [expr {$drv_x - 0.3}] [expr {$drv_lane - 0.3}] [expr {$drv_x + 0.3}] [expr {$drv_lane + 0.3}]
+via via3 $drv_x $drv_lane
+rect m4 [expr {$drv_x - 0.3}] [expr {$drv_lane - 0.3}] [expr {$drv_x + 0.3}] [expr {$drv_lane + 0.3}]
+via via4 $drv_x $drv_lane
+rect m5 [expr {$drv_x - 0.6}] [expr {$drv_lane - 0.6}] [expr {$cap_left + 1.0}] [expr {$drv_lane + 0.6}]
 
 # TRUNKS AND PORTS
-foreach net [lsearch -all -inline -not -exact $nets -] {
-    set low [tcl::mathfunc::min {*}$span($net)]
-    set high [tcl::mathfunc::max {*}$span($net)]
-    rect m3 [expr {$trunk($net) - 0.2}] [expr {$low - 0.2}] [expr {$trunk($net) + 0.2}] [expr {$high + 0.2}]
-    set port_top($net) [expr {$high + 0.2}]
+foreach track $nets {
+    set taken {}
+    foreach net $track {
+        if {$net eq "-"} continue
+        set low [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]
+        set high [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}]
+        foreach other $taken {
+            if {$low < [lindex $other 1] + 0.5 && $high > [lindex $other 0] - 0.5} {
+                error "trunks of $net and [lindex $other 2] overlap"
+            }
+        }
+        lappend taken [list $low $high $net]
+        rect m3 [expr {$trunk($net) - 0.2}] $low [expr {$trunk($net) + 0.2}] $high
+        set port_top($net) $high
+    }
 }
 set port_index 1
 foreach net {INP INM DRV IBP PD VDD VSS} {
@@ -325,4 +454,7 @@ set data [string range $data 0 end-8][boundary 111 [expr {$x_gate - $poly_x}] [e
 set file [open $gds wb]
 puts -nonewline $file $data
 close $file
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "block: [expr {$x2 - $x1}] x [expr {$y2 - $y1}] um"
 quit -noprompt

@@ -50,7 +50,8 @@ proc codes::errors_pct {measured declared} {
     return $errors
 }
 
-# Ratios of the 16 codes as the ladder bench prints them in its log (lines "ratio_NN = value")
+# Ratios of the 16 codes as the ladder bench prints them in its log (lines "ratio_NN = value"),
+# from operating points that all converged
 proc codes::read_log {path} {
     if {![file readable $path]} {
         error "ladder log $path: not readable"
@@ -58,6 +59,11 @@ proc codes::read_log {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    # ngspice falls back to a transient operating point when gmin and source stepping fail, and
+    # that one can stop short of the DC solution: a ratio read from it means nothing
+    if {[string first "Transient op started" $text] >= 0} {
+        error "ladder log $path: an operating point fell back to the transient operating point"
+    }
     set ratios [dict create]
     foreach line [split $text "\n"] {
         if {![regexp {^\s*ratio_(\d\d)\s*=\s*(\S*)\s*$} $line -> code value]} { continue }

@@ -13,8 +13,13 @@ set bias_chopper_refmux {
 # PMOS of the drawn blocks, read device by device: branch {device terminals ...}, and the
 # ladder's hold inverters on VDDL
 set follower {
-    follower_tail {xfollower.xmtail {ise ibe}}
-    follower_source {xfollower.xmsource {ise ibe}}
+    follower_tail {xfollower.xmtail_src {ise ibe}}
+    follower_fold {xfollower.xmtop_src {ise ibe}}
+    follower_control {
+        xfollower.xmnb_psrc {ise ibe} xfollower.xmc_psrc {ise ibe} xfollower.xmn_psrc {ise ibe}
+        xfollower.xmpref_pu {ise ibe}
+    }
+    follower_output {xfollower.xmpu {ise ibe}}
     follower_wells {xfollower.xminm_src ibe xfollower.xminp_src ibe xfollower.xminm_drn ibe xfollower.xminp_drn ibe}
 }
 set ladder {}
@@ -98,7 +103,7 @@ bench::main {
     set current(left) [expr {$total_na - $named_na}]
 
     foreach name {
-        follower_tail follower_source follower_wells bias_ibp_leg bias_rdy_reference rdy_sense
+        follower_tail follower_fold follower_control follower_output follower_wells bias_ibp_leg bias_rdy_reference rdy_sense
         bias_rdy_gates bias_enable header_own logic ladder_vddl chopper_logic chopper_wells
         refmux_inverter refmux_wells left
     } {

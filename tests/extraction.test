@@ -307,6 +307,10 @@ test ladder-garbled "a garbled ratio fails" -body {
     fails ladder [ladder_case ladder_op_garbled] $table
 } -result failed
 
+test ladder-transient-op "a log whose operating point fell back to the transient operating point fails" -body {
+    fails ladder [ladder_case ladder_op_transient] $table
+} -result failed
+
 test ladder-no-log "a missing log fails" -body {
     fails ladder [ladder_case no_such] $table
 } -result failed

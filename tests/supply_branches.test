@@ -29,7 +29,7 @@ customMatch close {apply {{expected actual} {
 test supply-branches-known "the logic is VDDL less the RDY sense leg and the ladder, and the rest is left over" -body {
     set result [branch_figures supply_branches.raw]
     list [dict get $result logic_na] [dict get $result header_own_na] [dict get $result branches_na] \
-        [dict get $result left_na] [dict get $result follower_source_pct] [dict get $result vddl_drift_uv]
+        [dict get $result left_na] [dict get $result follower_output_pct] [dict get $result vddl_drift_uv]
 } -match close -result [list $answers::logic_na $answers::header_own_na $answers::branches_na \
     $answers::left_na [expr {100.0 * 2000 / $answers::branches_total_na}] $answers::vddl_drift_uv]
 

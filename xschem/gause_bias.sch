@@ -67,24 +67,24 @@ C {lab_pin.sym} 2180 0 0 0 {name=l34 sig_type=std_logic lab=EN_I}
 C {lab_pin.sym} 2220 30 0 1 {name=l35 sig_type=std_logic lab=LEG_TOP}
 C {lab_pin.sym} 2220 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {L 0.13u series switch: cuts the 4 nA that the long mirror leaks at fast_hot} 2350 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=MLEG_TOP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=MLEG_TOP l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 220 0 1 {name=l37 sig_type=std_logic lab=LEG_TOP}
 C {lab_pin.sym} 2180 250 0 0 {name=l38 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2220 280 0 1 {name=l39 sig_type=std_logic lab=LEG_MID}
 C {lab_pin.sym} 2220 250 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {4 units: 0.4 uA into the PMOS diode} 2350 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MLEG_BOT l=10u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 units: 0.2 uA into the PMOS diode, the follower's whole budget of IBP copies is 0.55 uA} 2350 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MLEG_BOT l=10u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 1 {name=l41 sig_type=std_logic lab=LEG_MID}
 C {lab_pin.sym} 2180 500 0 0 {name=l42 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2220 530 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 500 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {bottom of the four units} 2350 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 800 0 0 {name=MDIODE l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bottom of the two units} 2350 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 800 0 0 {name=MDIODE l=8u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 770 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 800 0 0 {name=l46 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 2220 830 0 1 {name=l47 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 2220 800 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {W/L 4u/4u, 2 fingers of the 2u/4u unit that the follower mirrors (tail 3, source 10)} 2350 790 0 0 0.2 0.2 {}
+T {4 fingers of the 2u/8u unit that the follower mirrors, 0.05 uA each (tail 4, fold source 3, four bias branches 1 each)} 2350 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1050 0 0 {name=MPULLUP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1020 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 1050 0 0 {name=l50 sig_type=std_logic lab=EN_I}

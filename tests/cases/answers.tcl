@@ -75,14 +75,19 @@ namespace eval answers {
 
     # Supply branches in nA: the deck's sums, then the PMOS terminals of the follower and of the
     # ladder's hold inverters. VDDL less the RDY sense leg and the ladder leaves 35 nA of logic,
-    # the header keeps 2 nA, and the branches on VDD add up to 3250 nA, 5 nA short of the total.
+    # the header keeps 2 nA, and the branches on VDD add up to 3200 nA, 5 nA short of the total.
     variable branch_sums {
         bias_ibp_leg 400 bias_rdy_reference 100 bias_rdy_gates 1 bias_enable 1 header 140
         vddl 138 rdy_sense 100 chopper_logic 5 chopper_wells 0.5 refmux_inverter 2 refmux_wells 0
     }
     variable follower_terminals {
-        xfollower.xmtail ise 600 xfollower.xmtail ibe 0
-        xfollower.xmsource ise 2000 xfollower.xmsource ibe 0
+        xfollower.xmtail_src ise 200 xfollower.xmtail_src ibe 0
+        xfollower.xmtop_src ise 150 xfollower.xmtop_src ibe 0
+        xfollower.xmnb_psrc ise 50 xfollower.xmnb_psrc ibe 0
+        xfollower.xmc_psrc ise 50 xfollower.xmc_psrc ibe 0
+        xfollower.xmn_psrc ise 50 xfollower.xmn_psrc ibe 0
+        xfollower.xmpref_pu ise 50 xfollower.xmpref_pu ibe 0
+        xfollower.xmpu ise 2000 xfollower.xmpu ibe 0
         xfollower.xminm_src ibe 0.125 xfollower.xminp_src ibe 0.125
         xfollower.xminm_drn ibe 0.125 xfollower.xminp_drn ibe 0.125
     }
@@ -90,14 +95,14 @@ namespace eval answers {
     foreach step {8 9 10 11 12 13 14 15} {
         lappend ladder_terminals xladder.xmi${step}p ise 0.375 xladder.xmi${step}p ibe 0
     }
-    variable branches_total_na 3255
+    variable branches_total_na 3205
     variable vddl_drift_uv 20
     variable logic_na 35
     variable header_own_na 2
-    variable branches_na 3250
+    variable branches_na 3200
     variable left_na 5
     # Without the follower's and the ladder's devices the follower stays in the remainder and
     # the ladder in the logic
-    variable left_extracted_na 2605.5
+    variable left_extracted_na 2555.5
     variable logic_extracted_na 38
 }

@@ -412,7 +412,8 @@ branches_record [file join $output supply_branches.raw] [concat $answers::follow
 branches_record [file join $output supply_branches_extracted.raw] {}
 branches_record [file join $output supply_branches_partial.raw] [lrange $answers::follower_terminals 0 5]
 
-# Logs of the ladder bench: one whole, one without code 7, one with a garbled code 9
+# Logs of the ladder bench: one whole, one without code 7, one with a garbled code 9, one whose
+# operating point for code 5 fell back to ngspice's transient operating point
 set whole {}
 dict for {code ratio} $answers::ratios {
     lappend whole [format "ratio_%02d = %.9g" $code $ratio]
@@ -421,7 +422,9 @@ lappend whole "ron_frac_max_pct = 0.372"
 foreach {name lines} [list \
         ladder_op.log $whole \
         ladder_op_missing.log [lreplace $whole 7 7] \
-        ladder_op_garbled.log [lreplace $whole 9 9 "ratio_09 = 2.4e-0x"]] {
+        ladder_op_garbled.log [lreplace $whole 9 9 "ratio_09 = 2.4e-0x"] \
+        ladder_op_transient.log [linsert $whole 5 "Warning: source stepping failed" \
+            "Note: Transient op started" "Note: Transient op finished successfully"]] {
     set channel [open [file join $output $name] w]
     puts $channel [join $lines "\n"]
     close $channel
