@@ -7,7 +7,7 @@ reading of the plan later added two cases on the sequencer (C1 and C2), and a re
 first landing, which ran copies of the tree bench by bench, added F1 to F5. A review of the
 first revision and of the revision B plan added G1 to G4 and B1 to B5. Each row keeps the
 failing case, how bad it was, what changed, and the run or test that covers it now.
-Status is as of the runs named in the README (CI run of 8692064 unless a row names another),
+Status is as of the runs named in the README (CI run of e6fd69e unless a row names another),
 with gause_ladder and gause_follower drawn and extracted (capacitance only) and every other
 block from its schematic.
 
@@ -45,10 +45,11 @@ block from its schematic.
      - ``ladder`` bench: an operating point per code prints each ratio against its declared
        value and the largest Ron/R2. At tt every code is within 0.0066 % of its declared ratio
        and the largest Ron/R2 is 0.388 % (``ladder_switch_fraction`` row, met). With the
-       T-switches of B2, the worst ratio error over tt, slow_cold, fast_hot and the five
-       crossings is 0.121 % (code 0 at fast_hot), and each code's error spreads by at most
-       0.14 points over the eight runs, so the 0.2 % test is met (it was 0.39 points at code 1
-       before, from open-switch leakage). The drawn ladder alone (``ladder_ratios``,
+       T-switches of B2 and the class-AB follower, the worst ratio error over tt, slow_cold,
+       fast_hot and the five crossings is 0.161 % (code 0 at fast_hot), and each code's error
+       spreads by at most 0.18 points over the eight runs, so the 0.2 % test is met (it was
+       0.39 points at code 1 before the T-switches, from open-switch leakage, and 0.14 points
+       with the class-A follower). The drawn ladder alone (``ladder_ratios``,
        gause_ladder configuration) reads 0.014, 0.059 and 0.097 % at the three corners.
    * - R3
      - One rhigh width cannot give both 0.3 % ratio sigma and a short code-0 time constant,
@@ -61,18 +62,19 @@ block from its schematic.
        1 x 40 um). ``make mismatch`` runs the ladder bench over 30 fixed-seed samples and
        prints each code's 3-sigma ratio error (first revision: at most 0.72 %, code 11; not
        rerun). The worst sample's worst code is 0.56 % (``ladder_ratio_mismatch`` row, met
-       against 1 %). The 30-sample rows met at tt: amplitude error 0.40 to 0.74 % and mean
-       electrode current 0.18 to 5.05 nA over the 30 samples (``amplitude`` and ``charge``
-       benches).
+       against 1 %). The 30-sample rows met at tt: amplitude error 0.37 to 0.71 % and mean
+       electrode current 1.15 to 12.04 nA over the 30 samples (``amplitude`` and ``charge``
+       benches, class-AB follower).
    * - R4
      - The follower had no inverting input port, so a bench could not open its loop.
      - serious
      - gause_follower has INM. The top level ties DRV to INM, and the stability bench
        wires the leaves itself and breaks that tie with an LC break.
      - ``stability`` bench, both modes. Met with the real chopper and ladder at codes 0 and
-       15, both electrodes, loopback and both output levels: 69.2 deg at tt, 75.9 deg at
-       slow_cold and 61.3 deg at fast_hot. The drawn follower alone (``follower_stability``,
-       gause_follower configuration, 1 pF at DRV) gives 64.4, 72.1 and 56.2 deg (G4).
+       15, both electrodes, loopback and both output levels: 74.6 deg at tt, 82.8 deg at
+       slow_cold and 64.7 deg at fast_hot with the class-AB follower drawn. The drawn follower
+       alone (``follower_stability``, gause_follower configuration, 1 pF at DRV, idle and at
+       2 uA source and sink) gives 73.0, 80.2 and 64.7 deg (G4).
    * - R5
      - After a power-down in loopback the counter wakes with a random code and TEST_EN is
        already synchronised high, so it is never cleared.
@@ -165,15 +167,17 @@ block from its schematic.
      - Run times in the README and the CI wall time there. After the last recut a
        clean-clone CI run took 38 minutes against the 30-minute aim (56 before it), so the
        aim stays listed after three attempts (design notes). The CI run of 7ea1dd6, with
-       the model, logic, flow and faults added, took 55 minutes, and that of 8692064, with the
-       T-switch ladder and trtol 20 in three benches, 44 minutes.
+       the model, logic, flow and faults added, took 55 minutes, that of 8692064, with the
+       T-switch ladder and trtol 20 in three benches, 44 minutes, and that of e6fd69e, with
+       the class-AB follower, 62 minutes.
    * - F3
      - The stability bench stood an ideal resistor in for the ladder and loaded only E_low.
      - serious
      - The bench wires the real chopper and ladder at codes 0 and 15, the refmux, the pad and
        both electrode models, and loopback with the tester load.
      - ``stability`` bench, worst of both modes, both electrodes and both output levels:
-       69.2, 75.9 and 61.3 deg at tt, slow_cold and fast_hot. Met.
+       74.6, 82.8 and 64.7 deg at tt, slow_cold and fast_hot with the class-AB follower.
+       Met.
    * - F4
      - Once the chain's normal half held CLK low, nothing showed a running clock's effect on
        the plateau in normal mode.
@@ -196,16 +200,16 @@ block from its schematic.
      - serious
      - Every target that runs a bench depends on ``layout``. ``scripts/packages.sh`` installs
        the Debian packages, and ``make demo``, ``make test`` and ``.ci/run`` all call it.
-     - ``make demo`` on a fresh clone with an empty HOME (commit cf2963b, exit 0), and
-       ``.ci/run``, which runs ``make check``, on another (commit 8692064, exit 0), both
-       recorded in the README. Met.
+     - ``make demo`` on a fresh clone with an empty HOME (commit e6fd69e, exit 0), and
+       ``.ci/run``, which runs ``make check``, on another (commit e6fd69e), both recorded in
+       the README. Met.
    * - G2
      - The crossings left out fast and hot at the low supply, and ran before the core was drawn.
      - serious
      - ``crossings/gause.toml`` gains ``ff_hot_low_vdd`` (ff, 1.08 V, 70 C, bcs), and ``make
        crossings`` runs the chip's configuration, so the drawn blocks are extracted.
-     - ``doc/crossings.md`` (commit 76f92f3): every row holds at every crossing, the amplitude
-       error at most 0.591 % (ff_hot_low_vdd). The full table comes again when all five blocks
+     - ``doc/crossings.md`` (commit 7151555, class-AB follower drawn): every row holds at
+       every crossing, the amplitude error at most 0.731 % (ff_hot_low_vdd). The full table comes again when all five blocks
        are drawn.
    * - G3
      - At code 15 the stability bench reads -180 deg at DC, from a positive path through the
@@ -223,15 +227,23 @@ block from its schematic.
        as its source. Revision B aims at 60 deg on both benches.
      - ``follower_ladder`` against ``follower_stability`` at fast_hot: 61.25 deg with the real
        source, 56.16 deg with the string, 61.29 deg in the chip, so the source accounts for the
-       difference (design notes). Both benches at every corner and crossing after the
-       class-AB step.
+       difference (design notes; class-A follower). With the class-AB follower drawn both
+       benches hold 60 deg: ``follower_stability`` 73.0, 80.2 and 64.7 deg at tt, slow_cold and
+       fast_hot and at least 64.69 deg at the crossings, the chip's ``stability`` 74.6, 82.8
+       and 64.7 deg and at least 63.81 deg at the crossings (``make crossings``). Met.
    * - B1
      - A class-AB pull-down hung on today's first stage pulls the mirror out of saturation at
        70 C and collapses the first stage's gain.
      - serious
      - The output gates get a class-AB control with its own current branch.
-     - The class-AB step: the follower's operating points at fast_hot and at ff, 1.08 V,
-       70 C, idle and at 2 uA source and sink. Not built yet.
+     - The ``follower_op`` bench (crossings/gause_follower.toml, schematic) prints each
+       device's Vds - Vdsat at fast_hot and at ff, 1.08 V, 70 C, idle and at 2 uA source and
+       sink (design notes, Operating points). The first stage now folds into PG through MCAS,
+       and FOLD sits at the mirror diode's level. Every first-stage and control device is
+       saturated except the NMOS self-cascode top under NG, 85 to 100 mV into triode at 70 C,
+       and MTOP_CAS, 11 mV short while sinking. The loop gain at fast_hot is 55.4 dB (drawn
+       follower alone, 69.5 dB at tt), and the amplitude row holds at every corner and
+       crossing (at most 0.731 %, ff_hot_low_vdd). Partly met: two devices listed.
    * - B2
      - The open step switches conduct in subthreshold toward VCM and pull code 0 down by
        0.67 % at fast_hot. A compensating junction cannot cancel a conductance.
@@ -239,23 +251,28 @@ block from its schematic.
      - Steps 8 to 15 are T-switches whose middle node is held at DRV, through a 1 MOhm and
        0.5 pF filter, while the step is open.
      - The ``ladder`` bench prints each open branch's current at code 0 (at fast_hot 1.08 nA
-       into OUT before, code 0 at -0.668 %; -0.121 % after). The amplitude row reads 0.399,
-       0.384 and 0.602 % at the three corners and at most 0.591 % at the crossings, against the
-       0.8 % target. Met. Holding the middle nodes straight at DRV cost 4.7 deg of margin at
+       into OUT before, code 0 at -0.668 %; -0.121 % after, -0.161 % with the class-AB
+       follower, whose 1.3 mV offset at fast_hot the hold passes on to the outer devices). The
+       amplitude row reads 0.373, 0.361 and 0.750 % at the three corners and at most 0.731 % at
+       the crossings, against the 0.8 % target. Met. Holding the middle nodes straight at DRV cost 4.7 deg of margin at
        fast_hot, which the filter recovered (61.3 deg, design notes).
    * - B3
      - A power-down clamp from DRV to VSS would drive 1.0 uA from VCM through E_low for the
        whole power-down.
      - serious
      - DRV stays high-impedance in power-down, as today.
-     - The class-AB step: the powerdown bench prints the VCM pin's current with E_low as a row
-       of the project's own. Not built yet.
+     - The powerdown bench prints the VCM pin's current with EN low and E_low on ELEC, as the
+       project's own row ``powerdown_vcm_current`` (at most 40 nA) at tt, slow_cold and
+       fast_hot: 0.71, 0.20 and 11.46 nA. In power-down PG sits at VDD, NG at VSS, and no
+       device runs from DRV to a rail. Met.
    * - B4
      - The class-AB budget left out the load current that the pull-up draws from VDD.
      - moderate
      - The output stage's line is 0.85 uA as the supply bench loads it.
-     - The supply breakdown by branch at tt, before the class-AB step (``supply_branches``
-       bench, design notes: output stage 2.08 uA of 3.34 uA) and again after it.
+     - The supply breakdown by branch at tt (``supply_branches`` bench, schematic, design
+       notes): before the class-AB step the output stage drew 2.08 uA of 3.34 uA. After it the
+       pull-up draws 0.61 uA, the first stage 0.20 uA, the fold source 0.15 uA, the class-AB
+       control branches 0.20 uA and the IBP leg 0.20 uA, of 1.60 uA. Met.
    * - B5
      - The chopper's locked row accepted a balance branch in phase with TOP.
      - low

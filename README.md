@@ -21,36 +21,40 @@ the switch resistance cancels in the ratio. All ladder resistors are strings of 
 unit. The wide switches of steps 8 to 15 are T-switches: while a step is open, its middle
 node is held at DRV through a 1 MOhm and 0.5 pF filter, so the device on OUT sees only the
 follower's offset and its subthreshold leakage no longer pulls the low plateau toward VCM at
-the fast corner and 70 C. The datasheet is in `doc/datasheet.md`.
+the fast corner and 70 C. The follower's output stage is class AB: a PMOS pull-up and an
+NMOS pull-down, driven through a floating pair whose gates come from two translinear replica
+loops, so the quiescent current (0.42 to 0.45 uA at tt) tracks over corners while either device
+carries the electrode's edge current. The datasheet is in `doc/datasheet.md`.
 
 ## Results
 
 gause_ladder and gause_follower are drawn in Magic and every whole-chip bench simulates them
 extracted (capacitance only). The other blocks are schematics (transistors with estimated wire
 loads, the logic as sg13g2_stdcell transistors). The figures come from the CI run of commit
-8692064 named under Run times, in which signoff printed SIGNOFF PASS for the chip (every
+e6fd69e named under Run times, in which signoff printed SIGNOFF PASS for the chip (every
 binding row, the lock and the three planted faults of the chip) and for both drawn blocks.
-The 1 % amplitude stretch row, missed at fast_hot (1.150 %) before the ladder's T-switches, is
-now met at every corner.
+Both stretch rows are met at every corner: the 1 % amplitude row since the ladder's T-switches,
+and the 2 uA supply row since the class-AB follower (3.34 uA before it).
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| supply_current | at most 6 uA, tt | 3.34 uA | | | supply | met |
-| supply_current_stretch | at most 2 uA, tt | 3.34 uA | | | supply | stretch, missed |
-| powerdown_current | at most 20 nA, fast_hot | | | 6.17 nA | powerdown | met |
-| amplitude_error (and _stretch) | at most 2 % (1 %) | 0.399 % | 0.384 % | 0.602 % | amplitude | met |
-| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.40 to 0.74 % | | | amplitude | met |
-| electrode_current | at most 40 nA | 0.44 nA | 0.61 nA | 1.41 nA | charge | met |
-| electrode_current_mismatch | at most 40 nA, 30 samples | 0.18 to 5.05 nA | | | charge | met |
-| settling | at most 10 us | 2.84 us | 3.80 us | 2.12 us | settling | met |
-| phase_margin | at least 55 deg | 69.2 deg | 75.9 deg | 61.3 deg | stability | met, real chopper and ladder |
-| startup | at most 100 us | 1.92 us | 3.86 us | 2.44 us | startup | met |
+| supply_current | at most 6 uA, tt | 1.59 uA | | | supply | met |
+| supply_current_stretch | at most 2 uA, tt | 1.59 uA | | | supply | stretch, met |
+| powerdown_current | at most 20 nA, fast_hot | | | 9.25 nA | powerdown | met |
+| amplitude_error (and _stretch) | at most 2 % (1 %) | 0.373 % | 0.361 % | 0.750 % | amplitude | met |
+| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.37 to 0.71 % | | | amplitude | met |
+| electrode_current | at most 40 nA | 5.28 nA | 3.76 nA | 10.03 nA | charge | met |
+| electrode_current_mismatch | at most 40 nA, 30 samples | 1.15 to 12.04 nA | | | charge | met |
+| settling | at most 10 us | 4.25 us | 3.97 us | 3.93 us | settling | met |
+| phase_margin | at least 55 deg | 74.6 deg | 82.8 deg | 64.7 deg | stability | met, real chopper and ladder |
+| startup | at most 100 us | 7.67 us | 9.39 us | 6.44 us | startup | met |
 | loopback_ratio | at most 3 % | 0.48 % | 0.53 % | 0.43 % | loopback | met |
 | function_typical, function_corners | 0 codes missed | 0 | 0 | 0 | chain | met |
-| clock_amplitude_code15 (own row, F4) | at most 2 % | 0.065 % | 0.128 % | 0.116 % | supply | met |
+| clock_amplitude_code15 (own row, F4) | at most 2 % | 0.031 % | 0.105 % | 0.285 % | supply | met |
+| powerdown_vcm_current (own row, B3) | at most 40 nA | 0.71 nA | 0.20 nA | 11.46 nA | powerdown | met |
 | ladder_switch_fraction (own row) | at most 0.4 %, tt | 0.388 % | | | ladder | met |
 | ladder_ratio_mismatch (own row) | at most 1 %, 30 samples | 0.10 to 0.56 % | | | ladder | met |
-| model_agreement | at most 2 % | 0.89 % | 0.91 % | 0.68 % | model | met |
+| model_agreement | at most 2 % | 0.80 % | 0.95 % | 0.64 % | model | met |
 | logic_bench | 0 failures | 0 | | | logic | met (no corners) |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met (no corners) |
 | flow_violations | 0 | 0 | | | flow | met (no corners) |
@@ -64,12 +68,13 @@ block's row) in the same CI run.
 | block | row | limit | tt | slow_cold | fast_hot | area |
 |---|---|---|---|---|---|---|
 | gause_ladder | ladder_ratio_error, at most 2 % | 0.014 % | 0.059 % | 0.097 % | 29,152 um2 |
-| gause_follower | follower_phase_margin, at least 55 deg | 64.4 deg | 72.1 deg | 56.2 deg | 6,984 um2 |
+| gause_follower | follower_phase_margin, at least 55 deg | 73.0 deg | 80.2 deg | 64.7 deg | 15,413 um2 |
 
 The model row compares the Verilog-A model with the transistors (ladder and follower
 extracted); `doc/model.md` describes the model and its bench, and `doc/model_long.md` holds the
 long 1 Hz to 10 kHz records on it. Its worst case moved from 0.76 % (slow_cold) before the
-T-switches to 0.91 % (code 10 at slow_cold), which has not been traced. The logic bench runs the
+T-switches to 0.91 % (code 10 at slow_cold), and to 0.95 % with the class-AB follower, which
+has not been traced. The logic bench runs the
 sequencer's RTL in Icarus against a reference model of the code sequence (2,117 checks in 39
 cases) and the reset test runs the synthesised netlist on the kit's cell models. The flow runs
 the kit's stock OpenROAD flow on gause_ctrl at 1 MHz.
@@ -82,13 +87,13 @@ check named, which must go from pass to fail.
 
 | fault | patch | caught by |
 |---|---|---|
-| R2_15 built from 4 of its 8 rhigh units, in schematic and layout | `r2_15_half.patch` | `spec:amplitude_error`: 19.93 to 20.01 % over the three corners; the model's ratio_15 moves from 0.00199 to 0.00240 (single model run at tt on the first revision, `doc/model.md`) |
-| the follower's nulling resistor shorted | `rnull_shorted.patch` | `spec:phase_margin`: 41.91 to 42.85 deg over the three corners |
+| R2_15 built from 4 of its 8 rhigh units, in schematic and layout | `r2_15_half.patch` | `spec:amplitude_error`: 19.73 to 20.05 % over the three corners; the model's ratio_15 moves from 0.00199 to 0.00240 (single model run at tt on the first revision, `doc/model.md`) |
+| the Miller capacitor's top plate wired to PG ahead of the nulling resistor | `cmiller_on_pg.patch` | `spec:phase_margin`: 38.2 deg at tt and 36.3 deg at fast_hot (worst load and mode); at slow_cold the bench finds no unity-gain crossing, so that run gives no value |
 | one ladder unit moved off its common-centroid place and left unconnected | `ladder_unit_stray.patch` | `lvs` of gause_ladder: 25 rhigh in the layout against 23 in the schematic (parallel ones as one), 65 nets against 61 |
 | the edge detector reads the first synchroniser stage | `edge_first_stage.patch` | `spec:logic_bench`: 37 failures |
 
-All four were caught in the CI run of 8692064; the chip's three took 143 s of it and the
-ladder's 3 s.
+All four were caught in the CI run of e6fd69e; the chip's three took 363 s of it and the
+ladder's 5 s.
 
 Review runs (by `signoff sim`, at tt unless named, on this machine with several runs sharing
 the cores). The `vcm_source`, `vcm_loopback`, `follower_ladder` and `supply_branches` benches
@@ -100,30 +105,39 @@ outside CI too.
   against VCM reads 299.00 uV with both, 0.0004 % apart (`vcm_source` bench). ATEST over DRV
   reads 0.49762 with both, 0.0014 % apart (`vcm_loopback` bench). Both meet the design review's
   0.1 %. The drawn foot wire is 0.018 Ohm (`make layout`).
-- R2, the `ladder` bench (ladder and follower extracted) at tt, slow_cold, fast_hot and the five
-  crossings: worst ratio error 0.121 % (code 0 at fast_hot), and each code's error spreads by
-  at most 0.14 points over the eight runs (0.10, 0.08 and 0.06 at codes 1 to 3, which read 0.39,
-  0.26 and 0.19 before the T-switches). The design review's 0.2 % holds.
+- R2, the `ladder` bench (ladder and follower extracted, class-AB follower) at tt, slow_cold,
+  fast_hot and the five crossings: worst ratio error 0.161 % (code 0 at fast_hot), and each
+  code's error spreads by at most 0.18 points over the eight runs (code 0; 0.12, 0.09 and 0.07
+  at codes 1 to 3, which read 0.39, 0.26 and 0.19 before the T-switches). The design review's
+  0.2 % holds.
 - B2, open-switch leakage, `ladder` bench at fast_hot, code 0, low plateau, extracted: before
   the T-switches (commit 8b46d29) 1.08 nA came up the open branches, 849 pA of it through R2_12
   to R2_15, and OUT sat 945 uV inside TOP against 90 uV on the high plateau (code 0 at
   -0.668 %). With the T-switches and the hold filter the outer devices send 2.3 nA to the hold
   instead, OUT sits 288 uV inside TOP on the low plateau and 73 uV outside it on the high one,
   and code 0 reads -0.121 %. The amplitude row at fast_hot went from 1.150 % to 0.602 % (CI
-  runs of 7ea1dd6 and 8692064).
+  runs of 7ea1dd6 and 8692064). With the class-AB follower, whose systematic offset at fast_hot is
+  1.3 mV and reaches the outer devices through the hold, OUT sits 321 uV inside TOP and
+  code 0 reads -0.161 % (`ladder` bench at fast_hot); the amplitude row reads 0.750 % there.
 - G3, the `stability` bench with `--at rvcm=1m`: at code 15 the phase at 1 Hz returns from
   -180 deg to -0.17, -0.30 and -0.15 deg (E_low, E_high, loopback), and the margin at crossover
   moves by 0.19 deg at most (design notes).
-- G4, at fast_hot: the drawn follower alone reads 56.16 deg (`follower_stability`), the same
-  bench with the real chopper and ladder as its source 61.25 deg (`follower_ladder`), and the
-  chip's `stability` bench 61.29 deg, so the source accounts for the difference (design notes).
-- B4, the supply breakdown by branch (`supply_branches` bench, schematic): the follower's output
-  stage 2.08 uA, its first stage 0.62 uA, the IBP leg 0.41 uA, the RDY comparator 0.21 uA and
-  the sequencer 28 nA of 3.34 uA (design notes).
+- G4, at fast_hot with the class-A follower: the drawn follower alone read 56.16 deg
+  (`follower_stability`), the same bench with the real chopper and ladder as its source
+  61.25 deg (`follower_ladder`), and the chip's `stability` bench 61.29 deg, so the source
+  accounted for the difference (design notes). With the class-AB follower drawn the two read
+  64.71 and 64.71 deg at fast_hot (CI run of e6fd69e), and at least 64.69 and 63.81 deg at the
+  crossings.
+- B4, the supply breakdown by branch (`supply_branches` bench at tt, schematic): with the
+  class-A follower its output stage drew 2.08 uA, its first stage 0.62 uA, the IBP leg
+  0.41 uA, the RDY comparator 0.21 uA and the sequencer 28 nA of 3.34 uA. With the class-AB
+  follower the pull-up draws 0.615 uA, the first stage 0.196 uA, the fold source 0.147 uA, the
+  class-AB control 0.197 uA, the IBP leg 0.205 uA, the RDY comparator 0.206 uA and the
+  sequencer 28 nA of 1.596 uA (design notes).
 - R6, E_low attached in loopback: ATEST over DRV at code 15 reads 0.170 at 10 kHz (third
   record of the `vcm_loopback` bench, first revision); 0.33 is its DC value.
 - R8, VDDL current: 0.132 uA in normal mode with CLK at 1 MHz (`supply` bench) and 0.141 uA
-  in loopback with CLK at 100 kHz (`loopback` bench), CI run of 8692064. Of the 0.132 uA that the header delivers in normal mode, 0.104 uA
+  in loopback with CLK at 100 kHz (`loopback` bench), CI run of e6fd69e. Of the 0.132 uA that the header delivers in normal mode, 0.104 uA
   is the RDY comparator's sense leg and 28 nA the sequencer (`supply_branches` bench).
 - Tolerances, each from a measured comparison (the deck says which): the amplitude, charge
   and supply benches run at trtol 20, the amplitude stimulus has a corner every 0.5 ns on each
@@ -133,12 +147,13 @@ outside CI too.
   code 15, reltol 1e-5 moves the amplitude error from 0.072376 % to 0.072394 % (`vcm_source`
   bench, first revision), far under a tenth of its margin. The settling bench runs at reltol
   1e-5, since at 1e-4 codes 10 to 15 read up to 1.1 us slower (design notes).
-- Crossings, `make -j5 crossings` on commit 76f92f3: the ladder, stability, amplitude, start-up
-  and loopback benches at the five crossings, ladder and follower extracted
-  (`doc/crossings.md`). Every specification row holds there: amplitude error at most 0.591 %
-  (ff_hot_low_vdd), phase margin at least 61.3 deg, loopback ratio error at most 0.533 %. The
-  tt-only `ladder_switch_fraction` row reads up to 0.96 % there while the ratios stay within
-  0.12 %, which is listed.
+- Crossings, `make -j6 crossings` on commit 7151555: the ladder, follower_stability, stability,
+  amplitude, start-up and loopback benches at the five crossings, ladder and follower extracted
+  (`doc/crossings.md`). Every specification row holds there: amplitude error at most 0.731 %
+  (ff_hot_low_vdd), phase margin at least 63.81 deg in the chip and 64.69 deg for the drawn
+  follower alone, loopback ratio error at most 0.535 %, start-up at most 8.04 us. The tt-only
+  `ladder_switch_fraction` row reads up to 0.96 % there while the ratios stay within 0.12 %,
+  which is listed.
 
 ## Getting started
 
@@ -154,14 +169,14 @@ and `.ci/run` all call it. `.ci/run` then checks that the other tools are there.
 
 | command | what it does |
 |---|---|
-| `make demo` | installs the Debian packages the machine lacks (`scripts/packages.sh`), netlists the leaf cells, synthesises the logic, draws the layout, runs the chain bench at tt (about 10 minutes), prints the code table it measured and writes `build/chain_tt.png` |
+| `make demo` | installs the Debian packages the machine lacks (`scripts/packages.sh`), netlists the leaf cells, synthesises the logic, draws the layout, runs the chain bench at tt (about 14 minutes), prints the code table it measured and writes `build/chain_tt.png` |
 | `make check` | everything CI runs: the Debian packages, the Tcl tests, then `signoff run` on each configuration in `signoff/` |
 
 `scripts/packages.sh` needs root (or sudo without a password) only when a package is missing.
 Both commands were run as a new user would, each on a fresh clone with an empty HOME: `make
-demo` on commit cf2963b (exit 0 in 636 s, every code of the table within 0.4 % of its declared
-ratio), and `make check` through `.ci/run` on commit 8692064 (exit 0 in 2619 s, SIGNOFF PASS for
-all three configurations).
+demo` on commit e6fd69e (exit 0 in 824 s, every code of the table within 0.37 % of its declared
+ratio), and `make check` through `.ci/run` on commit e6fd69e (exit 0 in
+3733 s, SIGNOFF PASS for all three configurations).
 
 Other targets: `make netlist` (xschem leaf netlists into `build/netlist`), `make layout`
 (the Magic scripts in `layout/` write the drawn blocks into `build/gds` and print the foot
@@ -199,44 +214,48 @@ one bench at one corner.
 
 ## Run times
 
-Wall time of each run inside the CI run of commit 8692064, one ngspice thread each with eight
+Wall time of each run inside the CI run of commit e6fd69e, one ngspice thread each with eight
 runs sharing the 8 cores (from the run folders' file times). Each run is one bench at one
 corner; a 30-sample row adds 30 such runs at tt. Machines of this kind differ: start-up at tt
-took 104 s alone on one and 160 s alone on another of the earlier machines, and 125 s here
-beside seven other runs.
+took 104 s alone on one and 160 s alone on another of the earlier machines. The last column
+gives the same bench at tt in the CI run of 8692064, with the class-A follower.
 
-| bench | record | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| amplitude, 16 codes, one period each, CLK low, trtol 20, 0.5 ns edge corners | 1.63 ms | 98 s (30 samples: 69 to 100 s) | 87 s | 96 s |
-| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each, trtol 20 | 2.99 ms | 155 s (30 samples: 136 to 184 s) | 140 s | 168 s |
-| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 447 s | 432 s | 454 s |
-| startup, wake-up breakpoints | 0.23 ms | 125 s | 124 s | 125 s |
-| supply, CLK at 1 MHz, two tone periods at code 15, then code 0, trtol 20 | 0.442 ms | 830 s | 707 s | 804 s |
-| powerdown, CLK at 1 MHz | 0.15 ms | | | 239 s |
-| loopback, 16 codes, CLK at 100 kHz, cshunt | 1.625 ms | 624 s | 579 s | 672 s |
-| chain, loopback half at 100 kHz, then 16 codes with CLK low, cshunt | 0.925 ms + 2.99 ms | 685 s | 674 s | 726 s |
-| stability (.ac, codes 0 and 15, both levels, three loads) | | 37 s | 42 s | 26 s |
-| model, block benches, then model and transistors, 4 codes | 0.741 ms | 59 s | 59 s | 58 s |
-| logic, Icarus bench and reset test (no corners) | | about 1 s | | |
-| flow, OpenROAD on gause_ctrl (no corners) | | 50 s | | |
-| ladder (operating points, with the bias and follower) | | 32 s (30 samples: 23 to 36 s) | | |
-| faults of the chip (three patched copies, each running its row) | | 143 s | | |
-| supply_branches, the supply record with the branch currents (schematic, single run beside others) | 0.441 ms | 760 s | | |
-| vcm_source, code 15, three records (schematic, first revision, single run, earlier machine) | 3 x 0.33 ms | 55 s | | |
-| vcm_loopback, code 15, three records, CLK at 100 kHz (schematic, first revision, single run, earlier machine) | 3 x 0.825 ms | about 15 min | | |
-| `make layout` (both blocks) | | a few seconds | | |
-| `signoff run` of gause_follower and gause_ladder (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | about 10 s and 20 s | | |
-| `make -j5 crossings` (25 runs, commit 76f92f3, with three other runs beside it) | | 30 minutes | | |
+| bench | record | tt | slow_cold | fast_hot | tt, class A |
+|---|---|---|---|---|---|
+| amplitude, 16 codes, one period each, CLK low, trtol 20, 0.5 ns edge corners | 1.63 ms | 97 s (30 samples: 92 to 111 s) | 100 s | 95 s | 98 s |
+| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each, trtol 20 | 2.99 ms | 219 s (30 samples: 178 to 225 s) | 194 s | 195 s | 155 s |
+| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 548 s | 580 s | 539 s | 447 s |
+| startup, wake-up breakpoints | 0.23 ms | 159 s | 142 s | 161 s | 125 s |
+| supply, CLK at 1 MHz, two tone periods at code 15, then code 0, trtol 20 | 0.442 ms | 951 s | 905 s | 1042 s | 830 s |
+| powerdown, CLK at 1 MHz | 0.15 ms | 251 s | 236 s | 269 s | 239 s (fast_hot only) |
+| loopback, 16 codes, CLK at 100 kHz, cshunt | 1.625 ms | 757 s | 732 s | 843 s | 624 s |
+| chain, loopback half at 100 kHz, then 16 codes with CLK low, cshunt | 0.925 ms + 2.99 ms | 894 s | 839 s | 923 s | 685 s |
+| stability (.ac, codes 0 and 15, both levels, three loads) | | 146 s | 136 s | 146 s | 37 s |
+| model, block benches, then model and transistors, 4 codes | 0.741 ms | 100 s | 92 s | 74 s | 59 s |
+| logic, Icarus bench and reset test (no corners) | | about 1 s | | | about 1 s |
+| flow, OpenROAD on gause_ctrl (no corners) | | 56 s | | | 50 s |
+| ladder (operating points, with the bias and follower, reltol 2e-5) | | 107 s (30 samples: 81 to 125 s) | | | 32 s |
+| faults of the chip (three patched copies, each running its row) | | 363 s | | | 143 s |
+| supply_branches, the supply record with the branch currents (schematic, single run beside others) | 0.441 ms | 760 s (class A) | | | |
+| vcm_source, code 15, three records (schematic, first revision, single run, earlier machine) | 3 x 0.33 ms | 55 s | | | |
+| vcm_loopback, code 15, three records, CLK at 100 kHz (schematic, first revision, single run, earlier machine) | 3 x 0.825 ms | about 15 min | | | |
+| `make layout` (both blocks) | | a few seconds | | | |
+| `signoff run` of gause_follower and gause_ladder (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | 18 s and 29 s | | | |
+| `make -j6 crossings` (30 runs, commit 7151555, with up to four other runs beside it) | | 28 minutes | | | |
 
-The runs of the chip sum to 17,477 core-seconds, of which the model, logic, flow and ladder
-benches are 1,165, and its faults took 143 s. The CI run (`.ci/run` on a clean clone of commit
-8692064 beside the shared folder, with an empty HOME) took 2619 s (44 minutes) on 8 cores, of
-which 2451 s in the chip's spec group. Against the 19,696 core-seconds of the first revision
-(CI run of 7ea1dd6, 3305 s), the ladder's T-switches, hold devices and filter cost about 12 %
-in every transient (the charge bench at tt, 189 s against 168 s, both trees side by side), and
-trtol 20 in the amplitude, charge and supply benches and 0.5 ns edge corners in the amplitude
-stimulus won that back (decks and design notes). Even perfectly packed, 17,477 core-seconds are
-36 minutes on 8 cores, so the 30-minute aim stays listed.
+The runs of the chip sum to 24,691 core-seconds in the CI run of e6fd69e, against 17,477 in
+that of 8692064 and the 20,000 core-seconds aim, and its faults took 363 s. The
+CI run (`.ci/run` on a clean clone of commit e6fd69e, with an empty HOME) took 3733 s
+(62 minutes) on 8 cores, of which 3337 s in the chip's spec group. The growth is in every
+transient (15 % on the supply bench, 20 to 30 % on the settling, loopback and chain benches
+and 40 % on the charge bench at tt, with the follower's 42 transistors where the class-A
+follower had 15), in the stability bench's operating
+points (every one now goes through dynamic gmin stepping), and in the ladder bench, which
+lost 2,300 core-seconds over its 31 runs to the tolerance recut (design notes, Benches). A
+second attempt ran the ladder bench as one DC sweep (21,856 core-seconds in the CI run of
+28d3728), but one point of one mismatch sample fell back to the transient operating point, the
+chip did not sign off, and the change was reverted. Both the 30-minute aim and the 20,000
+core-seconds stay listed under `ci_time`.
 
 ## Open items
 
@@ -244,5 +263,5 @@ stimulus won that back (decks and design notes). Even perfectly packed, 17,477 c
 prints it. The chopper, bias and reference mux are not drawn yet, so their three locked rows
 are listed, and so is the tone divider that the specification announces for a later revision.
 The tt-only switch-fraction row is over 0.4 % at four crossings and at slow_cold and fast_hot,
-CI took 44 minutes against its 30-minute aim, and the 2 uA supply stretch goal is missed
-(3.34 uA). These stay listed too.
+and CI took 62 minutes against its 30-minute aim. These stay listed too. The 2 uA supply
+stretch row, listed until the class-AB follower, is met (1.59 uA at tt).

@@ -2,7 +2,7 @@
 
 GAUSE drives a recording electrode with a square wave that is balanced about the electrode
 return (VCM). A CMOS transmission-gate chopper switches the top of an rhigh ladder between
-VREFP and VREFN at the TONE rate, the ladder foot sits at VCM, and a PMOS-input two-stage
+VREFP and VREFN at the TONE rate, the ladder foot sits at VCM, and a PMOS-input class-AB
 follower buffers the selected tap onto DRV. DRV drives the electrode through a 100 kOhm rppd
 resistor (Rdivider), and the node between Rdivider and the electrode is the ELEC pin. The
 swing depends only on the reference span and on resistor ratios, never on the supply. There
@@ -17,6 +17,12 @@ The wide step switches of the fine codes (steps 8 to 15) are T-switches. While a
 its middle node is held at DRV through a 1 MOhm and 0.5 pF filter, so the device on OUT sees
 only the follower's offset and its subthreshold leakage no longer pulls the low plateau toward
 VCM at the fast corner and 70 C.
+
+The follower's output stage is a PMOS pull-up and an NMOS pull-down. A floating class-AB pair
+between their gates, biased by two translinear loops, holds the quiescent current at about
+0.45 uA and lets either device carry the electrode's edge current, so the supply no longer
+carries a fixed class-A source. In power-down both output gates are clamped off and DRV is
+left high-impedance.
 
 All amplitudes are taken against the VCM pin, which is the electrode return.
 
@@ -95,22 +101,23 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 E_low electrode and 10 kHz tone unless stated. The ladder and follower are drawn and
 simulated extracted (capacitance only), and the other blocks are schematics with estimated
 wire loads and the logic as sg13g2_stdcell transistors. The figures are from the CI run of
-commit 8692064 (`signoff run signoff/gause.toml`), except where a row names another run.
+commit e6fd69e (`signoff run signoff/gause.toml`), except where a row names another run.
 Nothing in this table comes from the model.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| VDD current, enabled | normal mode, code 0, 1 MHz CLK | 3.34 uA | | | 6 uA at tt |
+| VDD current, enabled | normal mode, code 0, 1 MHz CLK | 1.59 uA | | | 6 uA at tt (2 uA stretch) |
 | VDDL (logic) current | normal mode, 1 MHz CLK | 0.132 uA | | | |
-| VDD current, power-down | EN low, tone and CLK running | | | 6.17 nA | 20 nA |
-| DRV amplitude error | worst of 16 codes | 0.399 % | 0.384 % | 0.602 % | 2 % |
-| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.40 to 0.74 % | | | 2 % |
-| DRV amplitude error, clock running | code 15, CLK at 1 MHz | 0.065 % | 0.128 % | 0.116 % | 2 % |
-| mean electrode current | worst of 16 codes | 0.44 nA | 0.61 nA | 1.41 nA | 40 nA |
-| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.18 to 5.05 nA | | | 40 nA |
-| phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 69.2 deg | 75.9 deg | 61.3 deg | 55 deg |
-| start-up | EN rising to DRV within 1 % | 1.92 us | 3.86 us | 2.44 us | 100 us |
-| settling to 1 % | worst code and edge, E_low and E_high | 2.84 us | 3.80 us | 2.12 us | 10 us |
+| VDD current, power-down | EN low, tone and CLK running | | | 9.25 nA | 20 nA |
+| VCM pin current, power-down | EN low, E_low on ELEC | 0.71 nA | 0.20 nA | 11.46 nA | 40 nA |
+| DRV amplitude error | worst of 16 codes | 0.373 % | 0.361 % | 0.750 % | 2 % |
+| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.37 to 0.71 % | | | 2 % |
+| DRV amplitude error, clock running | code 15, CLK at 1 MHz | 0.031 % | 0.105 % | 0.285 % | 2 % |
+| mean electrode current | worst of 16 codes | 5.28 nA | 3.76 nA | 10.03 nA | 40 nA |
+| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 1.15 to 12.04 nA | | | 40 nA |
+| phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 74.6 deg | 82.8 deg | 64.7 deg | 55 deg |
+| start-up | EN rising to DRV within 1 % | 7.67 us | 9.39 us | 6.44 us | 100 us |
+| settling to 1 % | worst code and edge, E_low and E_high | 4.25 us | 3.97 us | 3.93 us | 10 us |
 | loopback ratio error | ATEST over DRV against 0.5, worst of 16 codes | 0.48 % | 0.53 % | 0.43 % | 3 % |
 | loopback ratio, E_low on ELEC | code 15, 10 kHz (vcm_loopback bench, schematic, first revision) | 0.170 | | | loopback needs ELEC open |
 
@@ -120,13 +127,14 @@ Of the 0.132 uA on VDDL, 0.104 uA is the RDY comparator's sense leg and 28 nA th
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). The crossings (ss at 70 C and 1.08 V, ff at 0 C and
 1.08 V, ff at 70 C and 1.08 V with bcs, ss with bcs resistors, ff with wcs resistors) are kept
-in `doc/crossings.md`, and every specification row holds there, the amplitude error within
-0.591 % and the phase margin at least 61.3 deg.
+in `doc/crossings.md` (`make crossings` on commit 7151555), and every specification row holds
+there, the amplitude error within 0.731 % and the phase margin at least 63.81 deg in the chip
+and 64.69 deg for the drawn follower alone.
 
 ## Plots
 
 Written by `make plots PLOT_RUN=build/signoff/gause/spec` (`scripts/plots.tcl`) from the records
-of the CI run of commit 8692064, with the ladder and follower extracted and the other blocks
+of the CI run of commit e6fd69e, with the ladder and follower extracted and the other blocks
 from their schematics.
 
 ![DRV and ELEC over the 16 codes](gause_levels.png)
@@ -150,7 +158,7 @@ codes 0 and 15, with E_low, E_high and the loopback load. Below about 1 kHz both
 -180 deg, from positive paths that stay closed while INM is broken: at code 15 the load current
 through the VCM pin's 500 Ohm, which the ladder's small lower arm passes to INP, and at code 0
 the open T-switches' hold, which reaches OUT through the subthreshold conductance of the open
-devices. Both are far below one at the 0.7 to 1 MHz crossover, where the margin is read, and the
+devices. Both are far below one at the 0.29 to 0.58 MHz crossover, where the margin is read, and the
 closed loop is stable (design notes, Ladder and chopper and Benches).
 
 ## Model
@@ -160,7 +168,7 @@ the 16 measured ratios, the follower as offset, DC gain, one pole and output res
 Rdivider, Rref and the ladder current into VCM), compiled by OpenVAF. Its parameters are
 measured at each corner by the `model` bench from the block netlists, and the model then
 matches the transistors on ELEC peak-to-peak at codes 0, 5, 10 and 15 (10 kHz, E_low) within
-0.89 % at tt, 0.91 % at slow_cold and 0.68 % at fast_hot (CI run of commit 8692064, ladder
+0.80 % at tt, 0.95 % at slow_cold and 0.64 % at fast_hot (CI run of commit e6fd69e, ladder
 and follower extracted, the other blocks from their schematics; limit 2 %). `doc/model.md` gives its equations and parameters, and
 `doc/model_long.md` its records from 1 Hz to 10 kHz with E_low and E_high. The model leaves
 out the supply current, the sequencer and the chopper's charge injection.
@@ -175,7 +183,7 @@ gause_ctrl is synthesised from `rtl/gause_ctrl.sv` onto sg13g2_stdcell and runs 
   loopback left at code 6 and entered again without a reset, TEST_STEP held high through
   the release of RST_N, RDY and TEST_EN, both limits of the pin rule at both CLK phases, the
   wrap from 15 to 0, RDY falling in loopback and the synchroniser latency (the code changes
-  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit 8692064).
+  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit e6fd69e).
   A TEST_STEP rise up to 2.5 CLK periods after TEST_EN rises is lost and one from 2.75
   periods on is counted, inside the pin rule's 5 periods.
 - Reset test (`tb/gause_ctrl_reset_tb.sv`): the synthesised netlist on the kit's cell models,
@@ -195,13 +203,15 @@ sits 0.34 um from it against a 1.18 um column pitch. The step switches sit in a 
 end, with the T-switches' hold devices and inverters in a row under them, and the hold filter
 (17 more units of the same rhigh and a 18.3 x 18.3 um MIM capacitor) beside the array. The foot
 leaves on its own TopMetal1 wire (0.018 Ohm). The follower's input pair and mirror loads are
-interdigitated (ABBA and ABBA-BAAB) with dummies at both ends, the 4u/10u mirror stacks form a
-cross-coupled quad, and RNULL is 15 rppd strips of 20 um in series.
+interdigitated with dummies at both ends. The mirror and its replica sit beside the pair's
+drains above the nwell, and the unit current sources, their cascodes and the output devices
+stand in matched rows with their translinear replicas and end dummies. RNULL is 40 rppd strips
+of 20 um in series, and the 1.0 pF Miller capacitor sits beside the pull-up row.
 
 | block | size | area |
 |---|---|---|
 | gause_ladder | 71.5 x 407.6 um | 29,143 um2 |
-| gause_follower | 64.2 x 108.7 um | 6,984 um2 |
+| gause_follower | 111.2 x 138.5 um | 15,413 um2 |
 
 ![gause_ladder](gause_ladder.png) ![gause_follower](gause_follower.png)
 

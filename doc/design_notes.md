@@ -22,6 +22,87 @@ whole-chip figures from the signoff runs named in the README.
   pulled the mirror node down to 0.14 V at fast_hot. Two 4u/10u in series fixed both, and the
   nulling resistor went from 103 kOhm to 154 kOhm to bring the fast_hot margin back to 64 deg.
 
+## Class-AB follower
+
+The class-A stage held the supply up: its PMOS source had to carry E_low's 1.4 uA edge current
+at every instant. The follower now has a PMOS pull-up MPU and an NMOS pull-down MND, driven
+through a floating class-AB pair (MFN, MFP) between their gates PG and NG. Two translinear
+loops set the quiescent current: VBN = Vgs(MND) + Vgs(MFN) from a replica stack of one MND
+finger and an MFN copy, and VDD - VBP = Vsg(MPU) + Vsg(MFP) from the PMOS twin. Every current
+in the follower is a copy of the 2u/8u unit that the IBP diode in gause_bias is made of, at
+0.05 uA, so the quiescent current tracks IBIAS. The first stage keeps its self-cascoded PMOS
+pair, and its 1:2 NMOS mirror is folded through MCAS into PG.
+
+- **Driving NG straight from the first stage starves the mirror.** At 70 C an idle pull-down's
+  gate sits at 0.15 V, under the 0.24 V the self-cascoded mirror needs. We fold the first
+  stage's current through MCAS into PG instead, so the mirror output (FOLD) is a low-impedance
+  node that MCAS holds at the mirror diode's level, and the gain is made at PG and NG.
+- **Phase margin of 26 to 40 deg with a Miller capacitor on each gate.** NG follows PG only
+  through the floating pair, about 1 MOhm at 25 nA, so the capacitor on NG put a pole near
+  200 kHz into the pull-down path. The Miller network now sits on PG alone: 1.0 pF of cap_cmim
+  behind RNULL, a 0.5u x 800u rppd of 410 kOhm. With 310 kOhm (600 um) the margin at
+  fast_hot was 62 deg, with 410 kOhm 69 deg.
+- **Loop gain of 47 to 53 dB with plain current sources on PG and NG.** The 0.05 uA source on
+  NG set it: with an ideal source there the gain at tt rose by 19 dB. Every unit source is now a
+  self-cascode (2u/8u under 8u/1u for PMOS, 2u/16u under 8u/1u for NMOS), which gives 70 dB at
+  tt and 55 dB at fast_hot. At fast_hot NG leaves no room for the cascode, and an ideal source
+  on NG would give 68 dB.
+- **Systematic offset of 2 mV from the fold.** FOLD sat 90 mV above the mirror diode, so MOUT
+  carried 7 nA more than twice the diode current. MCAS takes its gate from a replica stack
+  (MCAS_REF on MMIR_REF, the diode's unit at half its current), which puts FOLD at the diode's
+  level. The offset is 0.75 mV at tt and 1.31 mV at fast_hot. What is left comes from the
+  self-cascode tops, which run near triode at fast_hot on PG and NG.
+- **Systematic offset of 7 mV in the first cut.** The tail (1u fingers), the fold source (one
+  2.5u finger) and the IBP diode (2u fingers) did not scale by their widths, and the tail drew
+  0.335 uA against 0.3 uA. The fold's balance missed by 29 nA. Every ratio is now a count of
+  identical fingers.
+- **80 nA of power-down current through MCAS.** With PG clamped to VDD and FOLD to VSS, the
+  7u/1u cascode leaked 80 nA at fast_hot with its gate at 0 V. FOLD is no longer clamped, and
+  a PMOS switch MSW (on while PD is low) now sits between PG and the drains of MCAS and MFN.
+  The follower leaks 3.8 nA in power-down at fast_hot.
+
+### Operating points
+
+The margins below are Vds - Vdsat in mV, the smaller of the two output levels (DRV at VREFN and
+at VREFP), idle and with 2 uA sourced or sunk at DRV. They come from the `follower_op` bench on
+the schematic:
+
+    signoff sim crossings/gause_follower.toml follower_op --corner fast_hot --schematic --samples 0 -j 1
+    signoff sim crossings/gause_follower.toml follower_op --corner ff_hot_low_vdd --schematic --samples 0 -j 1
+
+The bench leaves out the diode-connected devices, the self-cascode bottoms, the input sources
+and the power-down devices, which run at Vds = Vgs or in triode by design.
+
+| device | fast_hot idle | fast_hot source | fast_hot sink | ff 1.08 V 70 C idle | source | sink |
+|---|---|---|---|---|---|---|
+| MTAIL_CAS | 479 | 479 | 479 | 271 | 271 | 271 |
+| MINM_DRN | 160 | 160 | 160 | 129 | 129 | 130 |
+| MINP_DRN | 115 | 117 | 114 | 90 | 92 | 89 |
+| MTOP_CAS | 19 | 97 | -11 | 17 | 97 | -11 |
+| MNB_PCAS | 949 | 949 | 949 | 710 | 710 | 710 |
+| MC_PCAS | 868 | 868 | 868 | 629 | 629 | 629 |
+| MN_PCAS | 836 | 836 | 836 | 597 | 597 | 597 |
+| MFP | 804 | 749 | 746 | 569 | 513 | 508 |
+| MPU | 920 | 902 | 923 | 680 | 662 | 683 |
+| MOUT | 49 | 47 | 50 | 44 | 42 | 45 |
+| MCAS | 760 | 686 | 792 | 527 | 451 | 558 |
+| MFN | 801 | 740 | 751 | 565 | 503 | 512 |
+| MBOT_CAS | -87 | -97 | -20 | -88 | -100 | -20 |
+| MPREF_CAS | 544 | 544 | 544 | 310 | 310 | 310 |
+| MND | -3 | -1 | -25 | -3 | -1 | -25 |
+
+Every first-stage device and every device of the class-AB control is saturated except two. The
+NMOS self-cascode top under NG (MBOT_CAS) runs 85 to 100 mV into triode at 70 C, because NG
+sits at 0.13 to 0.15 V there while the self-cascode's middle node takes 0.1 V. The composite
+still acts as a 2u/16u current source, and the loop gain at fast_hot is 55.4 dB with it against
+68 dB with an ideal source. A lower self-cascode ratio frees the top device but costs more gain
+than it returns (54.3 dB at a ratio of 16 against 55.4 dB at 64), and a narrower MND, which
+would raise NG, takes MND itself out of saturation. MTOP_CAS is 11 mV short while the stage
+sinks 2 uA. PSP puts Vdsat at about 4.5 thermal voltages in weak inversion (133 mV at 70 C), so
+MND at DRV = 0.125 V reads -3 mV idle and -25 mV sinking 2 uA. At 4.2 thermal voltages of Vds
+a subthreshold current is within exp(-4.2), 1.5 %, of its saturated value. At slow_cold the same bench shows the pull-up sourcing 2.18 uA and
+the pull-down sinking 2.20 uA with DRV held at VREFN, and 2.21 and 2.20 uA at VREFP.
+
 ## Bias and logic supply
 
 - **Power-down current of 14.7 nA at fast_hot.** Long-channel lv NMOS leak more than short
@@ -155,6 +236,19 @@ whole-chip figures from the signoff runs named in the README.
 
 ## Benches
 
+- **The ladder bench's operating points stopped converging with the class-AB follower.** At
+  reltol 1e-6 and abstol 1 fA every operating point failed gmin and source stepping and fell
+  back to ngspice's transient operating point, which stopped up to 13 mV short of the
+  follower's balance: ratio_00 read 1.4687 at tt, and a run took 400 to 500 s. In the CI run
+  of 4be5122 the ladder runs took 347 to 595 s, and in one mismatch sample the transient
+  operating point itself failed ("timestep too small"), so the mismatch row gave no value. The
+  follower alone with an ideal input shows it too, so the cause is the tolerance, not the
+  ladder: the class-AB loops' Newton iterations do not settle below about 1e-5 relative. The
+  deck now runs at reltol 2e-5 with the default abstol (no fallback in the 33 operating points
+  of each run at tt, slow_cold, fast_hot, the five crossings and three mismatch samples, nor in
+  the 31 runs of the CI run of e6fd69e; 2e-5 and 5e-5 agree within 10 nV at tt), and the
+  ladder script fails any log in which an operating point fell back. A run takes 94 s against 32 s with the class-A follower,
+  most of it in dynamic gmin stepping from a singular first iteration.
 - **Sparse 1.3 spent most of a transient factoring the matrix** (96 s of 130 s for 60 us of
   the start-up bench). KLU took the same run to 19 s, so every transient deck sets
   `.options klu`. The stability bench keeps the default solver for its `.ac`.
@@ -258,6 +352,26 @@ whole-chip figures from the signoff runs named in the README.
   against 19,696 and 3,305 s for 7ea1dd6. The ladder bench grew from about 7 s to 32 s a run,
   because its operating points now include the bias block and the follower, whose input loads
   OUT and whose output holds the T-switches. The 30-minute aim stays listed.
+- **The class-AB follower took the chip's runs from 17,477 to 24,691 core-seconds** (CI run of
+  e6fd69e, 3,733 s, against the 20,000 core-seconds aim). The follower has 42
+  transistors against 15, and its loops are stiffer: the supply bench runs 15 % longer, the
+  settling, loopback and chain benches 20 to 30 % and the charge bench 40 % at tt. Every
+  operating point now goes through dynamic gmin stepping, which took the stability bench from
+  37 to 146 s, and the ladder bench's 31 runs from about 1,000 to 3,300 core-seconds (its
+  tolerance note above). That CI run is the first of three attempts on this figure.
+- **Second attempt on the run time: the ladder bench as one DC sweep, reverted.** The code
+  became a level on a CODE source that closed the steps through behavioural sources, and TONE
+  stepped from VDD to 0 in four steps inside each code, so each point started from the one
+  before and only four of 80 points needed gmin stepping. At tt, slow_cold, fast_hot and three
+  mismatch samples every ratio and switch fraction agreed with the 33 operating points to six
+  digits, at 21 s a run against 94 s. In the CI run of 28d3728 the ladder's 31 runs took 14 to
+  69 s and the chip's runs summed to 21,856 core-seconds (3,549 s in all), but in mismatch
+  sample 13 one point failed from its neighbour, failed gmin and source stepping too, and fell
+  back to the transient operating point. The ladder script rejected the log, as it should, so
+  `ladder_ratio_mismatch` gave no value and the chip did not sign off. The change was reverted;
+  the best figure that signed off stays 24,691 core-seconds (CI run of e6fd69e). A sweep that
+  restarts a failed point with a fresh operating point, or finer TONE steps, is the next thing
+  to measure.
 - **Corners every 1 ns cut the clocked records by a fifth.** Over 60 us of the supply bench
   at tt, corners every 0.5, 1 and 2.5 ns took 8,666, 5,815 and 4,272 points and 129, 105 and
   84 s, with the supply current at 3.3319, 3.3326 and 3.3342 uA and the VDDL current at
@@ -347,7 +461,7 @@ whole-chip figures from the signoff runs named in the README.
 
 ## Supply breakdown
 
-The 3.34 uA of the supply row splits as below at tt. Each branch is the DC terminal current of
+With the class-A follower the 3.34 uA of the supply row split as below at tt. Each branch is the DC terminal current of
 its PMOS on VDD, or on VDDL behind the header, averaged over the supply bench's 200 us window
 (code 0, E_low, 10 kHz tone, CLK at 1 MHz in normal mode). The figures come from the
 `supply_branches` bench, which runs the supply bench's stimulus and fixture, at tt on the
@@ -381,7 +495,30 @@ MSOURCE mirrors IBP five times (20u/4u against the 4u/4u diode) and MTAIL 1.5 ti
 comparator takes 6 %. Its sense leg is 79 % of the 0.132 uA that the header delivers, so the
 sequencer itself draws only 28 nA at 1 MHz.
 
-The same bench without `--schematic`, with the follower and the ladder extracted (the ladder as
+With the class-AB follower the same bench at tt on the schematic (`signoff sim
+signoff/gause.toml supply_branches --corner tt --schematic --samples 0`) reads 1.59575 uA of
+branches against 1.59559 uA through Vdd:
+
+| branch | devices | uA, class A | uA, class AB | share, class AB |
+|---|---|---|---|---|
+| Follower output stage | MSOURCE (class A); MPU, the pull-up (class AB) | 2.07744 | 0.61477 | 38.5 % |
+| Follower first stage | MTAIL (class A); MTAIL_SRC (class AB) | 0.61698 | 0.19608 | 12.3 % |
+| Follower fold source into PG | MTOP_SRC | | 0.14700 | 9.2 % |
+| Follower class-AB control | the N and P replica loops and the VBC replica | | 0.19697 | 12.3 % |
+| IBP leg, the follower's bias | MDIODE in gause_bias, fed by MLEG | 0.40915 | 0.20483 | 12.8 % |
+| RDY comparator sense leg, through the header | MSENSE | 0.10398 | 0.10398 | 6.5 % |
+| RDY comparator reference leg | MSENSE_REF | 0.10249 | 0.10249 | 6.4 % |
+| Sequencer on VDDL | gause_ctrl | 0.02824 | 0.02829 | 1.8 % |
+| Everything else (chopper, hold inverters, gates, header, refmux, wells) | | 0.00137 | 0.00135 | 0.08 % |
+| Left over | | -0.00020 | -0.00016 | -0.01 % |
+| Total, the current of Vdd | | 3.33945 | 1.59559 | 100 % |
+
+The output stage fell from 2.08 to 0.61 uA: the pull-up now carries only the quiescent current
+and the load's share of each edge, and the pull-down sinks the other half. The IBP leg halved
+with the bias unit (0.05 uA a finger). The follower with its IBP leg now draws 85 % of the
+supply, and the RDY comparator 13 %, which is next in line.
+
+With the class-A follower, the same bench without `--schematic`, with the follower and the ladder extracted (the ladder as
 drawn before its T-switches), reads 3.33927 uA against 3.33945 uA. Its bias, chopper and refmux
 branches agree with the schematic run within 0.02 nA and the sequencer within 0.02 nA, and the
 follower, which is left over there, reads 2.69422 uA against 2.69443 uA. The schematic run took
