@@ -44,7 +44,7 @@ build/netlist/gause_ctrl.spice: build/synth/gause_ctrl.v synth/gause_ctrl_spice.
 MAGICRC       := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LADDER_LAYOUT := layout/gause_ladder.tcl layout/ladder_draw.tcl layout/ladder_plan.tcl layout/ladder_implants.py
 
-layout: build/gds/gause_ladder.gds build/gds/gause_follower.gds build/gds/gause_refmux.gds build/gds/gause_bias.gds
+layout: build/gds/gause_ladder.gds build/gds/gause_follower.gds build/gds/gause_refmux.gds build/gds/gause_bias.gds build/gds/gause_chopper.gds
 
 # Magic exits 0 when a batch script fails, so each script deletes its GDS first and the rule
 # checks that it was written
@@ -67,6 +67,11 @@ build/gds/gause_bias.gds: layout/gause_bias.tcl | build/gds
 	@test -f $@ || { tail -20 build/gds/gause_bias.log; echo "magic wrote no $@"; exit 1; }
 	@grep -E '^block:' build/gds/gause_bias.log
 
+build/gds/gause_chopper.gds: layout/gause_chopper.tcl layout/ladder_implants.py | build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gause_chopper.tcl </dev/null > build/gds/gause_chopper.log 2>&1 || { tail -20 build/gds/gause_chopper.log; exit 1; }
+	@test -f $@ || { tail -20 build/gds/gause_chopper.log; echo "magic wrote no $@"; exit 1; }
+	@grep -E '^(implants|block):' build/gds/gause_chopper.log
+
 build/gds:
 	mkdir -p build/gds
 
@@ -76,6 +81,7 @@ layout_png: layout
 	python3 scripts/layout_png.py build/gds/gause_follower.gds doc/gause_follower.png 400 640
 	python3 scripts/layout_png.py build/gds/gause_refmux.gds doc/gause_refmux.png 900 320
 	python3 scripts/layout_png.py build/gds/gause_bias.gds doc/gause_bias.png 700 300
+	python3 scripts/layout_png.py build/gds/gause_chopper.gds doc/gause_chopper.png 300 570
 
 # STIMULUS: the logic-pin sources of every bench, committed in benches/pins/
 stimulus:
