@@ -17,9 +17,9 @@ proc via {layer x y {half 0.13}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# One cell for each device geometry, each placed by its origin
+# One cell for each device geometry, each placed by its origin under the instance name
 array set cells {}
-proc place {type x y args} {
+proc place {name type x y args} {
     global cells
     set key [list $type {*}$args]
     if {![info exists cells($key)]} {
@@ -27,6 +27,7 @@ proc place {type x y args} {
     }
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     getcell $cells($key) child 0 0
+    identify $name
 }
 
 # TRUNKS
@@ -64,7 +65,7 @@ proc bus {net y xs} {
 }
 
 # ROWS
-# A unit is {type w l left gate right}. Every device has its own diffusion and its gate
+# A unit is {type w l left gate right name}. Every device has its own diffusion and its gate
 # contact on top, and both diffusion strips run down to the Metal2 buses below the row.
 # Buses are stacked in the order given, the first nearest the devices. Returns the row's
 # bottom and its right end.
@@ -88,12 +89,12 @@ proc row {top units gate_nets strip_nets} {
     set previous ""
     set ends {}
     foreach unit $units {
-        lassign $unit type w l left gate right
+        lassign $unit type w l left gate right name
         if {$previous ne ""} {
             set x [expr {$x + $previous / 2.0 + $l / 2.0 + 0.68 + $gap}]
         }
         set previous $l
-        place $type $x $y0 w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+        place $name $type $x $y0 w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 
         # The generator widens a diffusion under 0.3 um at its contacts, which sit further out
         if {$w < 0.3} {
@@ -193,7 +194,8 @@ load gause_chopper
 snap internal
 
 # UNITS
-# The dummies at both ends of the matched rows have gate and diffusions on their supply.
+# The two fingers of MN13 to MN16 are MN13_1 and MN13_2 and so on. The dummies at both ends of
+# the matched rows have gate and diffusions on their supply.
 set n_logic    {sg13_lv_nmos 0.3 0.13}
 set n_min      {sg13_lv_nmos 0.15 0.13}
 set p_logic    {sg13_lv_pmos 0.3 0.5}
@@ -210,40 +212,38 @@ proc unit {size args} {
 # drivers. The gates share one row, and the ten 1.25u fingers of the transmission gates a
 # second row, with the TOP pair (MN13, MN14) and the TOPB pair (MN15, MN16) mirrored about
 # its centre.
-set n_dummy [unit $n_gate VSS VSS VSS]
 set rows_n [list \
     [list [list \
-            [unit $n_min tb TONE VSS] [unit $n_min t tb VSS] \
-            [unit $n_logic ap gnb ap1] [unit $n_logic ap1 t ap2] [unit $n_logic ap2 EN_I VSS] \
-            [unit $n_logic gp ap VSS] [unit $n_min gpb gp VSS] \
-            [unit $n_logic an gpb an1] [unit $n_logic an1 tb an2] [unit $n_logic an2 EN_I VSS] \
-            [unit $n_logic gn an VSS] [unit $n_min gnb gn VSS]] \
+            [unit $n_min tb TONE VSS MN1] [unit $n_min t tb VSS MN2] \
+            [unit $n_logic ap gnb ap1 MN5] [unit $n_logic ap1 t ap2 MN3] [unit $n_logic ap2 EN_I VSS MN4] \
+            [unit $n_logic gp ap VSS MN6] [unit $n_min gpb gp VSS MN7] \
+            [unit $n_logic an gpb an1 MN10] [unit $n_logic an1 tb an2 MN8] [unit $n_logic an2 EN_I VSS MN9] \
+            [unit $n_logic gn an VSS MN11] [unit $n_min gnb gn VSS MN12]] \
         {TONE tb t gnb EN_I ap gp gpb an gn} {VSS tb t ap ap1 ap2 gp gpb an an1 an2 gn gnb}] \
-    [list [list $n_dummy \
-            [unit $n_gate TOP gp VREFP] [unit $n_gate TOP gn VREFN] \
-            [unit $n_gate TOPB gp VREFN] [unit $n_gate TOPB gn VREFP] \
-            [unit $n_gate VREFP gn TOPB] [unit $n_gate VREFN gp TOPB] \
-            [unit $n_gate VREFN gn TOP] [unit $n_gate VREFP gp TOP] \
-            $n_dummy] \
+    [list [list [unit $n_gate VSS VSS VSS MN_DUMMY_1] \
+            [unit $n_gate TOP gp VREFP MN13_1] [unit $n_gate TOP gn VREFN MN14_1] \
+            [unit $n_gate TOPB gp VREFN MN15_1] [unit $n_gate TOPB gn VREFP MN16_1] \
+            [unit $n_gate VREFP gn TOPB MN16_2] [unit $n_gate VREFN gp TOPB MN15_2] \
+            [unit $n_gate VREFN gn TOP MN14_2] [unit $n_gate VREFP gp TOP MN13_2] \
+            [unit $n_gate VSS VSS VSS MN_DUMMY_2]] \
         {gp gn} {TOP TOPB VREFP VREFN VSS}]]
 lassign [stack 0 $rows_n psd psc VSS] y x_n
 set nwell_top [expr {$y - 1.5}]
 
 # PMOS
 # Transmission gates first, next to their NMOS halves, then the logic in the NMOS order
-set p_dummy [unit $p_gate VDD VDD VDD]
 set rows_p [list \
-    [list [list $p_dummy \
-            [unit $p_gate TOP gpb VREFP] [unit $p_gate TOP gnb VREFN] \
-            [unit $p_gate TOPB gpb VREFN] [unit $p_gate TOPB gnb VREFP] \
-            $p_dummy] \
+    [list [list [unit $p_gate VDD VDD VDD MP_DUMMY_1] \
+            [unit $p_gate TOP gpb VREFP MP13] [unit $p_gate TOP gnb VREFN MP14] \
+            [unit $p_gate TOPB gpb VREFN MP15] [unit $p_gate TOPB gnb VREFP MP16] \
+            [unit $p_gate VDD VDD VDD MP_DUMMY_2]] \
         {gpb gnb} {TOP TOPB VREFP VREFN VDD}] \
     [list [list \
-            [unit $p_logic tb TONE VDD] [unit $p_logic t tb VDD] \
-            [unit $p_logic ap t VDD] [unit $p_logic ap EN_I VDD] [unit $p_logic ap gnb VDD] \
-            [unit $p_drive gp ap VDD] [unit $p_logic gpb gp VDD] \
-            [unit $p_logic an tb VDD] [unit $p_logic an EN_I VDD] [unit $p_logic an gpb VDD] \
-            [unit $p_drive gn an VDD] [unit $p_logic gnb gn VDD]] \
+            [unit $p_logic tb TONE VDD MP1] [unit $p_logic t tb VDD MP2] \
+            [unit $p_logic ap t VDD MP3] [unit $p_logic ap EN_I VDD MP4] [unit $p_logic ap gnb VDD MP5] \
+            [unit $p_drive gp ap VDD MP6] [unit $p_logic gpb gp VDD MP7] \
+            [unit $p_logic an tb VDD MP8] [unit $p_logic an EN_I VDD MP9] [unit $p_logic an gpb VDD MP10] \
+            [unit $p_drive gn an VDD MP11] [unit $p_logic gnb gn VDD MP12]] \
         {TONE tb t EN_I gnb ap gp gpb an gn} {VDD tb t ap gp gpb an gn gnb}]]
 lassign [stack [expr {$nwell_top - 1.0}] $rows_p nsd nsc VDD] nwell_bottom x_p
 set nwell_bottom [expr {$nwell_bottom - 0.6}]
@@ -266,7 +266,12 @@ set centre [expr {$ring_bottom + $ring_width + $ring_gap + 0.19 + $head}]
 set foot [expr {$centre - $head}]
 set crown [expr {$centre + $head}]
 for {set column 0} {$column <= $units + 1} {incr column} {
-    place rhigh [expr {$left + $column * $pitch}] $centre w 1 l 40 bar 0 guard 0
+    if {$column == 0 || $column > $units} {
+        set name RBAL_DUMMY_[expr {$column ? 2 : 1}]
+    } else {
+        set name RBAL\[[expr {$units - $column}]\]
+    }
+    place $name rhigh [expr {$left + $column * $pitch}] $centre w 1 l 40 bar 0 guard 0
 }
 for {set column 1} {$column < $units} {incr column} {
     set x [expr {$left + $column * $pitch}]
