@@ -299,7 +299,7 @@ foreach x [list $left $right] side [list $ring_left $ring_right] {
     }
 }
 
-# ring to the VSS trunk; TOPB in at the first unit's foot, VCM out above the ring
+# ring to the VSS trunk
 set ring_y [expr {$ring_bottom + $ring_width / 2.0}]
 set xs {}
 for {set x [expr {$ring_left + 0.4}]} {$x < $ring_right - 0.3} {set x [expr {$x + 2.0}]} {
@@ -307,7 +307,9 @@ for {set x [expr {$ring_left + 0.4}]} {$x < $ring_right - 0.3} {set x [expr {$x 
     lappend xs $x
 }
 bus VSS $ring_y $xs
-# The generator gives every head a Metal2 pad, so TOPB passes the left dummy on Metal3
+
+# TOPB comes in at the first unit's foot on Metal3, because the generator gives every head a
+# Metal2 pad and the left dummy's pad is on VSS. VCM leaves the last unit's top above the ring.
 set first [expr {$left + $pitch}]
 via via2 $first $foot
 rect m3 $trunk(TOPB) [expr {$foot - 0.2}] [expr {$first + 0.2}] [expr {$foot + 0.2}]
@@ -326,7 +328,8 @@ foreach net $nets {
 }
 set port_index 1
 foreach net {TONE EN_I VREFP VREFN TOP VDD VSS VCM TOPB} {
-    box values [expr {$trunk($net) - 0.2}]um [expr {$port_top($net) - 0.4}]um [expr {$trunk($net) + 0.2}]um $port_top($net)um
+    box values [grid [expr {$trunk($net) - 0.2}]] [grid [expr {$port_top($net) - 0.4}]] \
+        [grid [expr {$trunk($net) + 0.2}]] [grid $port_top($net)]
     label $net c metal3
     if {$net ne "TOPB"} {
         port make $port_index
