@@ -8,7 +8,7 @@ CHAIN_RUN := build/signoff/gause.sim.chain/spec/chain/tt
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all packages netlist synth layout layout_png stimulus test signoff check demo codes mismatch crossings logic flow plots clean model-long
+.PHONY: all packages netlist synth layout layout_png stimulus test signoff check demo codes mismatch crossings logic flow plots clean model-long noise branches
 
 all: netlist synth layout
 
@@ -133,7 +133,7 @@ demo: packages netlist synth layout
 
 # CROSSINGS: each block's shortest bench once at every crossing, outside CI (make -j4 crossings)
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low_vdd ss_res_bcs ff_res_wcs
-CROSS_BENCHES := ladder follower_stability stability amplitude startup loopback
+CROSS_BENCHES := ladder follower_stability stability amplitude settling startup loopback chopper_levels bias_wake refmux_loopback
 CROSS_LOGS    := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).log))
 
 crossings: netlist synth layout
@@ -146,6 +146,19 @@ build/crossings/%.log:
 	@mkdir -p build/crossings
 	-signoff sim crossings/gause.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --samples 0 -j 1 --out build/crossings/$* > $@ 2>&1; echo "exit status $$?" >> $@
+
+# NOISE: .noise of the enabled chip at tt and slow_cold, outside CI
+NOISE_CORNERS := tt slow_cold
+noise: netlist synth layout
+	for corner in $(NOISE_CORNERS); do \
+	  signoff sim estimates/gause.toml noise --corner $$corner --samples 0 -j 1 --out build/noise/$$corner || exit 1; done
+	tclsh scripts/noise.tcl $(NOISE_CORNERS:%=build/noise/%/spec/noise/%/run.log) > doc/noise.md
+
+# SUPPLY BRANCHES: the supply by branch and the VDDL current in loopback, at tt on the schematic,
+# which keeps the device names that the extracted blocks lose; outside CI
+branches: netlist synth layout
+	signoff sim estimates/gause.toml supply_branches --corner tt --schematic --samples 0 -j 1 --out build/branches/supply
+	signoff sim estimates/gause.toml logic_supply --corner tt --schematic --samples 0 -j 1 --out build/branches/logic
 
 clean:
 	rm -rf build spec

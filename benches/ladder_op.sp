@@ -1,13 +1,13 @@
 GAUSE ladder operating points: ratio of every code with TONE high and low
 * KLU: with Sparse the slow_cold operating point of the extracted ladder fails gmin and source
 * stepping, and the transient operating point that follows ends in NaN.
-* reltol 2e-5, abstol at its default 1 pA: at reltol 1e-6 or abstol 1 fA the class-AB follower's
+* reltol 5e-5, abstol at its default 1 pA: at reltol 1e-6 or abstol 1 fA the class-AB follower's
 * Newton iterations never meet the test, operating points fall through gmin and source stepping
 * into a transient operating point that stops up to 13 mV short of the follower's balance, and a
-* run takes 400 to 500 s. Measured at tt on the extracted blocks: reltol 1e-5 still loses one of
-* 33 operating points, 2e-5 and 5e-5 lose none and agree with each other to 10 nV on every node
-* that the ratios read (94 s a run, 3 s an operating point, most of it in dynamic gmin stepping).
-.options klu reltol=2e-5 vntol=1e-12
+* run takes 400 to 500 s. Measured at tt with ladder and follower extracted, reltol 1e-5 lost one
+* of 33 operating points; with all five blocks extracted 2e-5 lost one (code 13, 0.6 % off) and
+* 5e-5 none, and 5e-5 agrees with 2e-5 on every other ratio to the nine digits printed.
+.options klu reltol=5e-5 vntol=1e-12
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}

@@ -8,15 +8,11 @@ GAUSE loopback: no electrode, the sequencer steps 16 codes by TEST_STEP on a 100
 .include pins/loopback.spice
 
 .save v(vdd) v(tone) v(en) v(rst_n) v(test_en) v(test_step) v(vrefp_src) v(vrefn_src) v(vcm) v(xdut.drv) v(atest)
-.save @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
 set filetype=ascii
 tran 1u 1.625m
 write loopback.raw
-meas tran iddl avg @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids] from=100u to=1.6m
-let iddl_loopback_100khz_ua = abs(1e6 * iddl)
-echo "iddl_loopback_100khz_ua = $&iddl_loopback_100khz_ua"
 .endc
 .end

@@ -210,9 +210,9 @@ write_pins settling "ATT steps every 100 us in the middle of a low half, code 0 
 
 # Code 15 first, whose operating point is close to its periodic steady state, for two whole
 # tone periods. Code 0 then starts at the electrode's mean crossing, between CLK edges, so the
-# supply average over its next two periods sees no charging of the double layer.
+# supply average over the next period sees no charging of the double layer.
 write_pins supply "Normal mode at code 15, then code 0, with CLK at 1 MHz" \
-    [join [list [tone 450.0] [pin clk [square 0.5 1.0 442.0]] [att_pins {0 15 241.25 0}] [normal_mode]] "\n"]
+    [join [list [tone 350.0] [pin clk [square 0.5 1.0 342.0]] [att_pins {0 15 241.25 0}] [normal_mode]] "\n"]
 
 write_pins powerdown "EN low at code 15 with TONE and CLK at 1 MHz running" \
     [join [list [tone 150.0] [pin clk [square 0.5 1.0 150.0]] [att_pins {0 15}] \

@@ -1,4 +1,4 @@
-GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK, two tone periods at code 15, then code 0
+GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK, two tone periods at code 15, then one at code 0
 .include fixture.spice
 .include electrode.spice
 * trtol=20: over the first 100 us at tt, 135 s against 175 s at the default, with the VDD
@@ -7,20 +7,16 @@ GAUSE supply current: normal mode with E_low, 10 kHz tone and 1 MHz CLK, two ton
 
 .include pins/supply.spice
 
-* The logic's supply is the VDDL header's drain current
-.save i(vdd) @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids]
+.save i(vdd)
 .save v(vdd) v(tone) v(att3) v(att2) v(att1) v(att0) v(vrefp_src) v(vrefn_src) v(vcm) v(xdut.drv)
 
 .control
 set num_threads=1
 set filetype=ascii
-tran 0.1u 442u
-meas tran idd avg i(vdd) from=241.25u to=441.25u
-meas tran iddl avg @n.xdut.xbias.xmheader.nsg13_lv_pmos[ids] from=241.25u to=441.25u
+tran 0.1u 342u
+meas tran idd avg i(vdd) from=241.25u to=341.25u
 let idd_ua = -1e6 * idd
-let iddl_normal_ua = abs(1e6 * iddl)
 echo "idd_ua = $&idd_ua"
-echo "iddl_normal_ua = $&iddl_normal_ua"
 write supply.raw v(vdd) v(tone) v(att3) v(att2) v(att1) v(att0) v(vrefp_src) v(vrefn_src) v(vcm) v(xdut.drv)
 .endc
 .end

@@ -69,10 +69,10 @@ GAUSE supply current by branch: the supply bench's record, averaged over code 0 
 .control
 set num_threads=1
 set filetype=ascii
-tran 0.1u 441.25u
+tran 0.1u 341.25u
 
 * TOTAL, AS THE SUPPLY BENCH READS IT
-meas tran idd avg i(vdd) from=241.25u to=441.25u
+meas tran idd avg i(vdd) from=241.25u to=341.25u
 let idd_ua = -1e6 * idd
 echo "idd_ua = $&idd_ua"
 unlet idd idd_ua

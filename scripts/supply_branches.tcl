@@ -1,8 +1,8 @@
 # usage: tclsh supply_branches.tcl RAW
 source [file join [file dirname [info script]] bench.tcl]
 
-# The supply bench averages the last 200 us of its record
-set window 200e-6
+# The supply bench averages the last 100 us of its record, one tone period
+set window 100e-6
 
 # Branches the deck sums, each the current drawn, in A
 set bias_chopper_refmux {

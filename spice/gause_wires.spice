@@ -1,6 +1,6 @@
-* Estimated wire loads of the GAUSE top level. The drawn and extracted blocks (gause_ladder and
-* gause_follower) bring their own wiring, so their nets (TOP, OUT, DRV, IBP and the ladder foot)
-* are not in this file. The foot wire's drawn resistance is printed by layout/gause_ladder.tcl.
+* Estimated wire loads of the GAUSE top level: the routes between blocks and to the pads. The five
+* analog blocks are drawn and bring their own wiring. The ladder foot wire's drawn resistance is
+* printed by layout/gause_ladder.tcl.
 
 .subckt gause_wires ELEC ATEST VDDL VSS
 

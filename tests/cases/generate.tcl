@@ -365,12 +365,12 @@ proc startup_record {path} {
         v(xdut.drv) $corners]
 }
 
-# SUPPLY BRANCHES RECORD: each branch constant over the last 200 us of the record, and the
+# SUPPLY BRANCHES RECORD: each branch constant over the last 100 us of the record, and the
 # supply at 10 uA before it. terminals lists {device terminal nA} of PMOS, written negated as
 # their PSP values are.
 proc branches_record {path terminals} {
-    set stop 441.25e-6
-    set start [expr {$stop - 200e-6}]
+    set stop 341.25e-6
+    set start [expr {$stop - 100e-6}]
     set supply [expr {-1e-9 * $answers::branches_total_na}]
     set signals [list \
         i(vdd) [list {0.0 -10e-6} [list [expr {$start - 1e-9}] -10e-6] [list $start $supply] [list $stop $supply]] \
