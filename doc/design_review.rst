@@ -108,9 +108,10 @@ block from its schematic.
      - Nine flops on a free-running 1 MHz clock draw more than the logic's budget line.
      - minor
      - The kit clock-gate cell stops CLK to the sequencer while TEST_EN is low.
-     - ``supply`` bench prints the logic's VDDL current in normal mode and loopback.
-       Met: 0.130 uA into VDDL in normal mode with CLK at 1 MHz (``supply`` bench at tt) and
-       0.137 uA in loopback with CLK at 100 kHz (``loopback`` bench at tt).
+     - ``make branches`` prints the logic's VDDL current in normal mode (``supply_branches``
+       bench) and loopback (``logic_supply`` bench), at tt on the schematic outside CI,
+       because the drawn bias block's extracted devices carry no names and the header's
+       current can no longer be read in the chip benches. Met: RUN_BRANCHES.
    * - R9
      - A TEST_STEP pulse just before TEST_EN rises is lost, and every later code is off by
        one.
@@ -278,5 +279,9 @@ block from its schematic.
      - low
      - The locked row judges TOP against the reference that TONE selects and TOPB against the
        other one.
-     - The chopper_levels script's tests, with a record whose TOPB is in phase with TOP. Comes
-       with the drawn chopper. Not built yet.
+     - ``tests/chopper_levels.test``: a generated record with TOPB in phase with TOP reads
+       100.007 % and fails the 0.2 % row, beside a known square wave, swapped edges, a first
+       edge that falls and garbled or short records (``make test``). On a copy of the
+       chopper's schematic netlist with the two balance pairs exchanged, the chopper_levels
+       bench read TOPB at 99.95 % at tt and missed the row (one run, outside git). Met: the
+       drawn chopper signs off on its own row.

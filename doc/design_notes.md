@@ -217,6 +217,22 @@ the pull-down sinking 2.20 uA with DRV held at VREFN, and 2.21 and 2.20 uA at VR
   T-switch inverters, it put nBuLay over each n-well (NBL.a, NBL.b and NBL.e in DRC) and LVS
   read a pnpMPA in place of the PMOS. The ties are drawn as `nsd` and `nsc`, as in the follower.
 
+- **A Metal2 feed shorted the chopper's TOPB to VSS.** The rhigh generator puts a Metal2 pad on
+  every unit head, and the feed to the first balance unit crossed the left dummy's VSS pad. TOPB
+  now reaches that unit on Metal3.
+- **Metal1 slivers 5 to 10 nm wide (M1.a) at the chopper's 0.13 um dummies.** Magic snaps
+  coordinates given in um to 10 nm, while the generated devices have edges on the 5 nm grid. The
+  chopper script gives every coordinate in 5 nm internal units, and each dummy's gate is tied to
+  its left contact strip over the top of the device.
+- **Metal1 spacing (M1.b) at the 0.15 um devices of the chopper and the refmux.** The generator
+  widens narrow diffusions at their contacts and moves the contacts off the device's centre
+  line, which put the gate stubs within 0.18 um of the contact strips. Both scripts follow the
+  generator's contact positions for widths under 0.3 um and start the gate stub at least
+  0.16 um above the centre.
+- **LVS read 3 rppd against 2 in the first refmux.** The Rref units were listed in the wrong
+  order inside each interleaved pair, so the links joined the wrong strips and left one end
+  loose. Each pair is now listed high end first.
+
 ## Refmux and logic
 
 - **Inverter leakage of 3.7 nA at fast_hot** from a 0.15u/1u NMOS. Longer lv NMOS leak more in
@@ -249,6 +265,26 @@ the pull-down sinking 2.20 uA with DRV held at VREFN, and 2.21 and 2.20 uA at VR
   the 31 runs of the CI run of e6fd69e; 2e-5 and 5e-5 agree within 10 nV at tt), and the
   ladder script fails any log in which an operating point fell back. A run takes 94 s against 32 s with the class-A follower,
   most of it in dynamic gmin stepping from a singular first iteration.
+- **With all five blocks extracted, code 13 fell back again at reltol 2e-5** (ladder bench at
+  tt), and read ratio_13 0.6 % off. At 5e-5 no operating point fell back at tt, slow_cold,
+  fast_hot or in 30 mismatch samples at tt, and every other ratio agreed with the 2e-5 run to
+  the nine digits printed, so the deck runs at 5e-5.
+- **The extracted bias block has no device names.** signoff renumbers the devices of a drawn
+  block, so the supply and loopback benches could no longer read the VDDL header's current
+  with the bias extracted, and the `supply_branches` deck's `let` lines on the bias devices
+  stopped the run. Both records need names, so they run on the schematic at tt outside CI
+  (`make branches`, from `estimates/gause.toml`): `supply_branches` for normal mode and a short
+  `logic_supply` bench for loopback. The chip benches keep the total supply.
+- **The bias wake-up bench held VDDL at 0.95 V.** ngspice reads a PULSE width of 0 as the
+  whole period, so the bench's switching load on VDDL stayed at its 94 uA peak and RDY never
+  rose. The width is 1 ps. In the same bench, braces inside `.control` are not substituted,
+  so half of VDD is read into a vector and passed with `$&`.
+- **The bias wake-up started from a charged VDDL.** Without the sequencer's leakage on VDDL
+  the header's own leakage held VDDL at 1.12 V in power-down. A 160 MOhm load (7.6 nA, the
+  synthesised sequencer's leakage at tt in reset) lets VDDL start near 0 V.
+- **`.noise` does not run with KLU** ("Noise simulation is not (yet) supported with 'option
+  KLU'"), so the noise deck uses Sparse. Its operating points converge at tt and slow_cold
+  after dynamic gmin stepping.
 - **Sparse 1.3 spent most of a transient factoring the matrix** (96 s of 130 s for 60 us of
   the start-up bench). KLU took the same run to 19 s, so every transient deck sets
   `.options klu`. The stability bench keeps the default solver for its `.ac`.
@@ -372,6 +408,13 @@ the pull-down sinking 2.20 uA with DRV held at VREFN, and 2.21 and 2.20 uA at VR
   the best figure that signed off stays 24,691 core-seconds (CI run of e6fd69e). A sweep that
   restarts a failed point with a fresh operating point, or finer TONE steps, is the next thing
   to measure.
+- **Third attempt on the run time: the supply record cut to one tone period at code 0.** The
+  supply run is the longest single run, so its record now ends one tone period after code 0
+  starts (342 us against 442 us), and the supply row averages over that period. At tt with all
+  five blocks extracted, the old record read 1.5963 uA over its two periods (1.5922 uA over the
+  first, 1.6001 uA over the second), and the new one reads 1.5922 uA, 0.26 % lower and far
+  inside both supply rows. The two ran side by side on a loaded machine in 818 s and 1,087 s.
+  CI_RUNTIME
 - **Corners every 1 ns cut the clocked records by a fifth.** Over 60 us of the supply bench
   at tt, corners every 0.5, 1 and 2.5 ns took 8,666, 5,815 and 4,272 points and 129, 105 and
   84 s, with the supply current at 3.3319, 3.3326 and 3.3342 uA and the VDDL current at
