@@ -152,7 +152,8 @@ NOISE_CORNERS := tt slow_cold
 noise: netlist synth layout
 	for corner in $(NOISE_CORNERS); do \
 	  signoff sim estimates/gause.toml noise --corner $$corner --samples 0 -j 1 --out build/noise/$$corner || exit 1; done
-	tclsh scripts/noise.tcl $(NOISE_CORNERS:%=build/noise/%/spec/noise/%/run.log) > doc/noise.md
+	tclsh scripts/noise.tcl $(foreach c,$(NOISE_CORNERS),build/noise/$(c)/spec/noise/$(c)/run.log) > build/noise/noise.md
+	mv build/noise/noise.md doc/noise.md
 
 # SUPPLY BRANCHES: the supply by branch and the VDDL current in loopback, at tt on the schematic,
 # which keeps the device names that the extracted blocks lose; outside CI
