@@ -111,7 +111,9 @@ block from its schematic.
      - ``make branches`` prints the logic's VDDL current in normal mode (``supply_branches``
        bench) and loopback (``logic_supply`` bench), at tt on the schematic outside CI,
        because the drawn bias block's extracted devices carry no names and the header's
-       current can no longer be read in the chip benches. Met: RUN_BRANCHES.
+       current can no longer be read in the chip benches. Met: 0.134 uA into VDDL in normal
+       mode with CLK at 1 MHz and 0.140 uA in loopback with CLK at 100 kHz (``make
+       branches`` on commit 1f0ece6).
    * - R9
      - A TEST_STEP pulse just before TEST_EN rises is lost, and every later code is off by
        one.

@@ -181,8 +181,11 @@ ratio), and `make check` through `.ci/run` on commit e6fd69e (exit 0 in
 Other targets: `make netlist` (xschem leaf netlists into `build/netlist`), `make layout`
 (the Magic scripts in `layout/` write the drawn blocks into `build/gds` and print the foot
 wire's resistance and the ladder's area), `make layout_png` (the layout pictures in `doc/`),
-`make crossings` (each block's shortest bench at the four crossings of `crossings/gause.toml`,
-written to `doc/crossings.md`), `make logic` (the sequencer's bench and reset test into
+`make crossings` (each drawn block's own bench and the chip's ladder, stability, amplitude,
+settling, start-up and loopback benches at the five crossings of `crossings/gause.toml`,
+written to `doc/crossings.md`), `make noise` (the `.noise` estimate at ELEC at tt and
+slow_cold, written to `doc/noise.md`), `make branches` (the supply by branch and the VDDL
+current in loopback, at tt on the schematic), `make logic` (the sequencer's bench and reset test into
 `build/logic`), `make flow` (the OpenROAD flow into `build/flow`), `make model-long` (the model
 bench at tt, then the long records on the model, written to `doc/model_long.md`), `make plots
 PLOT_RUN=FOLDER` (the datasheet's plots from the `spec` folder of a sign-off run), `make synth`
@@ -198,8 +201,9 @@ one bench at one corner.
 | folder | contents |
 |---|---|
 | `xschem/` | the five analog leaf cells, schematics and symbols |
-| `layout/` | Magic Tcl scripts that draw gause_ladder and gause_follower |
+| `layout/` | Magic Tcl scripts that draw the five analog blocks |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
+| `estimates/` | the configuration of the records outside CI: the noise estimate and the supply by branch |
 | `rtl/`, `synth/` | the sequencer in SystemVerilog, its Yosys script and the netlist writer |
 | `tb/` | the sequencer's self-checking bench and reset test, in SystemVerilog for Icarus |
 | `flow/` | the OpenROAD flow's design configuration and constraints for gause_ctrl |
@@ -208,7 +212,7 @@ one bench at one corner.
 | `benches/` | ngspice decks, one for each bench, the shared bench fixture, and the stimulus generator with the pin includes it writes |
 | `scripts/` | Tcl extraction of the figures from ngspice raw files, and the layout picture script |
 | `data/` | the declared code table, read by every bench |
-| `signoff/` | the sign-off configurations (the chip and the two drawn blocks), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the chip and the five drawn blocks), the locked limits and the pending list |
 | `tests/` | tcltest suites, with generated inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and design notes |
 
@@ -260,8 +264,7 @@ core-seconds stay listed under `ci_time`.
 ## Open items
 
 `signoff/pending` lists every row and part not met or not built yet, with its reason, and CI
-prints it. The chopper, bias and reference mux are not drawn yet, so their three locked rows
-are listed, and so is the tone divider that the specification announces for a later revision.
-The tt-only switch-fraction row is over 0.4 % at four crossings and at slow_cold and fast_hot,
-and CI took 62 minutes against its 30-minute aim. These stay listed too. The 2 uA supply
-stretch row, listed until the class-AB follower, is met (1.59 uA at tt).
+prints it. The tone divider that the specification announces for a later revision is not
+built. The tt-only switch-fraction row is over 0.4 % at four crossings and at slow_cold and
+fast_hot, and CI takes longer than its 30-minute aim and the chip's runs more than 20,000
+core-seconds. These stay listed.

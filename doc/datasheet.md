@@ -131,6 +131,30 @@ in `doc/crossings.md` (`make crossings` on commit 7151555), and every specificat
 there, the amplitude error within 0.731 % and the phase margin at least 63.81 deg in the chip
 and 64.69 deg for the drawn follower alone.
 
+## Blocks
+
+Each analog block is drawn in Magic from its script in `layout/` and signed off on its own in a
+configuration of kind analog, with its locked row on the extracted block (capacitance only)
+and the load that the row describes. The schematic figures come from `signoff sim
+signoff/gause_<block>.toml <bench> --schematic` at the three corners on commit 1f0ece6 (code
+unchanged since), and the extracted ones from the CI run of commit CI_COMMIT.
+
+| block | row | limit | view | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| gause_chopper | TOP and TOPB plateaus against their own references (chopper_levels) | at most 0.2 % | schematic | 0.0202 % | 0.0296 % | 0.0221 % |
+| | | | extracted | EXT_CHOPPER |
+| gause_ladder | worst divider ratio of 16 codes (ladder_ratios) | at most 2 % | schematic | 0.0134 % | 0.0592 % | 0.1000 % |
+| | | | extracted | EXT_LADDER |
+| gause_follower | phase margin, both levels and electrodes (follower_stability) | at least 55 deg | schematic | 74.3 deg | 81.5 deg | 66.8 deg |
+| | | | extracted | EXT_FOLLOWER |
+| gause_bias | EN rising to RDY high and IBP within 2 mV (bias_wake) | at most 10 us | schematic | 2.51 us | 3.42 us | 2.23 us |
+| | | | extracted | EXT_BIAS |
+| gause_refmux | ATEST step over DRV step against 0.5 (refmux_loopback) | at most 1 % | schematic | 0.476 % | 0.523 % | 0.430 % |
+| | | | extracted | EXT_REFMUX |
+
+The bias figure is IBP's settling at every corner, and RDY rises within 0.5 us of EN. The
+refmux error is almost all the tester's 10 MOhm load behind the 50 kOhm of the two strings.
+
 ## Plots
 
 Written by `make plots PLOT_RUN=build/signoff/gause/spec` (`scripts/plots.tcl`) from the records
@@ -160,6 +184,30 @@ through the VCM pin's 500 Ohm, which the ladder's small lower arm passes to INP,
 the open T-switches' hold, which reaches OUT through the subthreshold conductance of the open
 devices. Both are far below one at the 0.29 to 0.58 MHz crossover, where the margin is read, and the
 closed loop is stable (design notes, Ladder and chopper and Benches).
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output
+noise is an estimate from `.noise` of the enabled chip with all five blocks extracted, the
+chopper held in each state and the sequencer's outputs held at code 0 or code 15
+(`benches/noise.sp`, `make noise`, recorded in `doc/noise.md`). A check in the same runs shows
+that one rhigh and one rppd unit each make exactly the thermal noise 4kTR of their resistance.
+The electrode's own resistors are left noiseless.
+
+| electrode | code | ELEC against VCM, 1 Hz to 10 kHz | over 0.30 mV peak-to-peak | density at 1 Hz | density at 10 kHz |
+|---|---|---|---|---|---|
+| E_low | 0 | 9.56 uV rms | 3.19 % | 2.6 uV/rtHz | 31 nV/rtHz |
+| E_low | 15 | 8.69 uV rms | 2.90 % | 2.6 uV/rtHz | 25 nV/rtHz |
+| E_high | 0 | 18.96 uV rms | 6.32 % | 4.4 uV/rtHz | 102 nV/rtHz |
+| E_high | 15 | 16.66 uV rms | 5.55 % | 4.3 uV/rtHz | 80 nV/rtHz |
+
+These are the tt figures, and the chopper state moves them by less than 0.01 uV. At slow_cold
+the worst case is 18.93 uV rms (E_high, code 0, TONE low). The density at 1 Hz is about 80 times that
+at 10 kHz, close to the 100 of pure flicker noise, and it barely changes with the code, so neither the
+references nor the ladder's code-dependent resistance is its source. The follower's flicker
+noise is the likely one; the runs do not separate the devices. The smallest amplitude (0.30 mV peak-to-peak at code 15) is
+therefore about 24 dB above the integrated noise with E_high, and a 1 Hz to 10 kHz measurement
+at code 15 should average over several tone periods.
 
 ## Model
 
@@ -208,11 +256,33 @@ drains above the nwell, and the unit current sources, their cascodes and the out
 stand in matched rows with their translinear replicas and end dummies. RNULL is 40 rppd strips
 of 20 um in series, and the 1.0 pF Miller capacitor sits beside the pull-up row.
 
+The chopper's level shifters and drivers sit in one NMOS and one PMOS row. The transmission
+gates' NMOS halves are ten 1.25 um fingers in one row, the TOP pair and the TOPB pair mirrored
+about its centre with a dummy at each end, and the PMOS halves have their own row with end
+dummies. The 21 balance units (the ladder's 1 x 40 um rhigh) stand in a row with a dummy at
+each end inside a substrate ring. In the bias block the NMOS mirrors that share NBIAS (the
+reference, the IBP leg, the RDY reference and sink legs) sit in one row of upper devices and
+one of lower devices in the same order, with dummies at both ends, and the ten MSENSE fingers
+face MSENSE_REF in mirror image. The two 60 x 60 um VDDL decoupling capacitors cover the
+transistor rows, whose wiring stops at Metal3. The reference mux puts Rdivider and Rref in one
+row of 42 rppd strips (2 x 38.42 um), interleaved in A B B A groups so that both strings share
+one centroid, with a dummy strip at each end tied to VSS. REF_FOOT and DRV leave at the left,
+beside the rows of loopback and test gates, and ELEC at the right.
+
+Every port of every block is labelled on metal, and every block passes the kit's DRC deck and
+LVS on its own (`signoff/gause_<block>.toml`).
+
 | block | size | area |
 |---|---|---|
+| gause_chopper | 47.9 x 91.3 um | 4,368 um2 |
 | gause_ladder | 71.5 x 407.6 um | 29,143 um2 |
 | gause_follower | 111.2 x 138.5 um | 15,413 um2 |
+| gause_bias | 143.2 x 61.2 um | 8,764 um2 |
+| gause_refmux | 126.8 x 43.8 um | 5,558 um2 |
+| analog blocks in all | | 63,246 um2 |
 
-![gause_ladder](gause_ladder.png) ![gause_follower](gause_follower.png)
+![gause_chopper](gause_chopper.png) ![gause_ladder](gause_ladder.png) ![gause_follower](gause_follower.png)
+
+![gause_bias](gause_bias.png) ![gause_refmux](gause_refmux.png)
 
 The pictures are written by `make layout_png` from the GDS that `make layout` builds.

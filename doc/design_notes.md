@@ -256,13 +256,13 @@ the pull-down sinking 2.20 uA with DRV held at VREFN, and 2.21 and 2.20 uA at VR
   reltol 1e-6 and abstol 1 fA every operating point failed gmin and source stepping and fell
   back to ngspice's transient operating point, which stopped up to 13 mV short of the
   follower's balance: ratio_00 read 1.4687 at tt, and a run took 400 to 500 s. In the CI run
-  of 4be5122 the ladder runs took 347 to 595 s, and in one mismatch sample the transient
+  of the class-AB step at that tolerance the ladder runs took 347 to 595 s, and in one mismatch sample the transient
   operating point itself failed ("timestep too small"), so the mismatch row gave no value. The
   follower alone with an ideal input shows it too, so the cause is the tolerance, not the
   ladder: the class-AB loops' Newton iterations do not settle below about 1e-5 relative. The
   deck now runs at reltol 2e-5 with the default abstol (no fallback in the 33 operating points
   of each run at tt, slow_cold, fast_hot, the five crossings and three mismatch samples, nor in
-  the 31 runs of the CI run of e6fd69e; 2e-5 and 5e-5 agree within 10 nV at tt), and the
+  the 31 runs of the class-AB step's green CI run; 2e-5 and 5e-5 agree within 10 nV at tt), and the
   ladder script fails any log in which an operating point fell back. A run takes 94 s against 32 s with the class-A follower,
   most of it in dynamic gmin stepping from a singular first iteration.
 - **With all five blocks extracted, code 13 fell back again at reltol 2e-5** (ladder bench at
@@ -388,8 +388,10 @@ the pull-down sinking 2.20 uA with DRV held at VREFN, and 2.21 and 2.20 uA at VR
   against 19,696 and 3,305 s for 7ea1dd6. The ladder bench grew from about 7 s to 32 s a run,
   because its operating points now include the bias block and the follower, whose input loads
   OUT and whose output holds the T-switches. The 30-minute aim stays listed.
-- **The class-AB follower took the chip's runs from 17,477 to 24,691 core-seconds** (CI run of
-  e6fd69e, 3,733 s, against the 20,000 core-seconds aim). The follower has 42
+- **The class-AB follower took the chip's runs from 17,477 to 24,691 core-seconds** (3,733 s,
+  against the 20,000 core-seconds aim). That CI run and the two others of the class-AB step
+  named in these notes were made on commits that were not kept in the history; the green one
+  had the code of 6a63969. The follower has 42
   transistors against 15, and its loops are stiffer: the supply bench runs 15 % longer, the
   settling, loopback and chain benches 20 to 30 % and the charge bench 40 % at tt. Every
   operating point now goes through dynamic gmin stepping, which took the stability bench from
@@ -400,12 +402,12 @@ the pull-down sinking 2.20 uA with DRV held at VREFN, and 2.21 and 2.20 uA at VR
   stepped from VDD to 0 in four steps inside each code, so each point started from the one
   before and only four of 80 points needed gmin stepping. At tt, slow_cold, fast_hot and three
   mismatch samples every ratio and switch fraction agreed with the 33 operating points to six
-  digits, at 21 s a run against 94 s. In the CI run of 28d3728 the ladder's 31 runs took 14 to
+  digits, at 21 s a run against 94 s. In the CI run of that change the ladder's 31 runs took 14 to
   69 s and the chip's runs summed to 21,856 core-seconds (3,549 s in all), but in mismatch
   sample 13 one point failed from its neighbour, failed gmin and source stepping too, and fell
   back to the transient operating point. The ladder script rejected the log, as it should, so
   `ladder_ratio_mismatch` gave no value and the chip did not sign off. The change was reverted;
-  the best figure that signed off stays 24,691 core-seconds (CI run of e6fd69e). A sweep that
+  the best figure that signed off stayed 24,691 core-seconds. A sweep that
   restarts a failed point with a fresh operating point, or finer TONE steps, is the next thing
   to measure.
 - **Third attempt on the run time: the supply record cut to one tone period at code 0.** The
@@ -555,6 +557,11 @@ branches against 1.59559 uA through Vdd:
 | Everything else (chopper, hold inverters, gates, header, refmux, wells) | | 0.00137 | 0.00135 | 0.08 % |
 | Left over | | -0.00020 | -0.00016 | -0.01 % |
 | Total, the current of Vdd | | 3.33945 | 1.59559 | 100 % |
+
+Since the supply record was cut to one tone period at code 0, `make branches` averages over
+that period. There (tt, schematic, commit 1f0ece6) the branches sum to 1.59364 uA against
+1.59336 uA through Vdd, the pull-up reads 0.61146 uA and the sequencer 29.4 nA, and every other
+branch is within 0.1 nA of the table.
 
 The output stage fell from 2.08 to 0.61 uA: the pull-up now carries only the quiescent current
 and the load's share of each edge, and the pull-down sinks the other half. The IBP leg halved
