@@ -7,9 +7,9 @@ reading of the plan later added two cases on the sequencer (C1 and C2), and a re
 first landing, which ran copies of the tree bench by bench, added F1 to F5. A review of the
 first revision and of the revision B plan added G1 to G4 and B1 to B5. Each row keeps the
 failing case, how bad it was, what changed, and the run or test that covers it now.
-Status is as of the runs named in the README (CI run of e6fd69e unless a row names another),
-with gause_ladder and gause_follower drawn and extracted (capacitance only) and every other
-block from its schematic.
+Status is as of the runs named in the README (CI run of d295e8c unless a row names another),
+with all five analog blocks drawn and extracted (capacitance only) and the logic as
+sg13g2_stdcell transistors.
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +43,11 @@ block from its schematic.
        switch of that fraction sits in series with R0, so the term cancels in the ratio.
        The declared ratios include switches and chopper.
      - ``ladder`` bench: an operating point per code prints each ratio against its declared
-       value and the largest Ron/R2. At tt every code is within 0.0066 % of its declared ratio
+       value and the largest Ron/R2. At tt every code is within 0.0070 % of its declared ratio
        and the largest Ron/R2 is 0.388 % (``ladder_switch_fraction`` row, met). With the
-       T-switches of B2 and the class-AB follower, the worst ratio error over tt, slow_cold,
-       fast_hot and the five crossings is 0.161 % (code 0 at fast_hot), and each code's error
+       T-switches of B2, the class-AB follower and all five blocks extracted, the worst ratio
+       error over tt, slow_cold, fast_hot and the five crossings is 0.161 % (code 0 at
+       fast_hot), and each code's error
        spreads by at most 0.18 points over the eight runs, so the 0.2 % test is met (it was
        0.39 points at code 1 before the T-switches, from open-switch leakage, and 0.14 points
        with the class-A follower). The drawn ladder alone (``ladder_ratios``,
@@ -171,8 +172,9 @@ block from its schematic.
        clean-clone CI run took 38 minutes against the 30-minute aim (56 before it), so the
        aim stays listed after three attempts (design notes). The CI run of 7ea1dd6, with
        the model, logic, flow and faults added, took 55 minutes, that of 8692064, with the
-       T-switch ladder and trtol 20 in three benches, 44 minutes, and that of e6fd69e, with
-       the class-AB follower, 62 minutes.
+       T-switch ladder and trtol 20 in three benches, 44 minutes, that of the class-AB follower
+       (a commit not kept in the history) 62 minutes, and that of d295e8c, with all five
+       blocks drawn, 67 minutes.
    * - F3
      - The stability bench stood an ideal resistor in for the ladder and loaded only E_low.
      - serious
@@ -203,17 +205,19 @@ block from its schematic.
      - serious
      - Every target that runs a bench depends on ``layout``. ``scripts/packages.sh`` installs
        the Debian packages, and ``make demo``, ``make test`` and ``.ci/run`` all call it.
-     - ``make demo`` on a fresh clone with an empty HOME (commit e6fd69e, exit 0), and
-       ``.ci/run``, which runs ``make check``, on another (commit e6fd69e), both recorded in
+     - ``make demo`` on a fresh clone with an empty HOME (commit d295e8c, exit 0), and
+       ``.ci/run``, which runs ``make check``, on another (commit d295e8c), both recorded in
        the README. Met.
    * - G2
      - The crossings left out fast and hot at the low supply, and ran before the core was drawn.
      - serious
      - ``crossings/gause.toml`` gains ``ff_hot_low_vdd`` (ff, 1.08 V, 70 C, bcs), and ``make
        crossings`` runs the chip's configuration, so the drawn blocks are extracted.
-     - ``doc/crossings.md`` (commit 7151555, class-AB follower drawn): every row holds at
-       every crossing, the amplitude error at most 0.731 % (ff_hot_low_vdd). The full table comes again when all five blocks
-       are drawn.
+     - ``doc/crossings.md`` (``make -j5 crossings`` on commit 6218c4a, all five blocks drawn
+       and extracted): every specification row and every drawn block's own row holds at every
+       crossing, the amplitude error at most 0.731 % (ff_hot_low_vdd) and the chip's phase
+       margin at least 63.73 deg (ss_res_bcs). The tt-only switch-fraction row stays listed.
+       Met.
    * - G3
      - At code 15 the stability bench reads -180 deg at DC, from a positive path through the
        VCM pin's 500 Ohm.
@@ -230,10 +234,11 @@ block from its schematic.
        as its source. Revision B aims at 60 deg on both benches.
      - ``follower_ladder`` against ``follower_stability`` at fast_hot: 61.25 deg with the real
        source, 56.16 deg with the string, 61.29 deg in the chip, so the source accounts for the
-       difference (design notes; class-A follower). With the class-AB follower drawn both
-       benches hold 60 deg: ``follower_stability`` 73.0, 80.2 and 64.7 deg at tt, slow_cold and
-       fast_hot and at least 64.69 deg at the crossings, the chip's ``stability`` 74.6, 82.8
-       and 64.7 deg and at least 63.81 deg at the crossings (``make crossings``). Met.
+       difference (design notes; class-A follower). With the class-AB follower and all five
+       blocks drawn both benches hold 60 deg: ``follower_stability`` 73.0, 80.2 and 64.7 deg at
+       tt, slow_cold and fast_hot and at least 64.69 deg at the crossings, the chip's
+       ``stability`` 74.5, 82.7 and 64.6 deg and at least 63.73 deg at the crossings (``make
+       crossings`` on 6218c4a). Met.
    * - B1
      - A class-AB pull-down hung on today's first stage pulls the mirror out of saturation at
        70 C and collapses the first stage's gain.
@@ -266,7 +271,7 @@ block from its schematic.
      - DRV stays high-impedance in power-down, as today.
      - The powerdown bench prints the VCM pin's current with EN low and E_low on ELEC, as the
        project's own row ``powerdown_vcm_current`` (at most 40 nA) at tt, slow_cold and
-       fast_hot: 0.71, 0.20 and 11.46 nA. In power-down PG sits at VDD, NG at VSS, and no
+       fast_hot: 0.71, 0.20 and 11.47 nA. In power-down PG sits at VDD, NG at VSS, and no
        device runs from DRV to a rail. Met.
    * - B4
      - The class-AB budget left out the load current that the pull-up draws from VDD.

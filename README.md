@@ -28,11 +28,13 @@ carries the electrode's edge current. The datasheet is in `doc/datasheet.md`.
 
 ## Results
 
-gause_ladder and gause_follower are drawn in Magic and every whole-chip bench simulates them
-extracted (capacitance only). The other blocks are schematics (transistors with estimated wire
-loads, the logic as sg13g2_stdcell transistors). The figures come from the CI run of commit
-e6fd69e named under Run times, in which signoff printed SIGNOFF PASS for the chip (every
-binding row, the lock and the three planted faults of the chip) and for both drawn blocks.
+All five analog blocks (chopper, ladder, follower, bias and reference mux) are drawn in Magic,
+and every whole-chip bench simulates them extracted (capacitance only), with estimated loads on
+the routes between blocks and to the pads and the logic as sg13g2_stdcell transistors. signoff
+words the chip's rows "on the schematic" because the sequencer has no layout. The figures come
+from the CI run of commit d295e8c named under Run times, in which signoff printed SIGNOFF PASS
+for the chip (every binding row, the lock and the three planted faults of the chip) and for
+each of the five drawn blocks.
 Both stretch rows are met at every corner: the 1 % amplitude row since the ladder's T-switches,
 and the 2 uA supply row since the class-AB follower (3.34 uA before it).
 
@@ -40,41 +42,44 @@ and the 2 uA supply row since the class-AB follower (3.34 uA before it).
 |---|---|---|---|---|---|---|
 | supply_current | at most 6 uA, tt | 1.59 uA | | | supply | met |
 | supply_current_stretch | at most 2 uA, tt | 1.59 uA | | | supply | stretch, met |
-| powerdown_current | at most 20 nA, fast_hot | | | 9.25 nA | powerdown | met |
+| powerdown_current | at most 20 nA, fast_hot | | | 9.87 nA | powerdown | met |
 | amplitude_error (and _stretch) | at most 2 % (1 %) | 0.373 % | 0.361 % | 0.750 % | amplitude | met |
-| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.37 to 0.71 % | | | amplitude | met |
-| electrode_current | at most 40 nA | 5.28 nA | 3.76 nA | 10.03 nA | charge | met |
-| electrode_current_mismatch | at most 40 nA, 30 samples | 1.15 to 12.04 nA | | | charge | met |
-| settling | at most 10 us | 4.25 us | 3.97 us | 3.93 us | settling | met |
-| phase_margin | at least 55 deg | 74.6 deg | 82.8 deg | 64.7 deg | stability | met, real chopper and ladder |
-| startup | at most 100 us | 7.67 us | 9.39 us | 6.44 us | startup | met |
+| amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.37 to 0.60 % | | | amplitude | met |
+| electrode_current | at most 40 nA | 5.28 nA | 3.77 nA | 10.07 nA | charge | met |
+| electrode_current_mismatch | at most 40 nA, 30 samples | 0.74 to 14.00 nA | | | charge | met |
+| settling | at most 10 us | 4.25 us | 3.97 us | 3.94 us | settling | met |
+| phase_margin | at least 55 deg | 74.5 deg | 82.7 deg | 64.6 deg | stability | met, real chopper and ladder |
+| startup | at most 100 us | 7.76 us | 9.51 us | 6.48 us | startup | met |
 | loopback_ratio | at most 3 % | 0.48 % | 0.53 % | 0.43 % | loopback | met |
 | function_typical, function_corners | 0 codes missed | 0 | 0 | 0 | chain | met |
 | clock_amplitude_code15 (own row, F4) | at most 2 % | 0.031 % | 0.105 % | 0.285 % | supply | met |
-| powerdown_vcm_current (own row, B3) | at most 40 nA | 0.71 nA | 0.20 nA | 11.46 nA | powerdown | met |
+| powerdown_vcm_current (own row, B3) | at most 40 nA | 0.71 nA | 0.20 nA | 11.47 nA | powerdown | met |
 | ladder_switch_fraction (own row) | at most 0.4 %, tt | 0.388 % | | | ladder | met |
-| ladder_ratio_mismatch (own row) | at most 1 %, 30 samples | 0.10 to 0.56 % | | | ladder | met |
-| model_agreement | at most 2 % | 0.80 % | 0.95 % | 0.64 % | model | met |
+| ladder_ratio_mismatch (own row) | at most 1 %, 30 samples | 0.14 to 0.78 % | | | ladder | met |
+| model_agreement | at most 2 % | 0.78 % | 0.97 % | 0.64 % | model | met |
 | logic_bench | 0 failures | 0 | | | logic | met (no corners) |
 | logic_reset | 0 unknown outputs | 0 | | | logic | met (no corners) |
 | flow_violations | 0 | 0 | | | flow | met (no corners) |
 | flow_setup_slack | at least 0 ns, slow and fast corners, 5 % derate | 598.37 ns | | | flow | met (no corners) |
 | flow_hold_slack | at least 0 ns, slow and fast corners, 5 % derate | 0.152 ns | | | flow | met (no corners) |
 
-The two drawn blocks also sign off on their own, extracted, in `signoff/gause_ladder.toml`
-and `signoff/gause_follower.toml`. Each gave SIGNOFF PASS (lock, DRC, LVS, extraction and the
-block's row) in the same CI run.
+Each drawn block also signs off on its own, extracted, in `signoff/gause_<block>.toml`, with
+its locked row on the block alone. Each gave SIGNOFF PASS (lock, DRC, LVS, extraction and the
+block's row) in the same CI run. The datasheet sets each figure beside the schematic's.
 
-| block | row | limit | tt | slow_cold | fast_hot | area |
-|---|---|---|---|---|---|---|
+| block | row and limit | tt | slow_cold | fast_hot | area |
+|---|---|---|---|---|---|
+| gause_chopper | chopper_level_error, at most 0.2 % | 0.020 % | 0.030 % | 0.022 % | 4,371 um2 |
 | gause_ladder | ladder_ratio_error, at most 2 % | 0.014 % | 0.059 % | 0.097 % | 29,152 um2 |
 | gause_follower | follower_phase_margin, at least 55 deg | 73.0 deg | 80.2 deg | 64.7 deg | 15,413 um2 |
+| gause_bias | bias_wake_time, at most 10 us | 2.63 us | 3.50 us | 2.32 us | 8,764 um2 |
+| gause_refmux | refmux_loopback_error, at most 1 % | 0.475 % | 0.523 % | 0.430 % | 5,511 um2 |
 
 The model row compares the Verilog-A model with the transistors (ladder and follower
 extracted); `doc/model.md` describes the model and its bench, and `doc/model_long.md` holds the
 long 1 Hz to 10 kHz records on it. Its worst case moved from 0.76 % (slow_cold) before the
-T-switches to 0.91 % (code 10 at slow_cold), and to 0.95 % with the class-AB follower, which
-has not been traced. The logic bench runs the
+T-switches to 0.91 % (code 10 at slow_cold), to 0.95 % with the class-AB follower and to
+0.97 % with all five blocks extracted, which has not been traced. The logic bench runs the
 sequencer's RTL in Icarus against a reference model of the code sequence (2,117 checks in 39
 cases) and the reset test runs the synthesised netlist on the kit's cell models. The flow runs
 the kit's stock OpenROAD flow on gause_ctrl at 1 MHz.
@@ -88,16 +93,17 @@ check named, which must go from pass to fail.
 | fault | patch | caught by |
 |---|---|---|
 | R2_15 built from 4 of its 8 rhigh units, in schematic and layout | `r2_15_half.patch` | `spec:amplitude_error`: 19.73 to 20.05 % over the three corners; the model's ratio_15 moves from 0.00199 to 0.00240 (single model run at tt on the first revision, `doc/model.md`) |
-| the Miller capacitor's top plate wired to PG ahead of the nulling resistor | `cmiller_on_pg.patch` | `spec:phase_margin`: 38.2 deg at tt and 36.3 deg at fast_hot (worst load and mode); at slow_cold the bench finds no unity-gain crossing, so that run gives no value |
+| the Miller capacitor's top plate wired to PG ahead of the nulling resistor | `cmiller_on_pg.patch` | `spec:phase_margin`: 38.1 deg at tt, 39.7 deg at slow_cold and 36.2 deg at fast_hot (worst load and mode) |
 | one ladder unit moved off its common-centroid place and left unconnected | `ladder_unit_stray.patch` | `lvs` of gause_ladder: 25 rhigh in the layout against 23 in the schematic (parallel ones as one), 65 nets against 61 |
 | the edge detector reads the first synchroniser stage | `edge_first_stage.patch` | `spec:logic_bench`: 37 failures |
 
-All four were caught in the CI run of e6fd69e; the chip's three took 363 s of it and the
+All four were caught in the CI run of d295e8c; the chip's three took 275 s of it and the
 ladder's 5 s.
 
 Review runs (by `signoff sim`, at tt unless named, on this machine with several runs sharing
-the cores). The `vcm_source`, `vcm_loopback`, `follower_ladder` and `supply_branches` benches
-carry no row, so `signoff run` and CI do not run them; `make mismatch` and `make crossings` are
+the cores). The `vcm_source`, `vcm_loopback` and `follower_ladder` benches carry no row, so
+`signoff run` and CI do not run them, the `supply_branches`, `logic_supply` and `noise` benches
+sit in `estimates/gause.toml` outside CI, and `make mismatch` and `make crossings` are
 outside CI too.
 
 - R1, code 15 with the VCM source at 500 Ohm and at 0 Ohm, with the balance branch (schematic
@@ -105,11 +111,11 @@ outside CI too.
   against VCM reads 299.00 uV with both, 0.0004 % apart (`vcm_source` bench). ATEST over DRV
   reads 0.49762 with both, 0.0014 % apart (`vcm_loopback` bench). Both meet the design review's
   0.1 %. The drawn foot wire is 0.018 Ohm (`make layout`).
-- R2, the `ladder` bench (ladder and follower extracted, class-AB follower) at tt, slow_cold,
-  fast_hot and the five crossings: worst ratio error 0.161 % (code 0 at fast_hot), and each
-  code's error spreads by at most 0.18 points over the eight runs (code 0; 0.12, 0.09 and 0.07
-  at codes 1 to 3, which read 0.39, 0.26 and 0.19 before the T-switches). The design review's
-  0.2 % holds.
+- R2, the `ladder` bench with all five blocks extracted at tt (CI run of d295e8c), slow_cold
+  and fast_hot (`signoff sim` on 1f0ece6) and the five crossings (`make crossings`): worst
+  ratio error 0.161 % (code 0 at fast_hot), and each code's error spreads by at most 0.18
+  points over the eight runs (code 0; 0.12, 0.09 and 0.07 at codes 1 to 3, which read 0.39,
+  0.26 and 0.19 before the T-switches). The design review's 0.2 % holds.
 - B2, open-switch leakage, `ladder` bench at fast_hot, code 0, low plateau, extracted: before
   the T-switches (commit 8b46d29) 1.08 nA came up the open branches, 849 pA of it through R2_12
   to R2_15, and OUT sat 945 uV inside TOP against 90 uV on the high plateau (code 0 at
@@ -125,20 +131,24 @@ outside CI too.
 - G4, at fast_hot with the class-A follower: the drawn follower alone read 56.16 deg
   (`follower_stability`), the same bench with the real chopper and ladder as its source
   61.25 deg (`follower_ladder`), and the chip's `stability` bench 61.29 deg, so the source
-  accounted for the difference (design notes). With the class-AB follower drawn the two read
-  64.71 and 64.71 deg at fast_hot (CI run of e6fd69e), and at least 64.69 and 63.81 deg at the
-  crossings.
+  accounted for the difference (design notes). With the class-AB follower and all five
+  blocks drawn the two read 64.71 and 64.63 deg at fast_hot (CI run of d295e8c), and at least
+  64.69 and 63.73 deg at the crossings.
 - B4, the supply breakdown by branch (`supply_branches` bench at tt, schematic): with the
   class-A follower its output stage drew 2.08 uA, its first stage 0.62 uA, the IBP leg
   0.41 uA, the RDY comparator 0.21 uA and the sequencer 28 nA of 3.34 uA. With the class-AB
   follower the pull-up draws 0.615 uA, the first stage 0.196 uA, the fold source 0.147 uA, the
   class-AB control 0.197 uA, the IBP leg 0.205 uA, the RDY comparator 0.206 uA and the
-  sequencer 28 nA of 1.596 uA (design notes).
+  sequencer 28 nA of 1.596 uA over the old two-period window. Over the present one-period
+  window the pull-up reads 0.611 uA of 1.593 uA (`make branches` on commit 1f0ece6; design
+  notes).
 - R6, E_low attached in loopback: ATEST over DRV at code 15 reads 0.170 at 10 kHz (third
   record of the `vcm_loopback` bench, first revision); 0.33 is its DC value.
-- R8, VDDL current: 0.132 uA in normal mode with CLK at 1 MHz (`supply` bench) and 0.141 uA
-  in loopback with CLK at 100 kHz (`loopback` bench), CI run of e6fd69e. Of the 0.132 uA that the header delivers in normal mode, 0.104 uA
-  is the RDY comparator's sense leg and 28 nA the sequencer (`supply_branches` bench).
+- R8, VDDL current: 0.134 uA in normal mode with CLK at 1 MHz (`supply_branches` bench) and
+  0.140 uA in loopback with CLK at 100 kHz (`logic_supply` bench), `make branches` on commit
+  1f0ece6, at tt on the schematic, because the extracted bias block's devices carry no names.
+  Of the 0.134 uA that the header delivers in normal mode, 0.104 uA is the RDY comparator's
+  sense leg and 29 nA the sequencer.
 - Tolerances, each from a measured comparison (the deck says which): the amplitude, charge
   and supply benches run at trtol 20, the amplitude stimulus has a corner every 0.5 ns on each
   edge, and the loopback and chain benches put 1 fF on every node (cshunt). The last two
@@ -147,13 +157,19 @@ outside CI too.
   code 15, reltol 1e-5 moves the amplitude error from 0.072376 % to 0.072394 % (`vcm_source`
   bench, first revision), far under a tenth of its margin. The settling bench runs at reltol
   1e-5, since at 1e-4 codes 10 to 15 read up to 1.1 us slower (design notes).
-- Crossings, `make -j6 crossings` on commit 7151555: the ladder, follower_stability, stability,
-  amplitude, start-up and loopback benches at the five crossings, ladder and follower extracted
-  (`doc/crossings.md`). Every specification row holds there: amplitude error at most 0.731 %
-  (ff_hot_low_vdd), phase margin at least 63.81 deg in the chip and 64.69 deg for the drawn
-  follower alone, loopback ratio error at most 0.535 %, start-up at most 8.04 us. The tt-only
-  `ladder_switch_fraction` row reads up to 0.96 % there while the ratios stay within 0.12 %,
-  which is listed.
+- Crossings, `make -j5 crossings` on commit 6218c4a: each drawn block's own bench and the
+  chip's ladder, follower_stability, stability, amplitude, settling, start-up and loopback
+  benches at the five crossings, all five blocks extracted (`doc/crossings.md`). Every
+  specification row holds there: amplitude error at most 0.731 % (ff_hot_low_vdd), phase margin
+  at least 63.73 deg in the chip and 64.69 deg for the drawn follower alone, settling at most
+  4.50 us, loopback ratio error at most 0.542 %, start-up at most 8.16 us. So do the drawn
+  blocks' own rows: chopper levels within 0.056 %, bias wake-up within 3.02 us, reference mux
+  within 0.530 %. The tt-only `ladder_switch_fraction` row reads up to 0.96 % there while the
+  ratios stay within 0.12 %, which is listed.
+- Noise at ELEC, `make noise` (`.noise` of the enabled chip, all five blocks extracted, an
+  estimate): at most 18.96 uV rms from 1 Hz to 10 kHz with E_high and 9.56 uV rms with E_low
+  at tt, 6.3 % and 3.2 % of the smallest amplitude (0.30 mV peak-to-peak), and 18.93 uV rms at
+  slow_cold (`doc/noise.md`).
 
 ## Getting started
 
@@ -169,14 +185,13 @@ and `.ci/run` all call it. `.ci/run` then checks that the other tools are there.
 
 | command | what it does |
 |---|---|
-| `make demo` | installs the Debian packages the machine lacks (`scripts/packages.sh`), netlists the leaf cells, synthesises the logic, draws the layout, runs the chain bench at tt (about 14 minutes), prints the code table it measured and writes `build/chain_tt.png` |
+| `make demo` | installs the Debian packages the machine lacks (`scripts/packages.sh`), netlists the leaf cells, synthesises the logic, draws the layout, runs the chain bench at tt (about 17 minutes), prints the code table it measured and writes `build/chain_tt.png` |
 | `make check` | everything CI runs: the Debian packages, the Tcl tests, then `signoff run` on each configuration in `signoff/` |
 
 `scripts/packages.sh` needs root (or sudo without a password) only when a package is missing.
 Both commands were run as a new user would, each on a fresh clone with an empty HOME: `make
-demo` on commit e6fd69e (exit 0 in 824 s, every code of the table within 0.37 % of its declared
-ratio), and `make check` through `.ci/run` on commit e6fd69e (exit 0 in
-3733 s, SIGNOFF PASS for all three configurations).
+demo` on commit d295e8c (exit 0 in 1048 s, every code of the table within 0.37 % of its declared ratio), and `make check` through `.ci/run` on commit d295e8c
+(exit 0 in 4009 s, SIGNOFF PASS for all six configurations).
 
 Other targets: `make netlist` (xschem leaf netlists into `build/netlist`), `make layout`
 (the Magic scripts in `layout/` write the drawn blocks into `build/gds` and print the foot
@@ -218,48 +233,49 @@ one bench at one corner.
 
 ## Run times
 
-Wall time of each run inside the CI run of commit e6fd69e, one ngspice thread each with eight
+Wall time of each run inside the CI run of commit d295e8c, one ngspice thread each with eight
 runs sharing the 8 cores (from the run folders' file times). Each run is one bench at one
 corner; a 30-sample row adds 30 such runs at tt. Machines of this kind differ: start-up at tt
 took 104 s alone on one and 160 s alone on another of the earlier machines. The last column
-gives the same bench at tt in the CI run of 8692064, with the class-A follower.
+gives the same bench at tt in the class-AB step's CI run, with only the ladder and follower
+drawn (a commit not kept in the history, with the code of 6a63969).
 
-| bench | record | tt | slow_cold | fast_hot | tt, class A |
+| bench | record | tt | slow_cold | fast_hot | tt, two blocks drawn |
 |---|---|---|---|---|---|
-| amplitude, 16 codes, one period each, CLK low, trtol 20, 0.5 ns edge corners | 1.63 ms | 97 s (30 samples: 92 to 111 s) | 100 s | 95 s | 98 s |
-| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each, trtol 20 | 2.99 ms | 219 s (30 samples: 178 to 225 s) | 194 s | 195 s | 155 s |
-| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 548 s | 580 s | 539 s | 447 s |
-| startup, wake-up breakpoints | 0.23 ms | 159 s | 142 s | 161 s | 125 s |
-| supply, CLK at 1 MHz, two tone periods at code 15, then code 0, trtol 20 | 0.442 ms | 951 s | 905 s | 1042 s | 830 s |
-| powerdown, CLK at 1 MHz | 0.15 ms | 251 s | 236 s | 269 s | 239 s (fast_hot only) |
-| loopback, 16 codes, CLK at 100 kHz, cshunt | 1.625 ms | 757 s | 732 s | 843 s | 624 s |
-| chain, loopback half at 100 kHz, then 16 codes with CLK low, cshunt | 0.925 ms + 2.99 ms | 894 s | 839 s | 923 s | 685 s |
-| stability (.ac, codes 0 and 15, both levels, three loads) | | 146 s | 136 s | 146 s | 37 s |
-| model, block benches, then model and transistors, 4 codes | 0.741 ms | 100 s | 92 s | 74 s | 59 s |
+| amplitude, 16 codes, one period each, CLK low, trtol 20, 0.5 ns edge corners | 1.63 ms | 134 s (30 samples: 100 to 161 s) | 135 s | 131 s | 97 s |
+| charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each, trtol 20 | 2.99 ms | 240 s (30 samples: 227 to 268 s) | 221 s | 224 s | 219 s |
+| settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 752 s | 761 s | 710 s | 548 s |
+| startup, wake-up breakpoints | 0.23 ms | 180 s | 171 s | 173 s | 159 s |
+| supply, CLK at 1 MHz, two tone periods at code 15, then one at code 0, trtol 20 | 0.342 ms | 843 s | 728 s | 817 s | 951 s (0.442 ms) |
+| powerdown, CLK at 1 MHz | 0.15 ms | 281 s | 254 s | 299 s | 251 s |
+| loopback, 16 codes, CLK at 100 kHz, cshunt | 1.625 ms | 915 s | 864 s | 948 s | 757 s |
+| chain, loopback half at 100 kHz, then 16 codes with CLK low, cshunt | 0.925 ms + 2.99 ms | 1029 s | 1009 s | 1011 s | 894 s |
+| stability (.ac, codes 0 and 15, both levels, three loads) | | 140 s | 158 s | 133 s | 146 s |
+| model, block benches, then model and transistors, 4 codes | 0.741 ms | 105 s | 107 s | 98 s | 100 s |
 | logic, Icarus bench and reset test (no corners) | | about 1 s | | | about 1 s |
-| flow, OpenROAD on gause_ctrl (no corners) | | 56 s | | | 50 s |
-| ladder (operating points, with the bias and follower, reltol 2e-5) | | 107 s (30 samples: 81 to 125 s) | | | 32 s |
-| faults of the chip (three patched copies, each running its row) | | 363 s | | | 143 s |
-| supply_branches, the supply record with the branch currents (schematic, single run beside others) | 0.441 ms | 760 s (class A) | | | |
+| flow, OpenROAD on gause_ctrl (no corners) | | 58 s | | | 56 s |
+| ladder (operating points, with the bias and follower, reltol 5e-5) | | 104 s (30 samples: 91 to 154 s) | | | 107 s |
+| faults of the chip (three patched copies, each running its row) | | 275 s | | | 363 s |
+| supply_branches, the supply record with the branch currents (schematic, `make branches`, beside up to seven other runs) | 0.341 ms | 780 s | | | |
+| logic_supply, loopback at 100 kHz for the VDDL current (schematic, `make branches`) | 0.42 ms | 175 s | | | |
+| noise, `.noise` at 8 settings with the resistor check (`make noise`, beside other runs) | | 94 s | 246 s | | |
 | vcm_source, code 15, three records (schematic, first revision, single run, earlier machine) | 3 x 0.33 ms | 55 s | | | |
 | vcm_loopback, code 15, three records, CLK at 100 kHz (schematic, first revision, single run, earlier machine) | 3 x 0.825 ms | about 15 min | | | |
-| `make layout` (both blocks) | | a few seconds | | | |
-| `signoff run` of gause_follower and gause_ladder (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | 18 s and 29 s | | | |
-| `make -j6 crossings` (30 runs, commit 7151555, with up to four other runs beside it) | | 28 minutes | | | |
+| `make layout` (five blocks) | | a few seconds | | | |
+| `signoff run` of each drawn block (DRC, LVS, extraction, one bench at three corners; the ladder's fault) | | 11 to 32 s | | | |
+| `make -j5 crossings` (50 runs, commit 6218c4a, with up to four other runs beside it in its first 20 minutes) | | 52 minutes | | | |
 
-The runs of the chip sum to 24,691 core-seconds in the CI run of e6fd69e, against 17,477 in
-that of 8692064 and the 20,000 core-seconds aim, and its faults took 363 s. The
-CI run (`.ci/run` on a clean clone of commit e6fd69e, with an empty HOME) took 3733 s
-(62 minutes) on 8 cores, of which 3337 s in the chip's spec group. The growth is in every
-transient (15 % on the supply bench, 20 to 30 % on the settling, loopback and chain benches
-and 40 % on the charge bench at tt, with the follower's 42 transistors where the class-A
-follower had 15), in the stability bench's operating
-points (every one now goes through dynamic gmin stepping), and in the ladder bench, which
-lost 2,300 core-seconds over its 31 runs to the tolerance recut (design notes, Benches). A
-second attempt ran the ladder bench as one DC sweep (21,856 core-seconds in the CI run of
-28d3728), but one point of one mismatch sample fell back to the transient operating point, the
-chip did not sign off, and the change was reverted. Both the 30-minute aim and the 20,000
-core-seconds stay listed under `ci_time`.
+The runs of the chip sum to 28,692 core-seconds in the CI run of d295e8c, against 24,691 in
+the class-AB step's CI run with two blocks drawn, 17,477 in that of 8692064 with the class-A
+follower, and the 20,000 core-seconds aim. The CI run (`.ci/run` on a clean clone of commit
+d295e8c, with an empty HOME) took 4009 s (67 minutes) on 8 cores, of which 3657 s in the chip's
+spec group and 275 s in its faults. Three more extracted blocks made every transient slower:
+the settling bench by 37 %, the amplitude bench by 38 %, the loopback, chain and charge
+benches by 10 to 21 % at tt. Three attempts on the run time are recorded in the design notes:
+the class-AB step's tolerance recut, the ladder bench as one DC sweep (reverted after a point
+fell back to the transient operating point), and the supply record cut from 442 us to 342 us
+(843 s at tt against 951 s before, with the three blocks drawn). Both the 30-minute aim and
+the 20,000 core-seconds stay listed under `ci_time`, with the best figures those of 8692064.
 
 ## Open items
 

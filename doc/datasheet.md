@@ -98,38 +98,42 @@ ladder with its switches and the chopper at tt (`ladder` bench, schematic), and 
 
 ## Characteristics
 
-E_low electrode and 10 kHz tone unless stated. The ladder and follower are drawn and
-simulated extracted (capacitance only), and the other blocks are schematics with estimated
-wire loads and the logic as sg13g2_stdcell transistors. The figures are from the CI run of
-commit e6fd69e (`signoff run signoff/gause.toml`), except where a row names another run.
+E_low electrode and 10 kHz tone unless stated. All five analog blocks are drawn and
+simulated extracted (capacitance only), with estimated loads on the routes between blocks and
+to the pads, and the logic runs as sg13g2_stdcell transistors. The figures are from the CI run
+of commit d295e8c (`signoff run signoff/gause.toml`), except where a row names another run.
 Nothing in this table comes from the model.
 
 | parameter | condition | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | VDD current, enabled | normal mode, code 0, 1 MHz CLK | 1.59 uA | | | 6 uA at tt (2 uA stretch) |
-| VDDL (logic) current | normal mode, 1 MHz CLK | 0.132 uA | | | |
-| VDD current, power-down | EN low, tone and CLK running | | | 9.25 nA | 20 nA |
-| VCM pin current, power-down | EN low, E_low on ELEC | 0.71 nA | 0.20 nA | 11.46 nA | 40 nA |
+| VDDL (logic) current | normal mode, 1 MHz CLK (`make branches`, schematic, commit 1f0ece6) | 0.134 uA | | | |
+| VDDL (logic) current | loopback, 100 kHz CLK (same run) | 0.140 uA | | | |
+| VDD current, power-down | EN low, tone and CLK running | | | 9.87 nA | 20 nA |
+| VCM pin current, power-down | EN low, E_low on ELEC | 0.71 nA | 0.20 nA | 11.47 nA | 40 nA |
 | DRV amplitude error | worst of 16 codes | 0.373 % | 0.361 % | 0.750 % | 2 % |
-| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.37 to 0.71 % | | | 2 % |
+| DRV amplitude error, mismatch | worst of 16 codes, 30 samples at tt | 0.37 to 0.60 % | | | 2 % |
 | DRV amplitude error, clock running | code 15, CLK at 1 MHz | 0.031 % | 0.105 % | 0.285 % | 2 % |
-| mean electrode current | worst of 16 codes | 5.28 nA | 3.76 nA | 10.03 nA | 40 nA |
-| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 1.15 to 12.04 nA | | | 40 nA |
-| phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 74.6 deg | 82.8 deg | 64.7 deg | 55 deg |
-| start-up | EN rising to DRV within 1 % | 7.67 us | 9.39 us | 6.44 us | 100 us |
-| settling to 1 % | worst code and edge, E_low and E_high | 4.25 us | 3.97 us | 3.93 us | 10 us |
+| mean electrode current | worst of 16 codes | 5.28 nA | 3.77 nA | 10.07 nA | 40 nA |
+| mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.74 to 14.00 nA | | | 40 nA |
+| phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 74.5 deg | 82.7 deg | 64.6 deg | 55 deg |
+| start-up | EN rising to DRV within 1 % | 7.76 us | 9.51 us | 6.48 us | 100 us |
+| settling to 1 % | worst code and edge, E_low and E_high | 4.25 us | 3.97 us | 3.94 us | 10 us |
 | loopback ratio error | ATEST over DRV against 0.5, worst of 16 codes | 0.48 % | 0.53 % | 0.43 % | 3 % |
 | loopback ratio, E_low on ELEC | code 15, 10 kHz (vcm_loopback bench, schematic, first revision) | 0.170 | | | loopback needs ELEC open |
 
-Of the 0.132 uA on VDDL, 0.104 uA is the RDY comparator's sense leg and 28 nA the sequencer
-(`supply_branches` bench at tt, schematic).
+Of the 0.134 uA on VDDL in normal mode, 0.104 uA is the RDY comparator's sense leg and 29 nA
+the sequencer (`supply_branches` bench at tt, schematic, in the same run).
 
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C, resistors and capacitors
 wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). The crossings (ss at 70 C and 1.08 V, ff at 0 C and
 1.08 V, ff at 70 C and 1.08 V with bcs, ss with bcs resistors, ff with wcs resistors) are kept
-in `doc/crossings.md` (`make crossings` on commit 7151555), and every specification row holds
-there, the amplitude error within 0.731 % and the phase margin at least 63.81 deg in the chip
-and 64.69 deg for the drawn follower alone.
+in `doc/crossings.md` (`make -j5 crossings` on commit 6218c4a, all five blocks extracted), and
+every specification row holds there: the amplitude error within 0.731 %, the phase margin at
+least 63.73 deg in the chip and 64.69 deg for the drawn follower alone, settling within
+4.50 us, start-up within 8.16 us and the loopback ratio error within 0.542 %. Each drawn
+block's own row holds there too: the chopper within 0.056 %, the bias wake-up within 3.02 us
+and the reference mux within 0.530 %.
 
 ## Blocks
 
@@ -137,20 +141,20 @@ Each analog block is drawn in Magic from its script in `layout/` and signed off 
 configuration of kind analog, with its locked row on the extracted block (capacitance only)
 and the load that the row describes. The schematic figures come from `signoff sim
 signoff/gause_<block>.toml <bench> --schematic` at the three corners on commit 1f0ece6 (code
-unchanged since), and the extracted ones from the CI run of commit CI_COMMIT.
+unchanged since), and the extracted ones from the CI run of commit d295e8c.
 
 | block | row | limit | view | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | gause_chopper | TOP and TOPB plateaus against their own references (chopper_levels) | at most 0.2 % | schematic | 0.0202 % | 0.0296 % | 0.0221 % |
-| | | | extracted | EXT_CHOPPER |
+| | | | extracted | 0.0202 % | 0.0296 % | 0.0221 % |
 | gause_ladder | worst divider ratio of 16 codes (ladder_ratios) | at most 2 % | schematic | 0.0134 % | 0.0592 % | 0.1000 % |
-| | | | extracted | EXT_LADDER |
+| | | | extracted | 0.0140 % | 0.0592 % | 0.0969 % |
 | gause_follower | phase margin, both levels and electrodes (follower_stability) | at least 55 deg | schematic | 74.3 deg | 81.5 deg | 66.8 deg |
-| | | | extracted | EXT_FOLLOWER |
+| | | | extracted | 73.0 deg | 80.2 deg | 64.7 deg |
 | gause_bias | EN rising to RDY high and IBP within 2 mV (bias_wake) | at most 10 us | schematic | 2.51 us | 3.42 us | 2.23 us |
-| | | | extracted | EXT_BIAS |
+| | | | extracted | 2.63 us | 3.50 us | 2.32 us |
 | gause_refmux | ATEST step over DRV step against 0.5 (refmux_loopback) | at most 1 % | schematic | 0.476 % | 0.523 % | 0.430 % |
-| | | | extracted | EXT_REFMUX |
+| | | | extracted | 0.475 % | 0.523 % | 0.430 % |
 
 The bias figure is IBP's settling at every corner, and RDY rises within 0.5 us of EN. The
 refmux error is almost all the tester's 10 MOhm load behind the 50 kOhm of the two strings.
@@ -158,8 +162,7 @@ refmux error is almost all the tester's 10 MOhm load behind the 50 kOhm of the t
 ## Plots
 
 Written by `make plots PLOT_RUN=build/signoff/gause/spec` (`scripts/plots.tcl`) from the records
-of the CI run of commit e6fd69e, with the ladder and follower extracted and the other blocks
-from their schematics.
+of the CI run of commit d295e8c, with all five analog blocks extracted.
 
 ![DRV and ELEC over the 16 codes](gause_levels.png)
 
@@ -216,8 +219,8 @@ the 16 measured ratios, the follower as offset, DC gain, one pole and output res
 Rdivider, Rref and the ladder current into VCM), compiled by OpenVAF. Its parameters are
 measured at each corner by the `model` bench from the block netlists, and the model then
 matches the transistors on ELEC peak-to-peak at codes 0, 5, 10 and 15 (10 kHz, E_low) within
-0.80 % at tt, 0.95 % at slow_cold and 0.64 % at fast_hot (CI run of commit e6fd69e, ladder
-and follower extracted, the other blocks from their schematics; limit 2 %). `doc/model.md` gives its equations and parameters, and
+0.78 % at tt, 0.97 % at slow_cold and 0.64 % at fast_hot (CI run of commit d295e8c, all five
+blocks extracted; limit 2 %). `doc/model.md` gives its equations and parameters, and
 `doc/model_long.md` its records from 1 Hz to 10 kHz with E_low and E_high. The model leaves
 out the supply current, the sequencer and the chopper's charge injection.
 
@@ -231,7 +234,7 @@ gause_ctrl is synthesised from `rtl/gause_ctrl.sv` onto sg13g2_stdcell and runs 
   loopback left at code 6 and entered again without a reset, TEST_STEP held high through
   the release of RST_N, RDY and TEST_EN, both limits of the pin rule at both CLK phases, the
   wrap from 15 to 0, RDY falling in loopback and the synchroniser latency (the code changes
-  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit e6fd69e).
+  on the third gated CLK edge after TEST_STEP rises). 2,117 checks in 39 cases, 0 failures (CI run of commit d295e8c).
   A TEST_STEP rise up to 2.5 CLK periods after TEST_EN rises is lost and one from 2.75
   periods on is counted, inside the pin rule's 5 periods.
 - Reset test (`tb/gause_ctrl_reset_tb.sv`): the synthesised netlist on the kit's cell models,
@@ -280,6 +283,9 @@ LVS on its own (`signoff/gause_<block>.toml`).
 | gause_bias | 143.2 x 61.2 um | 8,764 um2 |
 | gause_refmux | 126.8 x 43.8 um | 5,558 um2 |
 | analog blocks in all | | 63,246 um2 |
+
+The sizes are the boxes that the layout scripts print. signoff's area figure of each block
+differs by less than 1 % (5,511 um2 for gause_refmux, 4,371 um2 for gause_chopper).
 
 ![gause_chopper](gause_chopper.png) ![gause_ladder](gause_ladder.png) ![gause_follower](gause_follower.png)
 

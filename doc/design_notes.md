@@ -416,7 +416,11 @@ the pull-down sinking 2.20 uA with DRV held at VREFN, and 2.21 and 2.20 uA at VR
   five blocks extracted, the old record read 1.5963 uA over its two periods (1.5922 uA over the
   first, 1.6001 uA over the second), and the new one reads 1.5922 uA, 0.26 % lower and far
   inside both supply rows. The two ran side by side on a loaded machine in 818 s and 1,087 s.
-  CI_RUNTIME
+  In the CI run of d295e8c, with all five blocks extracted, the supply runs took 843, 728 and
+  817 s at tt, slow_cold and fast_hot against 951, 905 and 1,042 s for the longer record with
+  two blocks drawn. The chip's runs still summed to 28,692 core-seconds (4,009 s in all),
+  because the three newly extracted blocks made the other transients 10 to 38 % slower. With
+  three attempts recorded, `ci_time` stays listed with its best figures.
 - **Corners every 1 ns cut the clocked records by a fifth.** Over 60 us of the supply bench
   at tt, corners every 0.5, 1 and 2.5 ns took 8,666, 5,815 and 4,272 points and 129, 105 and
   84 s, with the supply current at 3.3319, 3.3326 and 3.3342 uA and the VDDL current at
