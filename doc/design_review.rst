@@ -251,7 +251,7 @@ sg13g2_stdcell transistors.
        saturated except the NMOS self-cascode top under NG, 85 to 100 mV into triode at 70 C,
        and MTOP_CAS, 11 mV short while sinking. The loop gain at fast_hot is 55.4 dB (drawn
        follower alone, 69.5 dB at tt), and the amplitude row holds at every corner and
-       crossing (at most 0.731 %, ff_hot_low_vdd). Partly met: two devices listed.
+       crossing (at most 0.731 %, ff_hot_low_vdd). Partly met: two devices listed under ``follower_saturation`` in the pending list.
    * - B2
      - The open step switches conduct in subthreshold toward VCM and pull code 0 down by
        0.67 % at fast_hot. A compensating junction cannot cancel a conductance.

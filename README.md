@@ -282,5 +282,6 @@ the 20,000 core-seconds stay listed under `ci_time`, with the best figures those
 `signoff/pending` lists every row and part not met or not built yet, with its reason, and CI
 prints it. The tone divider that the specification announces for a later revision is not
 built. The tt-only switch-fraction row is over 0.4 % at four crossings and at slow_cold and
-fast_hot, and CI takes longer than its 30-minute aim and the chip's runs more than 20,000
+fast_hot, two devices of the class-AB follower leave saturation at 70 C (design review B1),
+and CI takes longer than its 30-minute aim and the chip's runs more than 20,000
 core-seconds. These stay listed.
