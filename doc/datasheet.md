@@ -205,12 +205,17 @@ The electrode's own resistors are left noiseless.
 | E_high | 15 | 16.66 uV rms | 5.55 % | 4.3 uV/rtHz | 80 nV/rtHz |
 
 These are the tt figures, and the chopper state moves them by less than 0.01 uV. At slow_cold
-the worst case is 18.93 uV rms (E_high, code 0, TONE low). The density at 1 Hz is about 80 times that
-at 10 kHz, close to the 100 of pure flicker noise, and it barely changes with the code, so neither the
-references nor the ladder's code-dependent resistance is its source. The follower's flicker
-noise is the likely one; the runs do not separate the devices. The smallest amplitude (0.30 mV peak-to-peak at code 15) is
-therefore about 24 dB above the integrated noise with E_high, and a 1 Hz to 10 kHz measurement
-at code 15 should average over several tone periods.
+the worst case is 18.93 uV rms (E_high, code 0, TONE low). The density at 1 Hz is about 80
+times that at 10 kHz, close to the 100 of pure flicker noise, and it barely changes with the
+code, so neither the references nor the ladder's code-dependent resistance is its source. At 1
+Hz, the same deck on the schematic at tt (E_low, code 0, TONE high), run once outside git with
+ngspice's per-device summary, puts 45 % of the noise power in the source halves of the
+follower's self-cascoded input pair (MINP_SRC and MINM_SRC, 16/4 um PMOS), 20 % in the fold
+source MTOP_SRC (6/8 um), 11 % in the mirror diode MDIODE (4/20 um) and most of the rest in the
+follower's other current sources, all of it flicker noise. Larger input devices and fold source
+are where a quieter revision would start. The smallest amplitude (0.30 mV peak-to-peak at code
+15) is therefore about 24 dB above the integrated noise with E_high, and a 1 Hz to 10 kHz
+measurement at code 15 should average over several tone periods.
 
 ## Model
 
