@@ -53,24 +53,15 @@ build/gds/gause_ladder.gds: $(LADDER_LAYOUT) | build/gds
 	@test -f $@ || { tail -20 build/gds/gause_ladder.log; echo "magic wrote no $@"; exit 1; }
 	@grep -E '^(foot_wire|rhigh_units|block):' build/gds/gause_ladder.log
 
-build/gds/gause_follower.gds: layout/gause_follower.tcl | build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gause_follower.tcl </dev/null > build/gds/gause_follower.log 2>&1 || { tail -20 build/gds/gause_follower.log; exit 1; }
-	@test -f $@ || { tail -20 build/gds/gause_follower.log; echo "magic wrote no $@"; exit 1; }
+# The other blocks, each from its own script
+build/gds/%.gds: layout/%.tcl | build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -f $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
+	@grep -E '^(implants|block):' build/gds/$*.log
 
-build/gds/gause_refmux.gds: layout/gause_refmux.tcl | build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gause_refmux.tcl </dev/null > build/gds/gause_refmux.log 2>&1 || { tail -20 build/gds/gause_refmux.log; exit 1; }
-	@test -f $@ || { tail -20 build/gds/gause_refmux.log; echo "magic wrote no $@"; exit 1; }
-	@grep -E '^block:' build/gds/gause_refmux.log
-
-build/gds/gause_bias.gds: layout/gause_bias.tcl | build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gause_bias.tcl </dev/null > build/gds/gause_bias.log 2>&1 || { tail -20 build/gds/gause_bias.log; exit 1; }
-	@test -f $@ || { tail -20 build/gds/gause_bias.log; echo "magic wrote no $@"; exit 1; }
-	@grep -E '^block:' build/gds/gause_bias.log
-
-build/gds/gause_chopper.gds: layout/gause_chopper.tcl layout/ladder_implants.py | build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gause_chopper.tcl </dev/null > build/gds/gause_chopper.log 2>&1 || { tail -20 build/gds/gause_chopper.log; exit 1; }
-	@test -f $@ || { tail -20 build/gds/gause_chopper.log; echo "magic wrote no $@"; exit 1; }
-	@grep -E '^(implants|block):' build/gds/gause_chopper.log
+build/gds/gause_follower.gds build/gds/gause_bias.gds: layout/draw.tcl layout/rows.tcl
+build/gds/gause_refmux.gds: layout/draw.tcl
+build/gds/gause_chopper.gds: layout/ladder_implants.py
 
 build/gds:
 	mkdir -p build/gds

@@ -1,52 +1,12 @@
 # A failed script leaves no GDS behind, because Magic exits 0 either way
 file delete -force build/gds/gause_refmux.gds
 
-# DRAWING HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y {half 0.13}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# One cell for each device geometry, each placed by its origin
-array set cells {}
-proc place {type x y args} {
-    global cells
-    set key [list $type {*}$args]
-    if {![info exists cells($key)]} {
-        set cells($key) [magic::gencell_makecell sg13g2::$type {*}$args]
-    }
-    box values 0 0 0 0
-    getcell $cells($key) child 0 0 parent ${x}um ${y}um
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # TRUNKS
-# Every net runs on a vertical Metal3 trunk in the channel at the left edge, ports first.
+# Ports first
 set nets {ATEST VCM TEST_EN VDD VSS DRV ELEC REF_FOOT TEST_EN_N INV_STACK}
-set trunk_pitch 0.9
-set index 0
-foreach net $nets {
-    set trunk($net) [expr {0.6 + $index * $trunk_pitch}]
-    set span($net) {}
-    incr index
-}
-set x_start [expr {0.6 + $index * $trunk_pitch + 1.5}]
-
-proc reach {net y} {
-    global span
-    lappend span($net) $y
-}
-
-# Metal2 bus from the trunk of net to x_end, joined at its trunk
-proc bus {net y x_end} {
-    global trunk
-    rect m2 [expr {$trunk($net) - 0.2}] [expr {$y - 0.15}] [expr {$x_end + 0.2}] [expr {$y + 0.15}]
-    via via2 $trunk($net) $y
-    reach $net $y
-}
+trunks $nets
 
 # ROWS
 # A unit is {type w l left gate right}. Every device has its own diffusion and its gate
@@ -110,22 +70,6 @@ proc row {top units gate_nets strip_nets} {
     }
     set bottom [expr {$strip_low - 0.5 - ([llength $strip_nets] - 1) * 0.6 - 0.18}]
     return [list $bottom $x_end]
-}
-
-# Substrate or well tie along a row, strapped on Metal2 to its supply trunk
-proc tap {top x_end diffusion contact net} {
-    global x_start
-    set x1 [expr {$x_start - 0.6}]
-    set x2 [expr {$x_end + 0.6}]
-    set y [expr {$top - 0.15}]
-    rect $diffusion $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-    rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 2.0}]} {
-        via via1 $x $y
-    }
-    bus $net $y [expr {$x2 - 0.2}]
-    return [expr {$top - 0.3}]
 }
 
 # One row with a tie above and below. Returns the next free height and the row's right end.
@@ -244,55 +188,13 @@ foreach net $lanes {
 }
 
 # TRUNKS AND PORTS
-foreach net $nets {
-    set low [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]
-    set high [expr {[tcl::mathfunc::max {*}$span($net)] + 0.2}]
-    rect m3 [expr {$trunk($net) - 0.2}] $low [expr {$trunk($net) + 0.2}] $high
-    set port_top($net) $high
-}
-set port_index 1
-foreach net {DRV ELEC ATEST VCM TEST_EN VDD VSS} {
-    box values [expr {$trunk($net) - 0.2}]um [expr {$port_top($net) - 0.4}]um [expr {$trunk($net) + 0.2}]um $port_top($net)um
-    label $net c metal3
-    port make $port_index
-    incr port_index
-}
+draw_trunks $nets {DRV ELEC ATEST VCM TEST_EN VDD VSS}
 
 # GDS
-set gds build/gds/gause_refmux.gds
-file mkdir [file dirname $gds]
-file delete $gds
-gds write $gds.magic
-
-# EXTBLOCK
-# Magic writes no EXTBlock (111/0) over rppd, and without it LVS sees no resistor, so one
-# rectangle 0.18 um around the resistor poly is appended to the top cell, which Magic writes
-# last. Coordinates are in the 1 nm database unit that Magic uses.
-proc boundary {layer x1 y1 x2 y2} {
-    set points {}
-    foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-        lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
-    }
-    binary format SSSSSSSSSSI10SS 4 0x0800 6 0x0d02 $layer 6 0x0e02 0 44 0x1003 $points 4 0x1100
-}
-set file [open $gds.magic rb]
-set data [read $file]
-close $file
-file delete $gds.magic
-set units [binary format SSH* 20 0x0305 3e4189374bc6a7f03944b82fa09b5a54]
-set gds_end [binary format SSSS 4 0x0700 4 0x0400]
-if {[string first $units $data] < 0 || [string range $data end-7 end] ne $gds_end} {
-    error "$gds: not a Magic GDS with a 1 nm unit and the top cell last"
-}
+# EXTBlock over the resistor row, 0.18 um around its poly
 set poly_x [expr {$width / 2.0 + 0.18}]
 set poly_y [expr {$length / 2.0 + 0.43 + 0.18}]
-set data [string range $data 0 end-8][boundary 111 [expr {$x_first - $poly_x}] [expr {$res_y - $poly_y}] \
-    [expr {$x_last + $poly_x}] [expr {$res_y + $poly_y}]]$gds_end
-set file [open $gds wb]
-puts -nonewline $file $data
-close $file
-
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "block: %.2f x %.2f um = %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+write_gds build/gds/gause_refmux.gds [list [expr {$x_first - $poly_x}] [expr {$res_y - $poly_y}] \
+    [expr {$x_last + $poly_x}] [expr {$res_y + $poly_y}]]
+report_block
 quit -noprompt
