@@ -137,6 +137,14 @@ proc bench::last_att_periods {vectors {from 0.01}} {
     return [last_of_each [coded_periods [tone_periods $vectors] [list bench::att_code $vectors] $from]]
 }
 
+# "commit ID" of the checkout, with a note when anything but the generated file differs from
+# it; empty outside git
+proc bench::commit_note {generated} {
+    if {[catch {exec git rev-parse --short HEAD} commit]} { return "" }
+    set dirty [expr {[catch {exec git diff --quiet HEAD -- . :!$generated}] ? ", with uncommitted changes" : ""}]
+    return "commit $commit$dirty"
+}
+
 # Whole text of a file
 proc bench::read_text {path} {
     set channel [open $path r]
