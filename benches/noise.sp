@@ -93,7 +93,6 @@ set vhigh = $&vhigh
 * ELEC against VCM, the voltage across the electrode, integrated from 1 Hz to 10 kHz
 set worst = 0
 set electrode_high = 0
-set spectrum = 7
 foreach electrode elow ehigh
   if $electrode_high = 1
     alterparam rs = 50k
@@ -115,13 +114,11 @@ foreach electrode elow ehigh
       if total > $worst
         set worst = $&total
       end
-      setplot noise$spectrum
+      setplot previous
       let low = 1e9 * onoise_spectrum[0]
       let high = 1e9 * onoise_spectrum[40]
       echo "density_1hz_nv_$electrode$tone$code = $&low"
       echo "density_10khz_nv_$electrode$tone$code = $&high"
-      let next = $spectrum + 2
-      set spectrum = $&next
       set step_level = $vhigh
     end
     set tone_level = 0
