@@ -284,10 +284,10 @@ LVS on its own (`signoff/gause_<block>.toml`).
 |---|---|---|
 | gause_chopper | 47.9 x 91.3 um | 4,368 um2 |
 | gause_ladder | 71.5 x 407.6 um | 29,143 um2 |
-| gause_follower | 111.2 x 138.5 um | 15,413 um2 |
+| gause_follower | 111.2 x 138.5 um | 15,409 um2 |
 | gause_bias | 143.2 x 61.2 um | 8,764 um2 |
 | gause_refmux | 126.8 x 43.8 um | 5,558 um2 |
-| analog blocks in all | | 63,246 um2 |
+| analog blocks in all | | 63,242 um2 |
 
 The sizes are the boxes that the layout scripts print. signoff's area figure of each block
 differs by less than 1 % (5,511 um2 for gause_refmux, 4,371 um2 for gause_chopper).
