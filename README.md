@@ -40,16 +40,16 @@ and the 2 uA supply row since the class-AB follower (3.34 uA before it).
 
 | row | limit | tt | slow_cold | fast_hot | bench | status |
 |---|---|---|---|---|---|---|
-| supply_current | at most 6 uA, tt | 1.59 uA | | | supply | met |
-| supply_current_stretch | at most 2 uA, tt | 1.59 uA | | | supply | stretch, met |
-| powerdown_current | at most 20 nA, fast_hot | | | 9.87 nA | powerdown | met |
+| supply_current | VDD current at most 6 uA, tt | 1.59 uA | | | supply | met |
+| supply_current_stretch | VDD current at most 2 uA, tt | 1.59 uA | | | supply | stretch, met |
+| powerdown_current | VDD current at most 20 nA, fast_hot | | | 9.87 nA | powerdown | met |
 | amplitude_error (and _stretch) | at most 2 % (1 %) | 0.373 % | 0.361 % | 0.750 % | amplitude | met |
 | amplitude_error_mismatch (and _stretch) | at most 2 % (1 %), 30 samples | 0.37 to 0.60 % | | | amplitude | met |
 | electrode_current | at most 40 nA | 5.28 nA | 3.77 nA | 10.07 nA | charge | met |
 | electrode_current_mismatch | at most 40 nA, 30 samples | 0.74 to 14.00 nA | | | charge | met |
 | settling | at most 10 us | 4.25 us | 3.97 us | 3.94 us | settling | met |
 | phase_margin | at least 55 deg | 74.5 deg | 82.7 deg | 64.6 deg | stability | met, real chopper and ladder |
-| startup | at most 100 us | 7.76 us | 9.51 us | 6.48 us | startup | met |
+| startup | at most 100 us, code 0 | 7.76 us | 9.51 us | 6.48 us | startup | met |
 | loopback_ratio | at most 3 % | 0.48 % | 0.53 % | 0.43 % | loopback | met |
 | function_typical, function_corners | 0 codes missed | 0 | 0 | 0 | chain | met |
 | clock_amplitude_code15 (own row, F4) | at most 2 % | 0.031 % | 0.105 % | 0.285 % | supply | met |
@@ -62,6 +62,11 @@ and the 2 uA supply row since the class-AB follower (3.34 uA before it).
 | flow_violations | 0 | 0 | | | flow | met (no corners) |
 | flow_setup_slack | at least 0 ns, slow and fast corners, 5 % derate | 598.37 ns | | | flow | met (no corners) |
 | flow_hold_slack | at least 0 ns, slow and fast corners, 5 % derate | 0.152 ns | | | flow | met (no corners) |
+
+The chip's benches drive VREFP, VREFN and VCM through 500 Ohm each, and the ladder bench's
+operating points use ideal sources. The supply rows count VDD current alone, without the
+0.5 uA into IBIAS, which keeps flowing with EN low, so the bias source must be switched off
+with EN (datasheet, Operation).
 
 Each drawn block also signs off on its own, extracted, in `signoff/gause_<block>.toml`, with
 its locked row on the block alone. Each gave SIGNOFF PASS (lock, DRC, LVS, extraction and the
@@ -162,7 +167,7 @@ outside CI too.
   benches at the five crossings, all five blocks extracted (`doc/crossings.md`). Every
   specification row holds there: amplitude error at most 0.731 % (ff_hot_low_vdd), phase margin
   at least 63.73 deg in the chip and 64.69 deg for the drawn follower alone, settling at most
-  4.50 us, loopback ratio error at most 0.542 %, start-up at most 8.16 us. So do the drawn
+  4.50 us, loopback ratio error at most 0.542 %, start-up (code 0) at most 8.16 us. So do the drawn
   blocks' own rows: chopper levels within 0.056 %, bias wake-up within 3.02 us, reference mux
   within 0.530 %. The tt-only `ladder_switch_fraction` row reads up to 0.96 % there while the
   ratios stay within 0.12 %, which is listed.
@@ -245,7 +250,7 @@ drawn (a commit not kept in the history, with the code of 6a63969).
 | amplitude, 16 codes, one period each, CLK low, trtol 20, 0.5 ns edge corners | 1.63 ms | 134 s (30 samples: 100 to 161 s) | 135 s | 131 s | 97 s |
 | charge, 16 codes, ATT at the electrode's mean crossing, 1.5 to 3.5 periods each, trtol 20 | 2.99 ms | 240 s (30 samples: 227 to 268 s) | 221 s | 224 s | 219 s |
 | settling, 16 codes, one period each, E_low then E_high, reltol 1e-5 | 2 x 1.725 ms | 752 s | 761 s | 710 s | 548 s |
-| startup, wake-up breakpoints | 0.23 ms | 180 s | 171 s | 173 s | 159 s |
+| startup, code 0, wake-up breakpoints | 0.23 ms | 180 s | 171 s | 173 s | 159 s |
 | supply, CLK at 1 MHz, two tone periods at code 15, then one at code 0, trtol 20 | 0.342 ms | 843 s | 728 s | 817 s | 951 s (0.442 ms) |
 | powerdown, CLK at 1 MHz | 0.15 ms | 281 s | 254 s | 299 s | 251 s |
 | loopback, 16 codes, CLK at 100 kHz, cshunt | 1.625 ms | 915 s | 864 s | 948 s | 757 s |

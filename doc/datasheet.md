@@ -31,9 +31,9 @@ All amplitudes are taken against the VCM pin, which is the electrode return.
 | pin | direction | level | function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | sg13_lv devices only |
-| VREFP, VREFN | in | 0.275 V, 0.125 V | chopper references |
-| VCM | in | 0.200 V | ladder foot and electrode return |
-| IBIAS | in | 0.5 uA into the pin | bias current |
+| VREFP, VREFN | in | 0.275 V, 0.125 V | chopper references, each driven from 500 Ohm or less |
+| VCM | in | 0.200 V | ladder foot and electrode return, driven from 500 Ohm or less |
+| IBIAS | in | 0.5 uA into the pin | bias current, also sunk with EN low (switch the source off with EN) |
 | TONE | in | logic, 50 % duty, 1 Hz to 10 kHz | excitation tone |
 | CLK | in | logic, 1 MHz nominal | sequencer clock, used in loopback only |
 | ATT[3:0] | in | logic | attenuation code in normal mode |
@@ -44,7 +44,10 @@ All amplitudes are taken against the VCM pin, which is the electrode return.
 | ELEC | analog | VCM +- 75 mV | sense node to the electrode and the recording input |
 | ATEST | analog | VCM +- 38 mV | loopback output, open in normal mode |
 
-Logic pins swing between VSS and VDD.
+Logic pins swing between VSS and VDD. The electrode current returns through the VCM pin,
+which the ladder foot shares, so the amplitude depends on the source impedance of the three
+references. Every whole-chip figure in this datasheet was simulated with each of them driven
+through 500 Ohm, and the code table with ideal sources.
 
 ## Operation
 
@@ -67,9 +70,12 @@ The loopback pin rules are:
 - Each TEST_STEP level must last at least 2 CLK periods.
 - Leaving loopback (TEST_EN low) clears the counter, so the next entry starts at code 0.
 
-With EN low the chopper opens both references, the follower and bias are off, the logic
-supply (VDDL) is switched off and every step switch opens. On EN rising, the logic leaves
-reset only once VDDL is within about 80 mV of VDD, and the sequencer always starts at code 0.
+With EN low the chopper opens both references, the follower and the bias mirrors are off,
+the logic supply (VDDL) is switched off and every step switch opens. The reference diode on
+IBIAS is never switched, so the pin keeps sinking its current with EN low. Switch the bias
+source off with EN. The VDD currents in this datasheet do not include the 0.5 uA into IBIAS.
+On EN rising, the logic leaves reset only once VDDL is within about 80 mV of VDD, and the
+sequencer always starts at code 0.
 
 ## Codes
 
@@ -117,7 +123,7 @@ Nothing in this table comes from the model.
 | mean electrode current | worst of 16 codes | 5.28 nA | 3.77 nA | 10.07 nA | 40 nA |
 | mean electrode current, mismatch | worst of 16 codes, 30 samples at tt | 0.74 to 14.00 nA | | | 40 nA |
 | phase margin | codes 0 and 15, both levels, E_low, E_high and loopback | 74.5 deg | 82.7 deg | 64.6 deg | 55 deg |
-| start-up | EN rising to DRV within 1 % | 7.76 us | 9.51 us | 6.48 us | 100 us |
+| start-up | code 0, EN rising to DRV within 1 % | 7.76 us | 9.51 us | 6.48 us | 100 us |
 | settling to 1 % | worst code and edge, E_low and E_high | 4.25 us | 3.97 us | 3.94 us | 10 us |
 | loopback ratio error | ATEST over DRV against 0.5, worst of 16 codes | 0.48 % | 0.53 % | 0.43 % | 3 % |
 | loopback ratio, E_low on ELEC | code 15, 10 kHz (vcm_loopback bench, schematic, first revision) | 0.170 | | | loopback needs ELEC open |
@@ -131,7 +137,7 @@ wcs) and fast_hot (ff, 1.32 V, 70 C, bcs). The crossings (ss at 70 C and 1.08 V,
 in `doc/crossings.md` (`make -j5 crossings` on commit 6218c4a, all five blocks extracted), and
 every specification row holds there: the amplitude error within 0.731 %, the phase margin at
 least 63.73 deg in the chip and 64.69 deg for the drawn follower alone, settling within
-4.50 us, start-up within 8.16 us and the loopback ratio error within 0.542 %. Each drawn
+4.50 us, start-up (code 0) within 8.16 us and the loopback ratio error within 0.542 %. Each drawn
 block's own row holds there too: the chopper within 0.056 %, the bias wake-up within 3.02 us
 and the reference mux within 0.530 %.
 
